@@ -1,0 +1,76 @@
+* rodotra differential response, transistors against passives alone
+* ------------------------------------------------------------------------
+* Filter under test
+* ------------------------------------------------------------------------
+.include circuit/otra.sp
+.include circuit/rodotra.sp
+vdd    vdd   0  {vdd}
+vsp    sp    0  dc {vdd/2} ac 0.5
+vsn    sn    0  dc {vdd/2} ac 0.5 180
+rsp    sp    inp   100
+rsn    sn    inn   100
+ven    en_s  0  {vdd}
+ren    en_s  en    100
+vtm1   tm1   0  0
+vtm0   tm0   0  0
+vref   vref  0  0.563
+xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
+clp    outp  0  2p
+cln    outn  0  2p
+
+* ------------------------------------------------------------------------
+* Passives alone
+* ------------------------------------------------------------------------
+* The kit's units and capacitors of the same corner, the 100 Ohm source
+* and 100 fF on x, around an ideal OTRA: its inputs are held at mid
+* supply by a high-gain amplifier, so only the network sets the cutoff.
+vqp    qsp   0  dc {vdd/2} ac 0.5
+vqn    qsn   0  dc {vdd/2} ac 0.5 180
+rqp    qsp   qip   100
+rqn    qsn   qin   100
+xq2p   qip   qxp   0  res_unit
+xq1pa  qoa   qmp   0  res_unit
+xq1pb  qmp   qn    0  res_unit
+xqc1p  qxp   qn    sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+xqc2p  qxp   qoa   sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+cqxp   qxp   0  100f
+eqa    qoa   0  qcm  qn  1e6
+xq2n   qin   qxn   0  res_unit
+xq1na  qob   qmn   0  res_unit
+xq1nb  qmn   qp    0  res_unit
+xqc1n  qxn   qp    sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+xqc2n  qxn   qob   sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+cqxn   qxn   0  100f
+eqb    qob   0  qcm  qp  1e6
+vqcm   qcm   0  {vdd/2}
+
+.control
+set num_threads=1
+ac dec 50 100 1e8
+
+* ------------------------------------------------------------------------
+* Transistors
+* ------------------------------------------------------------------------
+let h = db(mag((v(outp) - v(outn))/(v(inp) - v(inn))))
+meas ac dc_gain_db find h at=100
+let h3 = dc_gain_db - 3
+meas ac f3db_hz when h=h3 fall=1
+meas ac hmax_db max h
+let peaking_db = hmax_db - dc_gain_db
+meas ac stop_db max h from=1e7 to=1e8
+let rejection_min_db = dc_gain_db - stop_db
+let f3db_mhz = f3db_hz/1e6
+
+* ------------------------------------------------------------------------
+* Passives alone
+* ------------------------------------------------------------------------
+let q = db(mag((v(qxp) - v(qxn))/(v(qip) - v(qin))))
+meas ac q0_db find q at=100
+let q3 = q0_db - 3
+meas ac passive_hz when q=q3 fall=1
+let passive_f3db_mhz = passive_hz/1e6
+let otra_shift_pct = 100*(f3db_hz/passive_hz - 1)
+
+print f3db_mhz peaking_db rejection_min_db passive_f3db_mhz otra_shift_pct
+.endc
+.end
