@@ -3,6 +3,7 @@
 * Filter under test
 * ------------------------------------------------------------------------
 .include circuit/otra.sp
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 vdd    vdd   0  {vdd}
 vsp    sp    0  dc {vdd/2} ac 0.5

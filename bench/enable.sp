@@ -5,6 +5,7 @@
 * A 100 mV differential DC input is applied, so that a slow OTRA or
 * buffer start shows in the outputs as well as in their difference.
 .include circuit/otra.sp
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 vdd    vdd   0  {vdd}
 vsp    sp    0  {vdd/2 + 0.05}

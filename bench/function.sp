@@ -7,6 +7,7 @@
 * The output amplitudes are taken by correlation over 20 to 30 us, which holds
 * whole periods of both tones.
 .include circuit/otra.sp
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 vdd    vdd   0  pwl(0 0 10u {vdd})
 vcm    cm    0  pwl(0 0 10u {vdd/2})

@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------
 * TM = 01 from 0 to 10 us, then TM = 10 to 25 us; inputs at mid supply
 .include circuit/otra.sp
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 vdd    vdd   0  {vdd}
 vsp    sp    0  {vdd/2}

@@ -2,6 +2,7 @@ logic_leak: mode_logic floating-TM leakage and truth table
 * ------------------------------------------------------------------------
 * logic_leak.sp   mode_logic leakage and truth table
 * ------------------------------------------------------------------------
+.include circuit/mode_logic.sp
 
 * ------------------------------------------------------------------------
 * Supplies

@@ -17,6 +17,7 @@ iza    0    voa    dc 0 ac 0
 izb    0    vob    dc 0 ac 0
 .ends otra
 
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 
 * ------------------------------------------------------------------------

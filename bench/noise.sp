@@ -3,6 +3,7 @@
 * Fixture
 * ------------------------------------------------------------------------
 .include circuit/otra.sp
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 .options sparse
 vdd    vdd   0  {vdd}

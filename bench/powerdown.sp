@@ -5,6 +5,7 @@
 * The second run leaves both TM pins at mid supply through 100 kOhm, as a
 * floating pin may sit; the figure is the worse of the two runs.
 .include circuit/otra.sp
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 .param tm_level=0
 vdd    vdd   0  {vdd}

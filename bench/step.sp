@@ -4,6 +4,7 @@
 * ------------------------------------------------------------------------
 * 100 mV differential step with 1 ns edges at 2 us, common mode VDD/2
 .include circuit/otra.sp
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 vdd    vdd   0  {vdd}
 vsp    sp    0  pwl(0 {vdd/2} 2u {vdd/2} 2.001u {vdd/2+0.05})

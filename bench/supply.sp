@@ -3,6 +3,7 @@
 * Fixture
 * ------------------------------------------------------------------------
 .include circuit/otra.sp
+.include circuit/mode_logic.sp
 .include circuit/rodotra.sp
 vdd    vdd   0  {vdd}
 vsp    sp    0  {vdd/2}

@@ -14,7 +14,7 @@ xm9   dtop  tstb  vdd   vdd  sky130_fd_pr__pfet_01v8      w=4    l=0.15  ad=1.16
 * 1/0.15 gives about 1 kOhm, small against the 87 kOhm halves
 xm10  dbot  tst   vss   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* three R2 units a side, about 87 kOhm, set 10 uA at 1.8 V
+* three 29 kOhm resistors a side, about 87 kOhm, set 10 uA at 1.8 V
 xr1   dtop  d1    vss        sky130_fd_pr__res_high_po    w=1    l=88.5
 xr2   d1    d2    vss        sky130_fd_pr__res_high_po    w=1    l=88.5
 xr3   d2    vcm   vss        sky130_fd_pr__res_high_po    w=1    l=88.5
