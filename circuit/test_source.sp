@@ -1,0 +1,94 @@
+* ------------------------------------------------------------------------
+* test_source.sp   VREF over replica resistor, mirrored test current
+* ------------------------------------------------------------------------
+
+* ------------------------------------------------------------------------
+* Open-loop form
+* ------------------------------------------------------------------------
+* The OTA inverting input is brought out as sense so that a loop bench can
+* break the regulation loop. test_source below only ties sense to vr.
+.subckt test_source_open vdd vss vref sense vr iout ibias en enb
+
+* ------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------
+* diode for the 10 uA sink, W/L = 5 keeps VSG near 0.75 V
+xmpb  pb    pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2    ad=2.9    as=2.9    pd=20.58 ps=20.58
+
+* series switch opens the sink path when disabled, wide for a small drop
+xmsw  pb    en    ibias vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 ad=0.58   as=0.58   pd=4.58  ps=4.58
+
+* tail, 1:20 copy of the diode, 0.6 uA sets the loop crossover near 2 MHz
+xmpt  tail  pb    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.5  l=2    ad=0.145  as=0.145  pd=1.58  ps=1.58
+
+* ------------------------------------------------------------------------
+* OTA
+* ------------------------------------------------------------------------
+* wide pair in weak inversion leaves tail headroom at a 0.56 V input
+xmi1  o1    vref  tail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2    ad=2.9    as=2.9    pd=20.58 ps=20.58
+xmi2  oa    sense tail  vdd  sky130_fd_pr__pfet_01v8_lvt  w=10   l=2    ad=2.9    as=2.9    pd=20.58 ps=20.58
+
+* long load for output resistance and offset at 0.3 uA a side
+xmn1  o1    o1    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmn2  oa    o1    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=4    ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* 1.6 pF dominant pole
+xcc   oa    vss   sky130_fd_pr__cap_mim_m3_1  w=28  l=28
+
+* ------------------------------------------------------------------------
+* Driver
+* ------------------------------------------------------------------------
+* 0.2 V overdrive keeps oa low enough for the pair to stay saturated at ff_hot
+xmnd  pg    oa    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=6.72 l=4    ad=1.9488 as=1.9488 pd=14.02 ps=14.02
+
+* quarter copy sinks the cascode bias diode
+xmnc  vcp   oa    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1.68 l=4    ad=0.4872 as=0.4872 pd=3.94  ps=3.94
+
+* full-size diode, its gm keeps the pg pole near 9 MHz
+xmpa  pg    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58
+
+* cascode bias diode, small W/L leaves the top pair about 0.45 V of VSD
+xmpc  vcp   vcp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=6    ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ------------------------------------------------------------------------
+* Replica and output mirror
+* ------------------------------------------------------------------------
+* matched pair, 64 um2 each and 0.27 V VDSAT for the 1:1 copy
+xmpr  xr    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58
+xmpo  xo    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58
+
+* cascodes equalise the mirror VDS, short L for low VDSAT
+xmprc vr    vcp   xr    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58
+xmpoc iout  vcp   xo    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58
+
+* replica of the filter R1, two units in series
+xrr1  vr    rm    vss   sky130_fd_pr__res_high_po  w=1  l=88.5
+xrr2  rm    vss   vss   sky130_fd_pr__res_high_po  w=1  l=88.5
+
+* ------------------------------------------------------------------------
+* Disable
+* ------------------------------------------------------------------------
+* minimum switches, each holds a gate node at its rail
+xmen1 pb    en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmen2 pg    en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmen3 vcp   en    vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+xmen4 oa    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* The cascode sources are pulled to ground because an off lvt stack still
+* leaks about 2 nA into iout at ff_hot. The replica side gets the same device
+* to keep the two branches alike.
+xmen5 xo    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmen6 xr    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimated wire load
+cw1   pg    vdd   20f
+* estimated wire load
+cw2   iout  vss   20f
+.ends test_source_open
+
+* ------------------------------------------------------------------------
+* Closed loop
+* ------------------------------------------------------------------------
+.subckt test_source vdd vss vref iout ibias en enb
+xcore vdd   vss   vref  vr    vr    iout  ibias en    enb   test_source_open
+.ends test_source
