@@ -32,14 +32,15 @@ meas tran outp_end avg v(outp)  from=38u to=40u
 meas tran outn_end avg v(outn)  from=38u to=40u
 meas tran voa_end  avg voa      from=38u to=40u
 meas tran vob_end  avg vob      from=38u to=40u
-meas tran vid_end  avg v(inp,inn) from=38u to=40u
+let vid = v(inp) - v(inn)
+meas tran vid_end  avg vid      from=38u to=40u
 
 * last time any of the five leaves its 5 mV band, counted from EN rising
 let outside = (abs(vod - vod_end) gt 5m) + (abs(v(outp) - outp_end) gt 5m)
 let outside = outside + (abs(v(outn) - outn_end) gt 5m)
 let outside = outside + (abs(voa - voa_end) gt 5m) + (abs(vob - vob_end) gt 5m)
 let late = time*(outside gt 0)
-let settle_us = 1e6*(max(late) - 1u)
+let settle_us = 1e6*(vecmax(late) - 1u)
 let final_error_mv = 1000*(vod_end - vid_end)
 print settle_us final_error_mv
 .endc

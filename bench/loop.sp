@@ -88,13 +88,15 @@ meas ac cm_peak_db max mag_cm
 
 * A common-mode loop whose gain stays below 1 has no crossing and counts
 * as stable. Where it crosses, its margin joins the differential one.
+let pm_dm_deg = ac2.pm_dm_deg
+let fc_mhz = ac2.fc_mhz
 let pm_deg = pm_dm_deg
 if cm_peak_db ge 0
   let ph_cm = 180/pi*cph(t_cm)
   meas ac fc_cm_hz when mag_cm=0 fall=last
   meas ac phase_cm find ph_cm at=fc_cm_hz
   let pm_cm_deg = 180 + phase_cm
-  let pm_deg = min(pm_dm_deg, pm_cm_deg)
+  let pm_deg = (pm_dm_deg + pm_cm_deg - abs(pm_dm_deg - pm_cm_deg))/2
   print pm_cm_deg
 end
 print pm_deg pm_dm_deg fc_mhz cm_peak_db

@@ -24,7 +24,9 @@ set num_threads=1
 op
 let core_ua = -i(vdd)*1e6
 let vin_v = v(n)
-let vin_margin_v = min(v(n) - 0.6, {vdd} - 0.6 - v(n))
+let margin_low = v(n) - 0.6
+let margin_high = {vdd} - 0.6 - v(n)
+let vin_margin_v = (margin_low + margin_high - abs(margin_low - margin_high))/2
 print core_ua vin_v vin_margin_v
 
 * overdrive of the input inverter stack, the lowest of the core's stacks

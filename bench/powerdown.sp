@@ -36,7 +36,9 @@ tran 20n 20u 0 20n
 meas tran idd_mid_a avg i(vdd) from=19u to=20u
 let idd_tm_mid_ua = -1e6*idd_mid_a
 
-let idd_ua = max(idd_tm_low_ua, idd_tm_mid_ua)
+let idd_tm_low_ua = tran1.idd_tm_low_ua
+meas tran tm_mid_v avg v(tm1) from=19u to=20u
+let idd_ua = (idd_tm_low_ua + idd_tm_mid_ua + abs(idd_tm_low_ua - idd_tm_mid_ua))/2
 print idd_tm_low_ua idd_tm_mid_ua idd_ua
 .endc
 .end

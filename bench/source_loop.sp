@@ -41,8 +41,8 @@ vout   iout   0      pwl(0 0.9  20u 0.9  21u 0.6  41u 1.2  42u 0.9)
 * ------------------------------------------------------------------------
 * Two units at exactly VREF give VREF/Rrep at this corner and temperature.
 vrep   rtop   0      {vref}
-xrep1  rtop   rmid   0  sky130_fd_pr__res_high_po  w=1  l=88.5
-xrep2  rmid   0      0  sky130_fd_pr__res_high_po  w=1  l=88.5
+xrep1  rtop   rmid   0  res_unit
+xrep2  rmid   0      0  res_unit
 
 .control
 set num_threads=1

@@ -61,9 +61,9 @@ xmpo  xo    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64 
 xmprc vr    vcp   xr    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58
 xmpoc iout  vcp   xo    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58
 
-* replica of the filter R1, two units in series
-xrr1  vr    rm    vss   sky130_fd_pr__res_high_po  w=1  l=88.5
-xrr2  rm    vss   vss   sky130_fd_pr__res_high_po  w=1  l=88.5
+* replica of the filter R1, two of its units in series
+xrr1  vr    rm    vss   res_unit
+xrr2  rm    vss   vss   res_unit
 
 * ------------------------------------------------------------------------
 * Disable
