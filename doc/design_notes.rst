@@ -1,0 +1,140 @@
+rodotra design notes
+====================
+
+Each entry is a failure met while the first-cut schematics were brought up,
+with its cause and the fix that the netlists now carry. Figures come from
+``signoff sim`` runs of the named bench on the schematics.
+
+1 OTRA
+------
+
+1.1 Right-half-plane Miller zero
+   The first Miller resistor of 1.6 kOhm sat far below 1/gm2 (14 kOhm), so
+   the zero of the Miller path fell near 8 MHz in the right half plane and the
+   filter loop crossed at 350 MHz with negative margin. The second stage now
+   runs 34 uA a branch (195 uS) and the resistor is 3 kOhm, which keeps the
+   zero out of band.
+
+1.2 Transresistance-bandwidth six times the budget
+   With 0.45 pF of Miller capacitance the third stage's gain of 9 multiplied
+   Rm·f to 1.3e13 Ohm·Hz, and the loop crossed far above 100 MHz. The Miller
+   capacitor is now 1.35 pF, the first stage has half its W/L at the same area,
+   and the third stage uses L = 0.18 um so that Ro is about 30 kOhm. Rm·f is
+   2.45e12 Ohm·Hz at tt (otra_block).
+
+1.3 Input pole inside the loop
+   Input-cell devices of 12 um2 each would put about 1.3 pF on each input
+   node, a pole near 25 MHz against a 45 to 60 MHz crossover. The cells use
+   minimum-width long devices and the inverter pair is shorter, which leaves
+   about 0.4 pF on the node. The price is the OTRA's offset: 61.6 mV sigma at
+   VOA - VOB over 40 samples (offset, tt) against the 40 mV budget, which
+   stays open.
+
+1.4 First-stage output below the next trip point
+   With 7 um loads the first stage settled at 0.76 V, below the trip point
+   of the second stage. Loads of 9 um bring it to 0.82 V.
+
+1.5 Header drop
+   A 60 um header dropped 31 mV at 0.6 mA, which the self-biased stacks take
+   out of their overdrive. The header is 120 um wide.
+
+2 Output buffer
+---------------
+
+2.1 Mirror pole
+   The bottom mirror's large gate area put a pole near 10 MHz and cut the
+   margin to 50 deg. Its area is 45 um2, and the margin is 71 deg
+   (buffer_loop, tt).
+
+2.2 Input capacitance
+   With the NMOS pair's body on vss, the tail followed the input only 80% of
+   the way and the input showed 63 fF. The body is tied to the tail, which
+   needs an isolated p-well in the layout, and the input shows 30 fF
+   (buffer_follow, tt).
+
+2.3 PMOS tail near triode at ss_cold
+   The PMOS tail came close to triode at ss_cold mid-supply and the input
+   capacitance rose to 40 fF. A 120/2 tail and an L = 0.5 pair, which lowers
+   \|Vt\| by 40 mV, give 30 fF.
+
+2.4 Class-AB stacks out of headroom
+   Standard-threshold two-diode stacks needed about 1.6 V at ss_cold and the
+   quiescent current fell to 70 uA. The stacks use low-threshold devices with
+   the PMOS bodies on their sources. The PMOS-side stack still leaves only
+   75 mV across its current source at ss_cold, where the quiescent current
+   is about 100 uA.
+
+2.5 Follower error at 0.35 V, ff_hot
+   The top sources went into triode (4.8 mV error). An L = 1 output PMOS and
+   wider cascodes bring the error to 0.4 mV.
+
+2.6 Falling slew
+   Falling slew was 2.8 V/us, set by the top sources over the Miller
+   capacitance. The top sources carry 25 uA, which gives 5.2 V/us.
+
+2.7 Power-down leakage
+   The low-threshold class-AB PMOS leaked 56 nA at ff_hot with the full
+   supply across it. A halved W/L and a reference fed from the input
+   diode's mirror bring it to 36 nA.
+
+2.8 Systematic offset
+   Unequal drain voltages on the NMOS pair and the top sources gave 0.6 mV.
+   A 36 um floating PMOS levels them.
+
+3 Bias reference and test source
+--------------------------------
+
+3.1 Start-up current while running
+   A pull-up gated by ENB drew 0.5 to 1 uA once the reference ran. Its gate
+   is on the cascode bias node, which is at 0 V while the core is dead and
+   near 0.9 V once it runs, and the draw is a few nA.
+
+3.2 No kick, no start
+   Without the kick device the reference starts from the ramp alone at tt
+   (after 34.6 us) and never at ss_cold. The kick device stays, and the
+   startup bench reads a dead reference as a failure (row bias_level).
+
+3.3 Reference mismatch
+   The core pair and output mirrors were too small for 5% (7.3% sigma). The
+   core NMOS is 8/4, the PMOS 16/4 and the output mirror bottoms L = 4, which
+   gives 3.7% over 10 samples.
+
+3.4 Test source margin
+   The mirror node's pole sat near 3 MHz because a quarter-size diode drove
+   0.9 pF of gate, and the margin was 26 deg. A full-size diode, a 0.6 uA OTA
+   tail and a 1.6 pF capacitor give 62 to 73 deg over the corners.
+
+3.5 OTA gain at ff_hot
+   The OTA output sat within 0.12 V of the tail and the input device went
+   into triode, so the loop gain fell to 25 dB. A wider NMOS driver lowers the
+   OTA output, and the loop gain is 48 to 52 dB.
+
+3.6 Test current leakage when off
+   An off low-threshold mirror and cascode stack leaked 1.9 nA into the OTRA
+   input at ff_hot. The cascode sources are pulled to ground when disabled.
+
+4 Switches and logic
+--------------------
+
+4.1 VCM off centre
+   A 2/0.15 top switch had 1 kOhm more on-resistance than the bottom one and
+   VCM sat 5 mV low. A 4/0.15 top switch centres it within 1 mV.
+
+4.2 Select load on X
+   Select gates of 4/5 um on both paths loaded X with 32.9 fF, because the
+   off OTRA-side gate's junctions reach X through the closed X-side gate.
+   The X side is 4.5/4.5 and the OTRA side PMOS-heavy (3/6), for 31.7 fF.
+
+4.3 Kit cells without junction areas
+   Listed as a cell, mode_logic.sp made the kit cells inside it come from the
+   kit's plain netlists, which have no junction areas. The mode logic is now
+   a level that the benches include, so its kit cells come as extracted from
+   the kit's layout.
+
+5 Benches
+---------
+
+5.1 Loop gain sign
+   The first loop bench read a loop gain that never reached 0 dB, because
+   the current-injection ratio had its sign reversed. The returned current
+   is the probe current into the OTRA output, so Ti = i/(1 - i).

@@ -1,0 +1,180 @@
+rodotra design review
+=====================
+
+1 Scope
+-------
+
+The plan was reviewed twice before design work, by readers who had only the
+specification and the plan. Each finding below is a failing case worked
+through the plan by hand. The table gives the fix that the design carries,
+or the reason for none, and the test or run that covers the case. The state
+column says whether that test has run on the first-cut schematics.
+
+2 First review
+--------------
+
+The first review found eleven faults, and the plan was corrected for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run
+   * - 1
+     - Standard devices at ss_cold and 1.62 V: Vtn + \|Vtp\| of 1.68 to 1.80 V
+       puts every self-biased stack below threshold, Rin grows 30 times and
+       the cutoff falls below 1 MHz.
+     - serious
+     - Self-biased stacks, buffer input pairs and mid-supply switches use
+       nfet_01v8_lvt and pfet_01v8_lvt, with an overdrive sum of 0.2 V or
+       more at ss_cold.
+     - otra_block at ss_cold (rows otra_overdrive, otra_input_bias), ac at
+       ss_cold
+     - yes
+   * - 2
+     - Buffer input pairs at ss_cold: standard pairs leave 0.56 to 0.88 V
+       with neither pair on, where X and VOA sit.
+     - serious
+     - Low-threshold input pairs whose ranges overlap at ss_cold.
+     - buffer_follow from 0.35 V to VDD - 0.35 V at tt, ss_cold and ff_hot
+       (row buffer_follow_error); ac at every corner
+     - yes
+   * - 3
+     - Mid-supply switches: a standard gate at 0.81 to 1.01 V is off at
+       ss_cold; in series with R2 it moves the cutoff to 0.32 MHz.
+     - serious
+     - The input tie is a shunt at the pin end of R2, never in series;
+       low-threshold gates for the shunts and the buffer select.
+     - switch_ron from 0.3 to 1.3 V at tt, ss_cold and ff_hot (rows
+       switch_shunt_ron, switch_select_ron, switch_inject_ron, switch_x_load)
+     - yes
+   * - 4
+     - Cutoff placement: without the -40 C term of the resistor, ff_cold
+       reaches 2.62 to 2.65 MHz from the passives alone.
+     - serious
+     - Typical cutoff placed at 1.91 MHz; ac prints the passive-only cutoff
+       and the OTRA shift of its corner.
+     - ac at every corner (row cutoff)
+     - yes
+   * - 5
+     - Core current spreads about 130 times over the corners; with a loose
+       Rm·f floor the cutoff drops 5 to 13% at ss_hot and the margin falls to
+       40 deg at ff_hot.
+     - serious
+     - Rm·f and crossover windows around typical, Ro 20 to 35 kOhm; tracking
+       sizes or a header set by a bias replica.
+     - otra_block and loop at every corner; function at ss_cold and ss_hot
+     - yes, open: the loop margin is 11 deg at ss_cold and 39 deg at ss_hot
+   * - 6
+     - A probe in one half reads (T/2)/(1 + T/2), so a 27 deg loop reads
+       65 deg.
+     - serious
+     - The loop bench breaks both OTRA outputs at once, in antiphase and in
+       phase.
+     - loop at every corner; the check with halved Miller capacitors is
+       not run yet
+     - partly
+   * - 7
+     - Rm was ambiguous by a factor of 2 and Ro was missing from the model.
+     - serious
+     - Rm is the half-circuit differential transresistance; otra_block
+       drives antiphase currents. The model takes Ro.
+     - otra_block (Rm, Rin, Ro); the model bench is not built yet
+     - partly
+   * - 8
+     - VOA - VOB is (1 + R1/Rin) times the OTRA's input offset; small
+       devices reach 280 mV sigma and break the injection readings.
+     - serious
+     - Gain stated; Rin 3.5 kOhm or more; input-cell and first-stage
+       devices 12 um2 or more.
+     - offset, 40 samples at tt, rows otra_offset and inject_mismatch
+     - yes, open: 61.6 mV sigma against 40 mV
+   * - 9
+     - Noise: Rin of 1 to 3 kOhm and 70% cancellation give 130 to 220 uVrms
+       from the input cells alone.
+     - minor
+     - Rin 3.5 to 4.5 kOhm, cancellation 35% or less, gm1·Rin of 3 or more.
+     - noise at every corner (stretch row); otra_block prints the
+       cancellation (row otra_cancel)
+     - yes, open: 191 uVrms at tt
+   * - 10
+     - Above the loop crossover X falls only to about -19 dB, so a 20 to
+       100 MHz blocker is rejected by less than 20 dB.
+     - minor
+     - Buffer closed-loop bandwidth of 20 to 40 MHz; ac prints the worst
+       rejection from 10 to 100 MHz.
+     - ac at every corner, buffer_follow (row buffer_bandwidth)
+     - yes
+   * - 11
+     - A floating TM at VDD/2 with EN low draws about 50 uA in a plain
+       input inverter at ff_hot.
+     - minor
+     - TM enters only NAND gates that EN low cuts.
+     - powerdown with TM at VDD/2 through 100 kOhm; logic_leak (row
+       logic_tm_floating)
+     - yes
+
+3 Second review
+---------------
+
+The second review read the plan and the specification again and found five
+further cases. All five held for the plan as it stood.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run
+   * - 12
+     - With EN tied high through a supply ramp, a reference stuck at zero
+       current settles on its leakage and passes the start-up time row.
+     - serious
+     - The start-up needs no EN edge. The startup bench ties EN to the
+       ramping supply, and the final reference current must lie in a band
+       that only a running reference reaches.
+     - startup at every corner (rows bias_startup and bias_level)
+     - yes
+   * - 13
+     - An unstable common-mode loop of the OTRA passes every row, because
+       the differential outputs cancel it.
+     - serious
+     - loop.pm_deg is the lower of the differential and common-mode
+       margins; a common-mode loop whose gain stays below 1 counts as
+       stable and its peak is printed.
+     - loop at every corner (row filter_loop_margin)
+     - yes
+   * - 14
+     - The normal-mode mismatch run cannot see the OTRA's offset, which can
+       push VOA out of its linear range in injection mode.
+     - serious
+     - Each offset sample also reads TM = 01 and TM = 10.
+     - offset, 40 samples (rows otra_offset and inject_mismatch)
+     - yes, open: 61.6 mV sigma against 40 mV
+   * - 15
+     - With equal inputs, enable.settle_us reads near zero however slowly the
+       buffers and the OTRA start.
+     - minor
+     - A 100 mV input is applied, and the settling time is the latest of
+       OUTP - OUTN, OUTP, OUTN, VOA and VOB; the final output is checked
+       against the input.
+     - enable at every corner (rows enable_settle and enable_final)
+     - yes
+   * - 16
+     - The stock flow buffers input ports and may map TM into cells with an
+       inner inverter, which then conduct with TM floating.
+     - minor
+     - One NAND2 with EN per TM pin; the flow must keep it and must not
+       buffer the input ports. The floating-TM case is part of
+       powerdown.idd_ua.
+     - powerdown at every corner; the flow is not built yet
+     - partly
