@@ -76,8 +76,9 @@ The first review found eleven faults, and the plan was corrected for each.
      - serious
      - The loop bench breaks both OTRA outputs at once, in antiphase and in
        phase.
-     - loop at every corner; the check with halved Miller capacitors is
-       not run yet
+     - loop at every corner; a copy with the Miller capacitors halved read
+       32.7 deg against 53.0 deg (loop at tt, one run outside CI); the
+       cross-check with an OTRA-output step is not run yet
      - partly
    * - 7
      - Rm was ambiguous by a factor of 2 and Ro was missing from the model.
