@@ -38,7 +38,7 @@ pending:
 # ----------------------------------------------------------------------------
 # The first-cut block benches at the two corners that broke the plan. The
 # figures land in runs/crossings.txt, which is committed with its date.
-CROSSING_BENCHES := otra_block buffer_follow switch_ron
+CROSSING_BENCHES := otra_bias otra_block buffer_follow switch_ron
 CROSSING_CORNERS := ss_cold ff_hot
 
 crossings:

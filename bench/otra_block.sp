@@ -1,4 +1,4 @@
-* otra open loop operating point, rm, rin and ro
+* otra open loop rm, rin and ro, with its device operating point
 * ------------------------------------------------------------------------
 * Fixture
 * ------------------------------------------------------------------------
@@ -22,12 +22,6 @@ set num_threads=1
 * Operating point
 * ------------------------------------------------------------------------
 op
-let core_ua = -i(vdd)*1e6
-let vin_v = v(n)
-let margin_low = v(n) - 0.6
-let margin_high = {vdd} - 0.6 - v(n)
-let vin_margin_v = (margin_low + margin_high - abs(margin_low - margin_high))/2
-print core_ua vin_v vin_margin_v
 
 * overdrive of the input inverter stack, the lowest of the core's stacks
 let vgsn = @m.x1.xcore.xmn_inv_n.msky130_fd_pr__nfet_01v8_lvt[vgs]

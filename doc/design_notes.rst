@@ -2,8 +2,11 @@ rodotra design notes
 ====================
 
 Each entry is a failure met while the first-cut schematics were brought up,
-with its cause and the fix that the netlists now carry. Figures come from
-``signoff sim`` runs of the named bench on the schematics.
+with its cause and the fix that the netlists now carry. Every figure is from
+the schematics. Where an entry names a bench, the figure comes from a
+``signoff sim`` run of that bench. The other figures come from side runs
+while the block was designed (sweeps, slew, a 10-sample mismatch check),
+whose decks are not kept in the project.
 
 1 OTRA
 ------

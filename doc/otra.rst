@@ -30,7 +30,7 @@ typical. The OTRA lowers the cutoff by 6.6% from the passive-only value of
 
 The table below gives what the first cut reaches at typical against the
 OTRA budget. The figures come from the CI run of commit ab5f33e on the
-schematics (benches otra_block, loop and ac at tt).
+schematics (benches otra_bias, otra_block, loop and ac at tt).
 
 .. list-table::
    :header-rows: 1
@@ -120,11 +120,11 @@ value, but the loop margin falls with the core current at the slow corners.
      - 23.5 dB
 
 The block checks at ss_cold and ff_hot are recorded in runs/crossings.txt
-(``make crossings``). The core draws 159 uA at ss_cold and 1.12 mA at ff_hot,
-seven times apart. Rin moves from 6.48 to 3.47 kOhm, Ro from 80 to 17 kOhm
+(``make crossings``). The core draws 157 uA at ss_cold and 1.12 mA at ff_hot,
+seven times apart (otra_bias, from a transient). Rin moves from 6.48 to 3.47 kOhm, Ro from 80 to 17 kOhm
 and Rm·f from 4.4e12 to 1.5e12 Ohm·Hz, all outside the windows that the
 budget sets around typical. The overdrive sum of the input stack is 0.39 V
-at ss_cold against 0.2 V, and the input nodes sit at 0.77 V and 1.08 V,
+at ss_cold against 0.2 V, and the input nodes sit at 0.76 V and 1.09 V,
 inside 0.6 V to VDD - 0.6 V.
 
 4 Open items
