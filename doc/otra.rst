@@ -29,7 +29,7 @@ typical. The OTRA lowers the cutoff by 6.6% from the passive-only value of
 2.05 MHz.
 
 The table below gives what the first cut reaches at typical against the
-OTRA budget. The figures come from the CI run of commit ab5f33e on the
+OTRA budget. The figures come from the CI run of commit 5a8eb25 on the
 schematics (benches otra_bias, otra_block, loop and ac at tt).
 
 .. list-table::

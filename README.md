@@ -29,7 +29,7 @@ to the same input. The buffers follow X to the pins.
 ## 2 Results
 
 The table below is the specification part of the spec table of the CI run
-of commit ab5f33e (`.ci/run` in a clean clone, 2026-12-25). Every figure
+of commit 5a8eb25 (`.ci/run` in a clean clone, 2026-12-25). Every figure
 comes from the schematics at the five corners, with junction areas and
 estimated wire loads. No layout is drawn yet. The project's own rows on the
 blocks are in signoff/rodotra.toml and in the same run's table.
