@@ -3,6 +3,6 @@
 * ------------------------------------------------------------------------
 .subckt res_unit a b vss
 
-* 26.6 kOhm at typical; the length places the cutoff at 1.91 MHz
-xr  a  b  vss  sky130_fd_pr__res_high_po  w=1  l=80.6
+* 27.1 kOhm at typical; the length places the cutoff at 1.91 MHz
+xr  a  b  vss  sky130_fd_pr__res_high_po  w=1  l=82.1
 .ends res_unit
