@@ -1,12 +1,13 @@
 rodotra design notes
 ====================
 
-Each entry is a failure met while the first-cut schematics were brought up,
-with its cause and the fix that the netlists now carry. Every figure is from
-the schematics. Where an entry names a bench, the figure comes from a
-``signoff sim`` run of that bench. The other figures come from side runs
-while the block was designed (sweeps, slew, a 10-sample mismatch check),
-whose decks are not kept in the project.
+Each entry is a failure met while the schematics were brought up and taken
+over the corners, with its cause and the fix that the netlists now carry.
+Every figure is from the schematics. Where an entry names a bench, the
+figure comes from a ``signoff sim`` run of that bench. The other figures
+come from side runs while the block was designed (sweeps, slew, mismatch
+fixtures, one block scaled at a time), whose decks are not kept in the
+project.
 
 1 OTRA
 ------
@@ -29,9 +30,9 @@ whose decks are not kept in the project.
    Input-cell devices of 12 um2 each would put about 1.3 pF on each input
    node, a pole near 25 MHz against a 45 to 60 MHz crossover. The cells use
    minimum-width long devices and the inverter pair is shorter, which leaves
-   about 0.4 pF on the node. The price is the OTRA's offset: 61.6 mV sigma at
-   VOA - VOB over 40 samples (offset, tt) against the 40 mV budget, which
-   stays open.
+   about 0.4 pF on the node. The price was the OTRA's offset, 61.6 mV sigma
+   at VOA - VOB over 40 samples (offset, tt) against the 40 mV budget, which
+   entry 1.7 takes up.
 
 1.4 First-stage output below the next trip point
    With 7 um loads the first stage settled at 0.76 V, below the trip point
@@ -40,6 +41,40 @@ whose decks are not kept in the project.
 1.5 Header drop
    A 60 um header dropped 31 mV at 0.6 mA, which the self-biased stacks take
    out of their overdrive. The header is 120 um wide.
+
+1.6 Loop margin at the slow corners
+   The self-biased core drew 157 uA at ss_cold against 596 uA at tt, and the
+   filter loop's margin fell to 11.0 deg there (39.1 deg at ss_hot). Side runs
+   of the loop and ac benches that doubled one stage's widths at a time
+   located the cause. Doubling stage 1 or stage 3 alone raised the crossover
+   and left the loop unstable at ss_cold (-50 and -43 deg), and doubling the
+   input cells cut the crossover to 15 MHz. Doubling stage 2 alone gave
+   61 deg, so the split pole of the Miller stage, which follows gm2, was the
+   one that fell below the crossover at low current. A bias that sets the
+   core current cannot help there, because at ss_cold the core is already
+   below any useful set current with the header fully on. The fix holds the
+   loop at the lowest current instead. Stage 2 is three times wider
+   (620 uS at tt), stage 3 twice as wide with 30% longer channels, and the
+   Miller resistor is 5 kOhm, which puts the zero in the left half plane
+   near 35 MHz. The margin is 67.9 deg at ss_cold and 71.5 deg at tt
+   (loop, commit 14e41e0).
+
+1.7 OTRA offset
+   At VOA - VOB the input-referred offset is multiplied by 1 + R1/Rin, about
+   14. Side runs of a 40-sample mismatch fixture (otra_bias with the output
+   difference printed), each with one device group made 16 times larger,
+   split the 64.5 mV sigma of the first cut as follows: inverter-pair PMOS
+   41 mV, first-stage PMOS loads 35 mV, inverter-pair NMOS 21 mV,
+   first-stage NMOS 20 mV and the class-AB cells about 21 mV. The PMOS lead
+   because their Avt is twice the NMOS one. The inverter pair and the
+   stage-1 loads now have four times their area and the cells twice, at the
+   same W/L, which the margin of entry 1.6 pays for. The offset bench gives
+   34.7 mV sigma over 40 samples (commit 14e41e0).
+
+1.8 Cutoff moved with the OTRA
+   The stronger OTRA shifts the cutoff by -4.9% at tt against -6.6% before,
+   and the cutoff rose to 1.945 MHz. The resistor unit is 82.1 um long
+   (27.1 kOhm), which brings it back to 1.912 MHz.
 
 2 Output buffer
 ---------------
