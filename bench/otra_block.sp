@@ -15,6 +15,19 @@ iinn  0    n    dc 0 ac 1
 iinp  0    p    dc 0 ac 1 180
 iout  0    voa  dc 0 ac 0
 
+* ------------------------------------------------------------------------
+* Threshold replicas
+* ------------------------------------------------------------------------
+* Copies of the input inverter pair whose terminals follow the core's
+* through unity-gain sources, so their threshold is read at the core's
+* operating point without loading it. Device numbers change once the core
+* is extracted, so the core's own devices are not probed.
+ern_g  rn_g  0  n      0  1
+ern_s  rn_s  0  x1.bes 0  1
+erp_s  rp_s  0  x1.top 0  1
+xrn    rn_g  rn_g  rn_s  rn_s  sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=3.0  ad=0.928 as=0.928 pd=6.98  ps=6.98
+xrp    rn_g  rn_g  rp_s  rp_s  sky130_fd_pr__pfet_01v8_lvt  w=8.6  l=1.6  ad=2.494 as=2.494 pd=17.78 ps=17.78
+
 .control
 set num_threads=1
 
@@ -24,19 +37,12 @@ set num_threads=1
 op
 
 * overdrive of the input inverter stack, the lowest of the core's stacks
-let vgsn = @m.x1.xcore.xmn_inv_n.msky130_fd_pr__nfet_01v8_lvt[vgs]
-let vthn = @m.x1.xcore.xmn_inv_n.msky130_fd_pr__nfet_01v8_lvt[vth]
-let vsgp = @m.x1.xcore.xmp_inv_n.msky130_fd_pr__pfet_01v8_lvt[vgs]
-let vthp = abs(@m.x1.xcore.xmp_inv_n.msky130_fd_pr__pfet_01v8_lvt[vth])
-let overdrive_v = abs(vgsn) + abs(vsgp) - vthn - vthp
+let vgsn = v(n) - v(x1.bes)
+let vsgp = v(x1.top) - v(n)
+let vthn = @m.xrn.msky130_fd_pr__nfet_01v8_lvt[vth]
+let vthp = abs(@m.xrp.msky130_fd_pr__pfet_01v8_lvt[vth])
+let overdrive_v = vgsn + vsgp - vthn - vthp
 print overdrive_v
-
-* share of the diode conductance that the cross-connected mirrors cancel
-let g_inv = @m.x1.xcore.xmn_inv_n.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.x1.xcore.xmp_inv_n.msky130_fd_pr__pfet_01v8_lvt[gm]
-let g_mir = @m.x1.xcore.xmn_mir0_p.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.x1.xcore.xmp_mir0_p.msky130_fd_pr__pfet_01v8_lvt[gm]
-let g_dio = @m.x1.xcore.xmn_dio0_n.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.x1.xcore.xmp_dio0_n.msky130_fd_pr__pfet_01v8_lvt[gm]
-let cancel_pct = 100*4*g_mir/(g_inv + 4*g_dio)
-print cancel_pct
 
 * ------------------------------------------------------------------------
 * Transresistance and input resistance, antiphase input currents
@@ -52,6 +58,19 @@ let rm_mohm = rm_ohm/1e6
 let rin_kohm = rin_ohm/1e3
 let rmf_thz = rm_ohm*f3_hz/1e12
 print rm_mohm rin_kohm rmf_thz
+
+* ------------------------------------------------------------------------
+* Cancellation by the cross-connected cells
+* ------------------------------------------------------------------------
+* The cells of one input subtract from the other input's conductance for a
+* differential signal and add to it for the common mode, so the share that
+* they cancel is (Rdm - Rcm)/(Rdm + Rcm).
+alter iinp acphase=0
+ac dec 20 100 1e9
+let rcm = mag(v(n))
+meas ac rcm_ohm find rcm at=1e5
+let cancel_pct = 100*(ac1.rin_ohm - rcm_ohm)/(ac1.rin_ohm + rcm_ohm)
+print cancel_pct
 
 * ------------------------------------------------------------------------
 * Output resistance
