@@ -24,6 +24,6 @@ xmn_ftr1  bes  en   vss  vss  sky130_fd_pr__nfet_01v8  w=20  l=0.15  ad=5.8  as=
 * Rail decoupling
 * ------------------------------------------------------------------------
 * 200 um2 of gate, about 1.6 pF from top to bes
-xmn_dec0  bes  top  bes  bes  sky130_fd_pr__nfet_01v8  w=20  l=5  ad=5.8  as=5.8  pd=40.58 ps=40.58
-xmn_dec1  bes  top  bes  bes  sky130_fd_pr__nfet_01v8  w=20  l=5  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xmn_dec0  bes  top  bes  vss  sky130_fd_pr__nfet_01v8  w=20  l=5  ad=5.8  as=5.8  pd=40.58 ps=40.58
+xmn_dec1  bes  top  bes  vss  sky130_fd_pr__nfet_01v8  w=20  l=5  ad=5.8  as=5.8  pd=40.58 ps=40.58
 .ends otra_gate
