@@ -5,7 +5,9 @@ rodotra design review
 -------
 
 The plan was reviewed twice before design work, by readers who had only the
-specification and the plan. Each finding below is a failing case worked
+specification and the plan. The change that took the OTRA over the corners
+was reviewed once more, by a reader who had the specification, the plan and
+a page on the changed design with its netlists and figures. Each finding below is a failing case worked
 through the plan by hand. The table gives the fix that the design carries,
 or the reason for none, and the test or run that covers the case. The state
 column says whether that test has run on the first-cut schematics.
@@ -94,7 +96,7 @@ The first review found eleven faults, and the plan was corrected for each.
      - Gain stated; Rin 3.5 kOhm or more; input-cell and first-stage
        devices 12 um2 or more.
      - offset, 40 samples at tt, rows otra_offset and inject_mismatch
-     - yes, open: 61.6 mV sigma against 40 mV
+     - yes, met after the corner change: 34.7 mV sigma
    * - 9
      - Noise: Rin of 1 to 3 kOhm and 70% cancellation give 130 to 220 uVrms
        from the input cells alone.
@@ -160,7 +162,7 @@ further cases. All five held for the plan as it stood.
      - serious
      - Each offset sample also reads TM = 01 and TM = 10.
      - offset, 40 samples (rows otra_offset and inject_mismatch)
-     - yes, open: 61.6 mV sigma against 40 mV
+     - yes, met after the corner change: 34.7 mV sigma
    * - 15
      - With equal inputs, enable.settle_us reads near zero however slowly the
        buffers and the OTRA start.
@@ -179,3 +181,59 @@ further cases. All five held for the plan as it stood.
        powerdown.idd_ua.
      - powerdown at every corner; the flow is not built yet
      - partly
+
+4 Review of the corner change
+-----------------------------
+
+The reader worked headroom at ss_cold, the common-mode loop, start-up from a
+ramp with EN tied to the supply, class-AB current peaks on the core supply
+and the supply current at ff_hot, with its own ngspice fixtures on the kit
+models and stand-ins for the blocks outside the OTRA. Headroom (thinnest
+stack 0.226 V at ss_cold, stage 3), the common-mode loop (peak -21.7 to
+-29.2 dB), start-up and the current peaks (8.5% and 1.1 mV of core-rail
+droop at ss_cold for a full-rail input step) came out sound. Three faults
+were reported.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run
+   * - 17
+     - The self-biased core draws 1.9 to 2.1 mA at ff_hot (1.98 V, 85 C), so
+       the whole filter draws about 2.7 mA there, above the 2.5 mA that the
+       specification sets at typical.
+     - minor
+     - None in the circuit. A cap from the bias reference cannot act at
+       ff_hot without acting at tt, because the reference current itself is
+       1.5 times its typical value there (bias_block). The maximum is stated
+       in the datasheet and held by the row supply_max.
+     - supply at every corner (row supply_max)
+     - yes
+   * - 18
+     - The plan's OTRA windows are missed at the corners: crossover 35.9 to
+       148.9 MHz against 71.7 MHz at tt, Rm·f +72% at ss_cold, Ro 15 to
+       70 kOhm. The slowest crossing (ss, 27 C, low RC) keeps 48.8 deg.
+     - minor
+     - The windows stood for the OTRA's share of the cutoff and for the
+       margin, which are judged directly. The shift stays within -4.6 to
+       -6.4% against -4.9% at tt, and the margin is 67.9 deg or more at the
+       five corners. The windows stay at tt only (rows otra_rmf, otra_ro,
+       filter_crossover).
+     - ac and loop at the five corners and the crossings
+     - yes
+   * - 19
+     - Every core NMOS has its body on the footed rail bes, which in SKY130
+       is the substrate, so the drawn core would short bes to vss and fail
+       LVS.
+     - minor
+     - The core NMOS bodies and the decoupling devices are on vss, and the
+       sources on bes. The core current moves by under 1%.
+     - LVS of the drawn core
+     - no, the core is not drawn yet
+
