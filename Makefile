@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function test pending crossings
+.PHONY: function layout picture test pending crossings
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
@@ -14,9 +14,18 @@ function:
 	$(SIGNOFF) sim signoff/rodotra.toml function --corner tt
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+layout:
+	$(PYTHON) layout/otra_core.py
+
+picture: layout
+	$(PYTHON) layout/otra_core_picture.py
+
+# ----------------------------------------------------------------------------
 # Tests, as CI runs them
 # ----------------------------------------------------------------------------
-test:
+test: layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -107,13 +107,4 @@ xmn_3b_o   voa  h1   bes  bes  sky130_fd_pr__nfet_01v8_lvt  w=0.9  l=0.18 ad=0.2
 xmp_3b_d   d3b  d3b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=3.0  l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 xmp_3b_o   voa  d3b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=3.0  l=0.35 ad=0.87  as=0.87  pd=6.58  ps=6.58
 
-* estimated wire load
-cw_n    n    bes  15f
-cw_p    p    bes  15f
-cw_g1   g1   bes  5f
-cw_g2   g2   bes  5f
-cw_h1   h1   bes  5f
-cw_h2   h2   bes  5f
-cw_voa  voa  bes  10f
-cw_vob  vob  bes  10f
 .ends otra_core
