@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # otra_core.py   OTRA core layout, drawn with klayout.db
 # ----------------------------------------------------------------------------
+import math
 import os
 import re
 import sys
@@ -17,8 +18,9 @@ PORTS   = ["top", "bes", "n", "p", "voa", "vob", "g1", "g2", "h1", "h2"]
 # Placement
 # ----------------------------------------------------------------------------
 # Fingers are listed left to right without the xmn_ or xmp_ prefix. A device
-# listed k times is drawn as k fingers of W/k, and a dummy is added at each
-# end of the row. A row sits centred in its column or span of columns.
+# listed k times is drawn as k fingers of W/k, each repeated in place where
+# that would be wider than FINGER_MAX, and a dummy is added at each end of
+# the row. A row sits centred in its column or span of columns.
 ROWS = [
     # name    line  columns  fingers
     ("ab_p",  0,    "0",     "dio0_n mir0_p mir0_n dio0_p dio1_p mir1_n mir1_p dio1_n "
@@ -85,6 +87,7 @@ RING_GAP    = 0.60
 ROW_GAP     = 1.00
 LINE_GAP    = 0.80
 MIN_WIDTH   = 0.42
+FINGER_MAX  = 5.0     # widest finger, keeps every diffusion near its ring
 
 
 def snap(value):
@@ -105,7 +108,7 @@ def read_devices(path):
         params = dict(t.lower().split("=") for t in tokens[6:] if "=" in t)
         devices[tokens[0].lower()] = {
             "d": tokens[1], "g": tokens[2], "s": tokens[3], "b": tokens[4],
-            "w": float(params["w"]), "l": float(params["l"]),
+            "model": tokens[5], "w": float(params["w"]), "l": float(params["l"]),
         }
     return devices
 
@@ -168,11 +171,15 @@ def build_row(name, line, columns, sequence, devices):
     row = Row(name, line, columns)
     prefix = "xm%s_" % row.kind
     names = [prefix + token for token in sequence.split()]
+    widest = max(devices[n]["w"] / names.count(n) for n in names)
+    names = [n for n in names for _ in range(math.ceil(widest / FINGER_MAX - 1e-6))]
     fingers = []
     for n in names:
         w = snap(devices[n]["w"] / names.count(n))
         if w < MIN_WIDTH:
             sys.exit("%s: finger of %s is %.3f um wide, under %.2f" % (name, n, w, MIN_WIDTH))
+        if not devices[n]["model"].endswith("_lvt"):
+            sys.exit("%s: %s is not a low-threshold device, and every row is drawn with lvtn" % (name, n))
         fingers.append(dict(devices[n], name=n, w=w))
     rail = row.rail = fingers[0]["b"]
     fingers = ([dict(fingers[0], name="dummy", d=rail, g=rail, s=rail)] + fingers
