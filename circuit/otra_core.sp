@@ -112,13 +112,4 @@ xmn_3b_o   voa  h1   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0
 xmp_3b_d   d3b  d3b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=6.0   l=0.45  ad=1.74   as=1.74   pd=12.58 ps=12.58
 xmp_3b_o   voa  d3b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=6.0   l=0.45  ad=1.74   as=1.74   pd=12.58 ps=12.58
 
-* estimated wire load
-cw_n    n    bes  15f
-cw_p    p    bes  15f
-cw_g1   g1   bes  5f
-cw_g2   g2   bes  5f
-cw_h1   h1   bes  5f
-cw_h2   h2   bes  5f
-cw_voa  voa  bes  10f
-cw_vob  vob  bes  10f
 .ends otra_core
