@@ -7,9 +7,9 @@
 * each core output and the network, so the loop gain follows from
 * Middlebrook's two injections. Both halves are driven together, in
 * antiphase for the differential loop and in phase for the common mode.
-.subckt otra vdd vss en enb n p voa vob
-xgate  vdd  vss  en   enb  top  bes       otra_gate
-xcore  top  bes  vss  n    p    voa_c  vob_c  g1  g2  h1  h2  otra_core
+.subckt otra vdd vss enb n p voa vob
+xgate  vdd  vss  enb  top                 otra_gate
+xcore  top  vss  n    p    voa_c  vob_c  g1  g2  h1  h2  otra_core
 xcomp  g1   g2   h1   h2   vss            otra_comp
 vza    voa  voa_c  dc 0 ac 0
 vzb    vob  vob_c  dc 0 ac 0

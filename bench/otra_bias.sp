@@ -6,9 +6,8 @@
 * filter, so the core sits at the operating point that it has in use.
 .include circuit/otra.sp
 vdd   vdd  0  {vdd}
-ven   en   0  {vdd}
 venb  enb  0  0
-x1    vdd  0  en  enb  n  p  voa  vob  otra
+x1    vdd  0  enb  n  p  voa  vob  otra
 r1a   voa  n  53k
 r1b   vob  p  53k
 

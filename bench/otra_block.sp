@@ -1,4 +1,4 @@
-* otra open loop rm, rin and ro, with its device operating point
+* otra open loop rm, rin and ro, with its input stack overdrive
 * ------------------------------------------------------------------------
 * Fixture
 * ------------------------------------------------------------------------
@@ -6,9 +6,8 @@
 * self-biased level; from 1 Hz up the OTRA runs open loop.
 .include circuit/otra.sp
 vdd   vdd  0  {vdd}
-ven   en   0  {vdd}
 venb  enb  0  0
-x1    vdd  0  en  enb  n  p  voa  vob  otra
+x1    vdd  0  enb  n  p  voa  vob  otra
 lfa   voa  n  1e9
 lfb   vob  p  1e9
 iinn  0    n    dc 0 ac 1
@@ -23,9 +22,8 @@ iout  0    voa  dc 0 ac 0
 * operating point without loading it. Device numbers change once the core
 * is extracted, so the core's own devices are not probed.
 ern_g  rn_g  0  n      0  1
-ern_s  rn_s  0  x1.bes 0  1
 erp_s  rp_s  0  x1.top 0  1
-xrn    rn_g  rn_g  rn_s  0     sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=3.0  ad=0.928 as=0.928 pd=6.98  ps=6.98
+xrn    rn_g  rn_g  0     0     sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=3.0  ad=0.928 as=0.928 pd=6.98  ps=6.98
 xrp    rn_g  rn_g  rp_s  rp_s  sky130_fd_pr__pfet_01v8_lvt  w=8.6  l=1.6  ad=2.494 as=2.494 pd=17.78 ps=17.78
 
 .control
@@ -37,7 +35,7 @@ set num_threads=1
 op
 
 * overdrive of the input inverter stack, the lowest of the core's stacks
-let vgsn = v(n) - v(x1.bes)
+let vgsn = v(n)
 let vsgp = v(x1.top) - v(n)
 let vthn = @m.xrn.msky130_fd_pr__nfet_01v8_lvt[vth]
 let vthp = abs(@m.xrp.msky130_fd_pr__pfet_01v8_lvt[vth])

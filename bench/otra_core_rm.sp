@@ -8,9 +8,8 @@
 .include circuit/otra_comp.sp
 .include circuit/otra.sp
 vdd   vdd  0  {vdd}
-ven   en   0  {vdd}
 venb  enb  0  0
-x1    vdd  0  en  enb  n  p  voa  vob  otra
+x1    vdd  0  enb  n  p  voa  vob  otra
 lfa   voa  n  1e9
 lfb   vob  p  1e9
 iinn  0    n    dc 0 ac 1

@@ -1,83 +1,82 @@
 * ------------------------------------------------------------------------
 * otra_core.sp   differential OTRA core, self-biased class AB
 * ------------------------------------------------------------------------
-.subckt otra_core top bes vss n p voa vob g1 g2 h1 h2
+.subckt otra_core top vss n p voa vob g1 g2 h1 h2
 
 * ------------------------------------------------------------------------
 * Input node n
 * ------------------------------------------------------------------------
-* NMOS bodies are the substrate (vss); sources return to the footed bes.
 * Every device of the input stacks sits at the same trip point, so each
 * stack carries its current with no tail source. Rin is set by the sum of
 * the diode conductances less what the cross-connected mirrors cancel.
 
 * wide inverter pair: 240 uS of the 315 uS diode conductance
 * 9.6 and 13.8 um2, since its PMOS led the OTRA offset
-xmn_inv_n   n  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.2   l=3.0   ad=0.928  as=0.928  pd=6.98  ps=6.98
+xmn_inv_n   n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.2   l=3.0   ad=0.928  as=0.928  pd=6.98  ps=6.98
 xmp_inv_n   n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=8.6   l=1.6   ad=2.494  as=2.494  pd=17.78 ps=17.78
 
 * class AB cells, diode at n, mirror into p
 * 2 uA each; four cells cancel 24% of the diode conductance at p
 * narrow and long to keep the capacitance on n low
-xmn_dio0_n  n  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_dio0_n  n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_dio0_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn_mir0_n  p  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_mir0_n  p  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_mir0_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-xmn_dio1_n  n  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_dio1_n  n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_dio1_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn_mir1_n  p  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_mir1_n  p  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_mir1_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-xmn_dio2_n  n  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_dio2_n  n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_dio2_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn_mir2_n  p  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_mir2_n  p  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_mir2_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-xmn_dio3_n  n  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_dio3_n  n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_dio3_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn_mir3_n  p  n  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_mir3_n  p  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_mir3_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * ------------------------------------------------------------------------
 * Input node p
 * ------------------------------------------------------------------------
-xmn_inv_p   p  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.2   l=3.0   ad=0.928  as=0.928  pd=6.98  ps=6.98
+xmn_inv_p   p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.2   l=3.0   ad=0.928  as=0.928  pd=6.98  ps=6.98
 xmp_inv_p   p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=8.6   l=1.6   ad=2.494  as=2.494  pd=17.78 ps=17.78
 
-xmn_dio0_p  p  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_dio0_p  p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_dio0_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn_mir0_p  n  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_mir0_p  n  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_mir0_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-xmn_dio1_p  p  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_dio1_p  p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_dio1_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn_mir1_p  n  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_mir1_p  n  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_mir1_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-xmn_dio2_p  p  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_dio2_p  p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_dio2_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn_mir2_p  n  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_mir2_p  n  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_mir2_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
-xmn_dio3_p  p  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_dio3_p  p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_dio3_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
-xmn_mir3_p  n  p  bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
+xmn_mir3_p  n  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
 xmp_mir3_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
 
 * ------------------------------------------------------------------------
 * First gain stage, g1 = +A1 (n - p), g2 = -A1 (n - p)
 * ------------------------------------------------------------------------
 * 30 uA a branch, 133 uS; 19.5 um2 inputs for matching, long L for gain
-xmn_1a_d   d1a  n    bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
-xmn_1a_o   g1   p    bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
+xmn_1a_d   d1a  n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
+xmn_1a_o   g1   p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
 * load ratio puts g near the next stage's trip point; 61 um2 each, since
 * the loads' mismatch reaches the output at 14 times
 xmp_1a_d   d1a  d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5.22   as=5.22   pd=36.58 ps=36.58
 xmp_1a_o   g1   d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5.22   as=5.22   pd=36.58 ps=36.58
 
-xmn_1b_d   d1b  p    bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
-xmn_1b_o   g2   n    bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
+xmn_1b_d   d1b  p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
+xmn_1b_o   g2   n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
 xmp_1b_d   d1b  d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5.22   as=5.22   pd=36.58 ps=36.58
 xmp_1b_o   g2   d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5.22   as=5.22   pd=36.58 ps=36.58
 
@@ -86,13 +85,13 @@ xmp_1b_o   g2   d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5
 * ------------------------------------------------------------------------
 * 110 uA a branch, 620 uS. The split pole follows this gm, and it must
 * stay above the crossover at ss_cold, where the core current is a quarter.
-xmn_2a_d   d2a  g1   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=1.0   ad=2.175  as=2.175  pd=15.58 ps=15.58
-xmn_2a_o   h1   g2   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=1.0   ad=2.175  as=2.175  pd=15.58 ps=15.58
+xmn_2a_d   d2a  g1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=1.0   ad=2.175  as=2.175  pd=15.58 ps=15.58
+xmn_2a_o   h1   g2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=1.0   ad=2.175  as=2.175  pd=15.58 ps=15.58
 xmp_2a_d   d2a  d2a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=21.0  l=1.0   ad=6.09   as=6.09   pd=42.58 ps=42.58
 xmp_2a_o   h1   d2a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=21.0  l=1.0   ad=6.09   as=6.09   pd=42.58 ps=42.58
 
-xmn_2b_d   d2b  g2   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=1.0   ad=2.175  as=2.175  pd=15.58 ps=15.58
-xmn_2b_o   h2   g1   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=1.0   ad=2.175  as=2.175  pd=15.58 ps=15.58
+xmn_2b_d   d2b  g2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=1.0   ad=2.175  as=2.175  pd=15.58 ps=15.58
+xmn_2b_o   h2   g1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=1.0   ad=2.175  as=2.175  pd=15.58 ps=15.58
 xmp_2b_d   d2b  d2b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=21.0  l=1.0   ad=6.09   as=6.09   pd=42.58 ps=42.58
 xmp_2b_o   h2   d2b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=21.0  l=1.0   ad=6.09   as=6.09   pd=42.58 ps=42.58
 
@@ -102,13 +101,13 @@ xmp_2b_o   h2   d2b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=21.0  l=1.0   ad=6
 * 87 uA a branch. Short channels set Ro near 26 kOhm, which isolates C2
 * from the input.
 * voa is the output that falls when current enters n.
-xmn_3a_d   d3a  h1   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0.522  as=0.522  pd=4.18  ps=4.18
-xmn_3a_o   vob  h2   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0.522  as=0.522  pd=4.18  ps=4.18
+xmn_3a_d   d3a  h1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0.522  as=0.522  pd=4.18  ps=4.18
+xmn_3a_o   vob  h2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0.522  as=0.522  pd=4.18  ps=4.18
 xmp_3a_d   d3a  d3a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=6.0   l=0.45  ad=1.74   as=1.74   pd=12.58 ps=12.58
 xmp_3a_o   vob  d3a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=6.0   l=0.45  ad=1.74   as=1.74   pd=12.58 ps=12.58
 
-xmn_3b_d   d3b  h2   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0.522  as=0.522  pd=4.18  ps=4.18
-xmn_3b_o   voa  h1   bes  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0.522  as=0.522  pd=4.18  ps=4.18
+xmn_3b_d   d3b  h2   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0.522  as=0.522  pd=4.18  ps=4.18
+xmn_3b_o   voa  h1   vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.8   l=0.23  ad=0.522  as=0.522  pd=4.18  ps=4.18
 xmp_3b_d   d3b  d3b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=6.0   l=0.45  ad=1.74   as=1.74   pd=12.58 ps=12.58
 xmp_3b_o   voa  d3b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=6.0   l=0.45  ad=1.74   as=1.74   pd=12.58 ps=12.58
 

@@ -12,7 +12,7 @@ xbias   vdd vss ena enb ib_bufp ib_bufn ib_src         bias_ref
 * ------------------------------------------------------------------------
 * OTRA
 * ------------------------------------------------------------------------
-xotra   vdd vss ena enb n p voa vob                    otra
+xotra   vdd vss enb n p voa vob                        otra
 
 * ------------------------------------------------------------------------
 * Passive network

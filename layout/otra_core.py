@@ -12,7 +12,7 @@ ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 NETLIST = os.path.join(ROOT, "circuit", "otra_core.sp")
 OUTPUT  = os.path.join(ROOT, "build", "gds", "otra_core.gds")
 CELL    = "otra_core"
-PORTS   = ["top", "bes", "n", "p", "voa", "vob", "g1", "g2", "h1", "h2"]
+PORTS   = ["top", "vss", "n", "p", "voa", "vob", "g1", "g2", "h1", "h2"]
 
 # ----------------------------------------------------------------------------
 # Placement
@@ -514,7 +514,7 @@ def main():
 
     # port labels
     for net in PORTS:
-        if net in ("top", "bes"):
+        if net in ("top", "vss"):
             box = rings["p" if net == "top" else "n"]
             y = box[3] - RING_W / 2 if net == "top" else box[1] + RING_W / 2
             canvas.label("met1", net, (box[0] + box[2]) / 2, y)
