@@ -76,6 +76,15 @@ project.
    and the cutoff rose to 1.945 MHz. The resistor unit is 82.1 um long
    (27.1 kOhm), which brings it back to 1.912 MHz.
 
+1.9 Core NMOS bodies on the footed rail
+   The core's NMOS had their bodies on the footer's switched rail, which in
+   SKY130 is the substrate, so a drawn core would have shorted that rail to
+   vss through its guard ring. The footer is gone and the core's NMOS sit
+   on vss with the substrate as body. The footer's stacking had held the
+   power-down leakage down, and with a standard-threshold header alone
+   powerdown read 1.89 uA at ff_hot against 2 uA. The header is
+   pfet_01v8_hvt, and powerdown reads 0.090 uA there.
+
 2 Output buffer
 ---------------
 

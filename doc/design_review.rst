@@ -232,8 +232,10 @@ were reported.
        is the substrate, so the drawn core would short bes to vss and fail
        LVS.
      - minor
-     - The core NMOS bodies and the decoupling devices are on vss, and the
-       sources on bes. The core current moves by under 1%.
-     - LVS of the drawn core
-     - no, the core is not drawn yet
+     - The footer is dropped, so the core's NMOS have source and body on
+       vss. The header alone gates the core and is a high-threshold device
+       to hold the power-down leakage (0.090 uA at ff_hot).
+     - LVS of the drawn core (signoff/otra_core.toml); powerdown at every
+       corner
+     - yes
 
