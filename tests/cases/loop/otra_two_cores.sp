@@ -1,0 +1,9 @@
+* ------------------------------------------------------------------------
+* otra_two_cores.sp   OTRA wrapper with a second core
+* ------------------------------------------------------------------------
+.subckt otra vdd vss en enb n p voa vob
+xgate  vdd  vss  en   enb  top  bes       otra_gate
+xcore  top  bes  n    p    voa  vob  g1  g2  h1  h2  otra_core
+xspare top  bes  n    p    voa  vob  g1  g2  h1  h2  otra_core
+xcomp  g1   g2   h1   h2   vss            otra_comp
+.ends otra
