@@ -34,18 +34,47 @@ pending:
 	@cat signoff/pending
 
 # ----------------------------------------------------------------------------
-# Block checks at the crossings, recorded outside CI
+# Crossings of the specification's ranges, recorded outside CI
 # ----------------------------------------------------------------------------
-# The first-cut block benches at the two corners that broke the plan. The
-# figures land in runs/crossings.txt, which is committed with its date.
-CROSSING_BENCHES := otra_bias otra_block buffer_follow switch_ron
-CROSSING_CORNERS := ss_cold ff_hot
+# Each block's shortest bench and the filter's loop and ac benches at the
+# corners that the five CI corners miss, plus ss_cold. Every run has its own
+# --out folder, so the runs can share the machine. The figures, the rows and
+# every crash land in runs/crossings.txt, which is committed.
+CROSSING_CONFIG  := runs/crossings.toml
+CROSSING_BENCHES := otra_bias otra_block buffer_follow buffer_loop source_loop \
+                    bias_block switch_ron logic_leak loop ac
+CROSSING_CORNERS := ss_cold ff_hot_low_vdd ss_low_rc ff_high_rc
+CROSSING_JOBS    ?= 3
+CROSSING_DIR     := build/crossings
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),\
+                      $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(bench)@$(corner).log))
+FIGURE_LINE      := ^[^ :]+ [^ :]+( [^ :]+)?: [A-Za-z0-9_]+=[^ ,]+(, [A-Za-z0-9_]+=[^ ,]+)*$$
 
 crossings:
-	@mkdir -p runs
-	@{ date -u '+run of %Y-%m-%d %H:%M UTC, schematics'; \
+	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
+	@commit=$$(git describe --always --dirty); \
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_RUNS); \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, schematics"; \
+	  echo "configuration $(CROSSING_CONFIG), signoff sim of each bench at each corner"; \
 	  for corner in $(CROSSING_CORNERS); do \
+	    echo; echo "---- $$corner"; \
 	    for bench in $(CROSSING_BENCHES); do \
-	      $(SIGNOFF) sim signoff/rodotra.toml $$bench --corner $$corner | grep "^$$bench" || echo "$$bench $$corner: failed"; \
+	      log=$(CROSSING_DIR)/$$bench@$$corner.log; \
+	      if grep -Eq '$(FIGURE_LINE)' $$log; then \
+	        grep -E '$(FIGURE_LINE)' $$log; \
+	        grep '^row ' $$log | sed 's/^/    /'; \
+	      else \
+	        echo "$$bench $$corner: crashed ($$(tail -n 1 $$log))"; \
+	        grep -v '^exit ' $$log | sed 's/^/    /'; \
+	      fi; \
 	    done; \
-	  done; } | tee runs/crossings.txt
+	  done; } > runs/crossings.txt
+	@cat runs/crossings.txt
+
+$(CROSSING_DIR)/%.log:
+	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --out $(CROSSING_DIR)/$* \
+	  > $@.part 2>&1; \
+	echo "exit $$?" >> $@.part; \
+	grep -v '^Not a sign-off' $@.part > $@; rm -f $@.part; \
+	echo "$$bench $$corner done"

@@ -5,9 +5,10 @@
 .include circuit/otra.sp
 .include circuit/mode_logic.sp
 .include circuit/rodotra.sp
+.param vcm_offset = 0
 vdd    vdd   0  {vdd}
-vsp    sp    0  dc {vdd/2} ac 0.5
-vsn    sn    0  dc {vdd/2} ac 0.5 180
+vsp    sp    0  dc {vdd/2 + vcm_offset} ac 0.5
+vsn    sn    0  dc {vdd/2 + vcm_offset} ac 0.5 180
 rsp    sp    inp   100
 rsn    sn    inn   100
 ven    en_s  0  {vdd}
@@ -25,8 +26,8 @@ cln    outn  0  2p
 * The kit's units and capacitors of the same corner, the 100 Ohm source
 * and 100 fF on x, around an ideal OTRA: its inputs are held at mid
 * supply by a high-gain amplifier, so only the network sets the cutoff.
-vqp    qsp   0  dc {vdd/2} ac 0.5
-vqn    qsn   0  dc {vdd/2} ac 0.5 180
+vqp    qsp   0  dc {vdd/2 + vcm_offset} ac 0.5
+vqn    qsn   0  dc {vdd/2 + vcm_offset} ac 0.5 180
 rqp    qsp   qip   100
 rqn    qsn   qin   100
 xq2p   qip   qxp   0  res_unit

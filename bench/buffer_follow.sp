@@ -33,6 +33,10 @@ set num_threads=1
 * follower error, 0.35 V to vdd - 0.35 V
 op
 let vtop = v(vdd) - 0.35
+let vmid = v(vdd)/2
+let vlow = v(vdd)/2 - 0.3
+set mid = "$&vmid"
+set level = "$&vlow"
 dc vsrc 0.35 $&vtop 0.005
 let error = v(out) - v(inp)
 let err_mv = 1e3*vecmax(abs(error))
@@ -51,6 +55,28 @@ let cin = imag(iin/v(inp))/(2*pi*frequency)
 meas ac cin_2m find cin at=2e6
 let cin_ff = cin_2m*1e15
 echo "cin_ff = $&cin_ff"
+
+* worst input capacitance at 2 MHz over the swing of x, vdd/2 +- 0.3 V
+* Plots change with each analysis, so the running worst is kept in
+* shell variables, and ngspice's control language needs gt, not >.
+set cin_worst = 0
+set cin_level = 0
+repeat 25
+  alter vsrc dc = $level
+  ac lin 1 2e6 2e6
+  let cin_here = real(imag((v(src) - v(inp))/100/v(inp))/(2*pi*frequency))
+  if cin_here gt $cin_worst
+    set cin_worst = "$&cin_here"
+    set cin_level = "$level"
+  end
+  let next = $level + 0.025
+  set level = "$&next"
+end
+alter vsrc dc = $mid
+let cin_worst_ff = 1e15*$cin_worst
+let cin_worst_v = $cin_level
+echo "cin_worst_ff = $&cin_worst_ff"
+echo "cin_worst_v = $&cin_worst_v"
 
 * enabled supply current
 tran 10n 6u

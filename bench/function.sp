@@ -3,14 +3,16 @@
 * Fixture
 * ------------------------------------------------------------------------
 * VDD ramps over 10 us, EN rises at 12 us, and both tones run from the
-* start, 50 mV differential each, on a common mode that follows VDD/2.
+* start, 50 mV differential each, on a common mode that follows VDD/2
+* shifted by vcm_offset.
 * The output amplitudes are taken by correlation over 20 to 30 us, which holds
 * whole periods of both tones.
 .include circuit/otra.sp
 .include circuit/mode_logic.sp
 .include circuit/rodotra.sp
+.param vcm_offset = 0
 vdd    vdd   0  pwl(0 0 10u {vdd})
-vcm    cm    0  pwl(0 0 10u {vdd/2})
+vcm    cm    0  pwl(0 0 10u {vdd/2 + vcm_offset})
 vlp    cm    tlp   sin(0 12.5m 200k)
 vhp    tlp   sp    sin(0 12.5m 10meg)
 vln    cm    tln   sin(0 -12.5m 200k)

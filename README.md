@@ -96,7 +96,7 @@ the pending list.
 |---|---|
 | `make function` | the main job: the whole filter from power-up at typical, with the 200 kHz and 10 MHz tones |
 | `make test` | the tests that CI runs: `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
-| `make crossings` | the block benches at ss_cold and ff_hot, recorded in runs/crossings.txt |
+| `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
 
 `.ci/run` installs its packages, checks the tools and calls `make test`.
 
