@@ -73,7 +73,7 @@ crossings:
 
 $(CROSSING_DIR)/%.log:
 	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
-	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner --out $(CROSSING_DIR)/$* \
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j 1 --out $(CROSSING_DIR)/$* \
 	  > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; \
 	grep -v '^Not a sign-off' $@.part > $@; rm -f $@.part; \

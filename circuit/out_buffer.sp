@@ -56,28 +56,37 @@ xmp_off_ap   ap    en    vdd   vdd   sky130_fd_pr__pfet_01v8      w=1    l=0.5  
 * Input pairs
 * ------------------------------------------------------------------------
 * The NMOS pair sits in its own p-well inside a deep n-well, with the body
-* tied to tn. The body then follows the input, which keeps the gate-to-body
-* charge bootstrapped and removes the body effect from the input range.
+* tied to tn, so the body effect stays out of the input range.
+* The PMOS pair's n-well is tied to inn, which is the output in use. The
+* gate-to-well charge then follows the input even where the PMOS tail
+* leaves saturation near VDD/2 + 0.3 V at ss_cold. The source junctions
+* are forward biased by Vsg (0.1 to 0.46 V), which draws 4.4 nA at most
+* (ss_hot) and lowers |Vt| by about 0.1 V.
 
-* NMOS pair, 10 uA each; 40 um2 for 1.2 mV sigma(Vos) of the pair
-xmn_in_n     fl    inn   tn    tn    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
-xmn_in_p     gp    inp   tn    tn    sky130_fd_pr__nfet_01v8_lvt  w=40   l=1    ad=11.6  as=11.6  pd=80.58  ps=80.58
+* NMOS pair, 10 uA each; standard threshold keeps tn low enough for drain
+* headroom at VDD - 0.35 V. The small area holds the input capacitance
+* where the tail leaves saturation near VDD/2 - 0.3 V at ss_cold; the pair
+* alone has 2.1 mV sigma(Vos).
+xmn_in_n     fl    inn   tn    tn    sky130_fd_pr__nfet_01v8      w=10   l=0.5  ad=2.9   as=2.9   pd=20.58  ps=20.58
+xmn_in_p     gp    inp   tn    tn    sky130_fd_pr__nfet_01v8      w=10   l=0.5  ad=2.9   as=2.9   pd=20.58  ps=20.58
 
-* 20 uA tail, 0.09 V Vdsat for input down to 0.6 V at ss_cold
+* 20 uA tail, 0.09 V Vdsat
 xmn_tail     tn    nb    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=40   l=2    ad=11.6  as=11.6  pd=80.58  ps=80.58
 
-* PMOS pair, 10 uA each, well tied to tp; 100 um2 for 1.5 mV sigma(Vos)
+* PMOS pair, 10 uA each; 50 um2 for 2.2 mV sigma(Vos) of the pair
 * short L lowers |Vt| by 40 mV at ss_cold, which widens the overlap
-xmp_in_n     bl    inn   tp    tp    sky130_fd_pr__pfet_01v8_lvt  w=200  l=0.5  ad=58    as=58    pd=400.58 ps=400.58
-xmp_in_p     br    inp   tp    tp    sky130_fd_pr__pfet_01v8_lvt  w=200  l=0.5  ad=58    as=58    pd=400.58 ps=400.58
+xmp_in_n     bl    inn   tp    inn   sky130_fd_pr__pfet_01v8_lvt  w=100  l=0.5  ad=29    as=29    pd=200.58 ps=200.58
+xmp_in_p     br    inp   tp    inn   sky130_fd_pr__pfet_01v8_lvt  w=100  l=0.5  ad=29    as=29    pd=200.58 ps=200.58
 
-* 20 uA tail, 0.13 V Vdsat for input up to 0.9 V at ss_cold
+* 20 uA tail, 0.13 V Vdsat
 xmp_tail     tp    pt    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=120  l=2    ad=34.8  as=34.8  pd=240.58 ps=240.58
 
 * estimated wire load
-* Each also holds the junction of the pair's isolated well.
-cw_tn        tn    vdd   150f
-cw_tp        tp    vss   120f
+* cw_tn also holds the junction of the NMOS pair's isolated well, and
+* cw_well the PMOS pair's n-well on inn.
+cw_tn        tn    vdd   100f
+cw_tp        tp    vss   40f
+cw_well      inn   vss   80f
 
 * ------------------------------------------------------------------------
 * Summing stage
@@ -118,7 +127,7 @@ xmn_out      out   gn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=40   l=0.5  
 xmp_off_gp   gp    en    vdd   vdd   sky130_fd_pr__pfet_01v8      w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 xmn_off_gn   gn    enb   vss   vss   sky130_fd_pr__nfet_01v8      w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
 
-* Miller capacitors, 2.3 pF each; set the 15 MHz unity-gain frequency
-xc_miller_p  gp    out   sky130_fd_pr__cap_mim_m3_1  w=34 l=34
-xc_miller_n  gn    out   sky130_fd_pr__cap_mim_m3_1  w=34 l=34
+* Miller capacitors, 1.9 pF each; set the closed-loop bandwidth near 25 MHz
+xc_miller_p  gp    out   sky130_fd_pr__cap_mim_m3_1  w=31 l=31
+xc_miller_n  gn    out   sky130_fd_pr__cap_mim_m3_1  w=31 l=31
 .ends out_buffer
