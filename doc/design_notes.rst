@@ -84,6 +84,140 @@ whose decks are not kept in the project.
    Unequal drain voltages on the NMOS pair and the top sources gave 0.6 mV.
    A 36 um floating PMOS levels them.
 
+2.9 Input capacitance over the swing of x
+   The node x swings from VDD/2 - 0.3 V to VDD/2 + 0.3 V, which is the
+   input common-mode range of VDD/2 ± 0.2 V plus a 400 mVpp differential
+   signal. At ss_cold the first cut showed 30 fF at VDD/2 but 145.5 fF at
+   0.51 V and 143 fF at 1.11 V (buffer_follow, cin_worst_ff), against the
+   buffer's 40 fF share of the 100 fF that x may carry. Near either end one
+   pair's tail leaves saturation, so that pair's source stops following the
+   input and its gate charge (Cgg of 170 fF for each NMOS device and 200 fF
+   for each PMOS device) is no longer bootstrapped. The two pairs need about
+   1.24 V of the 1.62 V supply at ss_cold, so no sizing keeps both on over
+   the whole swing.
+
+   The runs below were made with a buffer_follow variant that prints the
+   capacitance at every 25 mV step and the follower error at fixed levels.
+   The capacitance is the worst over the swing at ss_cold, and the follower
+   error is the worst from 0.35 V to VDD - 0.35 V at ss_cold. Runs 1 to 10
+   carried the first cut's wire loads on tn and tp.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 5 40 20 12 23
+
+      * - Run
+        - Change
+        - Input capacitance
+        - Follower error
+        - Note
+      * - 1
+        - first cut: low-threshold NMOS pair 40/1 with its well on tn,
+          PMOS pair 200/0.5 with its well on tp
+        - 145.5 fF at 0.51 V
+        - 0.55 mV
+        -
+      * - 2
+        - both wells on inn
+        - 40.8 fF at 0.51 V
+        - 10.0 mV
+        - NMOS pair in triode at VDD - 0.35 V
+      * - 3
+        - run 2 with a 300/0.5 output PMOS
+        - 41.0 fF
+        - 319 mV
+        - the replica no longer matches the output device; 18.5 MHz at tt
+      * - 4
+        - run 2 with a standard-threshold NMOS pair 40/1
+        - 90.9 fF at 0.51 V
+        - 1.42 mV
+        -
+      * - 5
+        - run 2 with a low-threshold NMOS pair 30/1.5
+        - 50.2 fF at 0.51 V
+        - 9.1 mV
+        -
+      * - 6
+        - run 2 with a PMOS pair 100/0.5
+        - 36.8 fF at 0.51 V
+        - 10.5 mV
+        -
+      * - 7
+        - run 6 with a standard-threshold NMOS pair 20/0.5
+        - 41.4 fF at 0.51 V
+        - 0.72 mV
+        - 18.2 MHz at ss_cold
+      * - 8
+        - run 6 with a standard-threshold NMOS pair 12/0.5
+        - 33.0 fF at 0.51 V
+        - 0.65 mV
+        - 18.5 MHz at tt, below the 20 MHz row
+      * - 9
+        - run 8 with 1.9 pF Miller capacitors
+        - 30.0 fF at 0.51 V
+        - 0.65 mV
+        - 24.1 MHz at tt; 0.7 uA in each NMOS source junction at ff_hot
+      * - 10
+        - run 9 with the NMOS well back on tn
+        - 38.6 fF at 0.585 V
+        - 0.30 mV
+        -
+      * - 11
+        - run 10 with an NMOS pair 10/0.5, and the well loads moved to inn
+        - 34.6 fF at 0.585 V
+        - 0.30 mV
+        - kept
+
+   A well tied to inn, which is the output in use, keeps the gate-to-well
+   charge bootstrapped where the tail has left saturation. On the PMOS pair
+   the source junction is then forward biased by Vsg, at most 0.46 V at
+   ss_cold, and it draws 4.4 nA at most (ss_hot). On the NMOS pair the
+   forward bias is Vgs, and the junction draws 0.7 uA a device at ff_hot
+   (run 9). The lateral NPN that would collect part of that current into
+   the pair's drains is not in the models, so run 9 was not kept. The
+   lowered NMOS threshold also lifts tn to within 30 mV of gp at VDD - 0.35
+   V, where the NMOS pair works alone, and the follower error reaches 10 mV
+   (runs 2, 5 and 6). The NMOS pair therefore keeps its well on tn and is
+   made small, so that little gate charge is left unbootstrapped where it
+   fades. The smaller pairs lower the loop's gain-bandwidth, which the
+   1.9 pF Miller capacitors restore.
+
+   The kept design gives the figures below (``signoff sim`` of each bench
+   at the corners of its rows, and of the filter benches at tt).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 40
+
+      * - Row
+        - Limit
+        - Figure
+      * - buffer_input_cap_range
+        - 40 fF or less
+        - 27.0 fF (tt), 34.6 fF (ss_cold), 11.6 fF (ff_hot)
+      * - buffer_follow_error
+        - 5 mV or less
+        - 0.13 mV (tt), 0.30 mV (ss_cold), 0.31 mV (ff_hot)
+      * - buffer_bandwidth
+        - 20 to 40 MHz
+        - 25.1 MHz (tt)
+      * - buffer_margin
+        - 45 deg or more
+        - 70.9 deg (ff_hot) to 74.4 deg (ss_hot)
+      * - buffer supply current
+        - about 0.25 mA
+        - 243 uA (tt), 203 uA (ss_cold), 267 uA (ff_hot)
+      * - offset, 40 samples
+        - 4 mV sigma or less
+        - 2.26 mV (1.83 mV before); x carries no OTRA offset at DC, so
+          each buffer has 1.6 mV
+      * - cutoff, DC gain, peaking, overshoot
+        - as the specification
+        - 1.919 MHz, -0.0004 dB, 0 dB, 4.4% (tt)
+      * - noise (stretch)
+        - 150 uVrms or less
+        - 197 uVrms (190 uVrms before, tt)
+
 3 Bias reference and test source
 --------------------------------
 

@@ -105,8 +105,9 @@ the pending list.
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block |
-| bench/ | ngspice decks, one a bench |
+| bench/ | ngspice decks, one a bench, and loop.py, which writes the loop bench's probed OTRA from circuit/otra.sp |
 | rtl/ | mode_ctrl.sv, the mode decoder that mode_logic.sp implements |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | the OTRA first cut, the design review and the design notes |
-| runs/ | recorded results of runs outside CI |
+| runs/ | the crossing configuration and recorded results of runs outside CI |
+| tests/ | pytest tests of the Python benches, with their cases in tests/cases/ |
