@@ -96,7 +96,7 @@ the pending list.
 |---|---|
 | `make function` | the main job: the whole filter from power-up at typical, with the 200 kHz and 10 MHz tones |
 | `make test` | the tests that CI runs: `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
-| `make crossings` | the block benches at ss_cold and ff_hot, recorded in runs/crossings.txt |
+| `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
 
 `.ci/run` installs its packages, checks the tools and calls `make test`.
 
@@ -105,8 +105,9 @@ the pending list.
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block |
-| bench/ | ngspice decks, one a bench |
+| bench/ | ngspice decks, one a bench, and loop.py, which writes the loop bench's probed OTRA from circuit/otra.sp |
 | rtl/ | mode_ctrl.sv, the mode decoder that mode_logic.sp implements |
 | signoff/ | the locked limits, the configuration and the pending list |
 | doc/ | the OTRA first cut, the design review and the design notes |
-| runs/ | recorded results of runs outside CI |
+| runs/ | the crossing configuration and recorded results of runs outside CI |
+| tests/ | pytest tests of the Python benches, with their cases in tests/cases/ |
