@@ -207,7 +207,11 @@ let mag_dm = db(t_dm)
 let ph_dm = 180/pi*cph(t_dm)
 meas ac fc_hz when mag_dm=0 fall=last
 meas ac phase_dm find ph_dm at=fc_hz
-let pm_dm_deg = 180 + phase_dm
+
+* cph unwraps from 1 kHz, so a loop that turns the wrong way can cross at
+* +117 deg and read a margin of 297. The phase is brought into (-360, 0]
+* first, so an unstable loop reads a negative margin.
+let pm_dm_deg = 180 + phase_dm - 360*ceil(phase_dm/360)
 let fc_mhz = fc_hz/1e6
 
 * ------------------------------------------------------------------------
@@ -241,7 +245,7 @@ if cm_peak_db ge 0
   let ph_cm = 180/pi*cph(t_cm)
   meas ac fc_cm_hz when mag_cm=0 fall=last
   meas ac phase_cm find ph_cm at=fc_cm_hz
-  let pm_cm_deg = 180 + phase_cm
+  let pm_cm_deg = 180 + phase_cm - 360*ceil(phase_cm/360)
   let pm_deg = (pm_dm_deg + pm_cm_deg - abs(pm_dm_deg - pm_cm_deg))/2
   print pm_cm_deg
 end

@@ -56,7 +56,7 @@ project.
    loop at the lowest current instead. Stage 2 is three times wider
    (620 uS at tt), stage 3 twice as wide with 30% longer channels, and the
    Miller resistor is 5 kOhm, which puts the zero in the left half plane
-   near 35 MHz. The margin is 67.9 deg at ss_cold and 71.5 deg at tt
+   near 34 MHz. The margin is 67.9 deg at ss_cold and 71.5 deg at tt
    (loop, commit 14e41e0).
 
 1.7 OTRA offset
