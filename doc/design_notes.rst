@@ -319,3 +319,10 @@ project.
    The first loop bench read a loop gain that never reached 0 dB, because
    the current-injection ratio had its sign reversed. The returned current
    is the probe current into the OTRA output, so Ti = i/(1 - i).
+
+5.2 Loop margin above 180 deg
+   With one Miller capacitor returned to its own side (the planted fault of
+   tests/faults), the loop bench printed a margin of 297 deg and the margin
+   row passed. The phase is unwrapped from 1 kHz, and this loop crossed with
+   its phase at +117 deg. The bench now brings the phase into (-360, 0]
+   before it takes the margin, and the same loop reads -68 deg at tt.
