@@ -63,7 +63,7 @@ crossings:
 	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
 	@commit=$$(git describe --always --dirty); \
 	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_RUNS); \
-	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, schematics"; \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, OTRA core extracted, other blocks schematics"; \
 	  echo "configuration $(CROSSING_CONFIG), signoff sim of each bench at each corner"; \
 	  for corner in $(CROSSING_CORNERS); do \
 	    echo; echo "---- $$corner"; \
