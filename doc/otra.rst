@@ -1,5 +1,5 @@
-rodotra OTRA, first cut
-=======================
+rodotra OTRA
+============
 
 1 Design
 --------
@@ -17,123 +17,195 @@ The second stage carries the Miller RC (circuit/otra_comp.sp), placed from
 each second-stage output to the first-stage output of the other half. The
 third stage stays uncompensated, so its output resistance Ro isolates C2
 from the OTRA input above the cutoff and the filter loop crosses near
-Rm·f/(Ro + Rin). A PMOS header and an NMOS footer (circuit/otra_gate.sp) gate
-the core, with MOS decoupling between its rails.
+Rm·f/(Ro + Rin). A high-threshold PMOS header (circuit/otra_gate.sp) gates
+the core with EN, with MOS decoupling from its rail to vss. The core's NMOS
+have source and body on vss, so the core has no footer.
 
-2 Pole placement
+2 Bias over the corners
+-----------------------
+
+Every stack of the core is self-biased, so the core current follows the
+supply less the threshold sum of its stacks. It is 0.25 mA at ss_cold and
+2.0 mA at ff_hot against 1.0 mA at tt. The first cut lost its loop margin at
+the slow corners (11.0 deg at ss_cold), and side runs that scaled one stage
+at a time showed that the split pole of the Miller stage, which follows gm2,
+fell below the crossover at low current.
+
+The design holds the loop at the lowest current rather than setting the
+current. Stage 2 runs 110 uA a branch (gm2 620 uS at tt), stage 3 87 uA a
+branch, and the Miller resistor of 5.0 kOhm puts the zero in the left half
+plane near 34 MHz, whose phase lead holds the margin at the slow corners.
+The core's current band is a project row (otra_core_current, 0.15 to
+2.2 mA).
+
+A header set by a bias_ref replica, the other remedy of the plan, was not
+used for two reasons. At ss_cold the core draws 0.25 mA with the header
+fully on, so a set current could only cap the other corners, and a cap
+would cost the slow corners the header's drop. The reference current is
+also 1.5 times its typical value at ff_hot (bias_level), so a cap that
+leaves tt alone would barely act there. The price is the supply current at
+the fast corners, 2.79 mA at ff_hot, which the row supply_max holds at
+3.0 mA or less.
+
+3 Pole placement
 ----------------
 
-R1 and R2 are one filter unit (circuit/res_unit.sp) and two units in series.
-The unit length was set so that the transistor-level cutoff is 1.91 MHz at
-typical. The OTRA lowers the cutoff by 6.6% from the passive-only value of
-2.05 MHz.
+R1 and R2 are one filter unit (circuit/res_unit.sp, 27.1 kOhm at typical)
+and two units in series. The unit length was set so that the cutoff is
+1.91 MHz at typical with the OTRA of section 2. The OTRA lowers the cutoff
+by 4.3% from the passive-only value of 2.010 MHz.
 
-The table below gives what the first cut reaches at typical against the
-OTRA budget. The figures come from the CI run of commit 5a8eb25 on the
-schematics (benches otra_bias, otra_block, loop and ac at tt).
+The table below gives the OTRA at typical against its budget. The figures
+come from the CI run of commit 475eedd with the OTRA core extracted from its
+layout (capacitance only) and the other blocks as schematics (benches
+otra_bias, otra_block, loop and ac at tt).
 
 .. list-table::
    :header-rows: 1
 
    * - Quantity
      - Budget
-     - First cut, tt
+     - tt
    * - Rin, each input
      - 3.5 to 4.5 kOhm
-     - 4.18 kOhm
+     - 4.29 kOhm
    * - Rm at DC
      - 3 MOhm or more
-     - 543 MOhm
+     - 1116 MOhm
    * - Rm·f(-3 dB)
      - 2e12 Ohm·Hz or more
-     - 2.45e12 Ohm·Hz
+     - 3.49e12 Ohm·Hz
    * - Ro, third stage
      - 20 to 35 kOhm
-     - 29.1 kOhm
+     - 27.7 kOhm
    * - Cancellation by the cross-connected cells
      - 35% or less
-     - 25.0%
+     - 24.5%
    * - Input node bias
      - VDD/2 within 15%
-     - 0.928 V
+     - 0.884 V
    * - Loop crossover
      - 40 to 80 MHz
-     - 45.6 MHz
+     - 74.7 MHz
    * - Differential phase margin
      - 45 deg or more, 60 aimed
-     - 53.0 deg
+     - 69.7 deg
    * - Common-mode loop gain, peak
      - below 0 dB
-     - -24.2 dB
-   * - OTRA shift of the cutoff
-     - within 3.5% of its typical value
-     - -6.6%
+     - -23.1 dB
+   * - OTRA offset at VOA - VOB, 40 samples
+     - 40 mV sigma or less
+     - 31.3 mV
    * - Core current
      - 1.1 mA
-     - 0.60 mA
+     - 1.02 mA
 
-3 Corners
+4 Corners
 ---------
 
-The same CI run gives the loop and cutoff at every corner. The OTRA's shift
-stays within -6.6% to -8.8%, inside the 3.5% window around its typical
-value, but the loop margin falls with the core current at the slow corners.
+The same CI run gives the OTRA and the filter loop at the five corners. The
+cutoff's OTRA shift stays within -3.9% to -6.1%, inside 3.5% of its typical
+value, and the margin is 67.2 deg or more.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Core current
      - Cutoff
      - Passives alone
      - Margin
      - Crossover
      - Worst rejection, 10 to 100 MHz
    * - tt
-     - 1.910 MHz
-     - 2.046 MHz
-     - 53.0 deg
-     - 45.6 MHz
-     - 25.3 dB
+     - 1.02 mA
+     - 1.923 MHz
+     - 2.010 MHz
+     - 69.7 deg
+     - 74.7 MHz
+     - 30.6 dB
    * - ss_cold
-     - 1.561 MHz
-     - 1.672 MHz
-     - 11.0 deg
-     - 32.1 MHz
-     - 9.0 dB
+     - 0.25 mA
+     - 1.555 MHz
+     - 1.642 MHz
+     - 67.2 deg
+     - 31.8 MHz
+     - 24.3 dB
    * - ss_hot
-     - 1.457 MHz
-     - 1.573 MHz
-     - 39.1 deg
-     - 27.7 MHz
-     - 18.6 dB
+     - 0.54 mA
+     - 1.468 MHz
+     - 1.544 MHz
+     - 67.8 deg
+     - 38.8 MHz
+     - 25.9 dB
    * - ff_cold
-     - 2.570 MHz
-     - 2.753 MHz
-     - 71.0 deg
-     - 77.1 MHz
-     - 29.2 dB
+     - 1.78 mA
+     - 2.596 MHz
+     - 2.702 MHz
+     - 67.6 deg
+     - 150.3 MHz
+     - 26.8 dB
    * - ff_hot
-     - 2.360 MHz
-     - 2.589 MHz
-     - 60.0 deg
-     - 49.6 MHz
-     - 23.5 dB
+     - 1.97 mA
+     - 2.387 MHz
+     - 2.542 MHz
+     - 73.9 deg
+     - 81.5 MHz
+     - 28.7 dB
 
-The block checks at ss_cold and ff_hot are recorded in runs/crossings.txt
-(``make crossings``). The core draws 157 uA at ss_cold and 1.12 mA at ff_hot,
-seven times apart (otra_bias, from a transient). Rin moves from 6.48 to 3.47 kOhm, Ro from 80 to 17 kOhm
-and Rm·f from 4.4e12 to 1.5e12 Ohm·Hz, all outside the windows that the
-budget sets around typical. The overdrive sum of the input stack is 0.39 V
-at ss_cold against 0.2 V, and the input nodes sit at 0.76 V and 1.09 V,
-inside 0.6 V to VDD - 0.6 V.
+Rin, Ro and Rm·f follow the current. Rin runs from 2.65 kOhm (ff_cold) to
+6.59 kOhm (ss_cold), Ro from 14.0 to 92.9 kOhm and Rm·f from 1.9e12 to
+6.4e12 Ohm·Hz (otra_block). The plan's windows for them and for the
+crossover stand at typical only, as rows, since the quantities that they
+guarded, the OTRA's share of the cutoff and the loop margin, are judged at
+every corner directly. The overdrive sum of the input stack is 0.39 V at
+ss_cold against 0.2 V, and the input nodes sit at 0.74 V and 1.03 V at
+ss_cold and ff_hot, inside 0.6 V to VDD - 0.6 V.
 
-4 Open items
+5 Crossings
+-----------
+
+``make crossings`` runs each block's shortest bench and the loop and ac
+benches at ss_cold and at three crossings of the specification's ranges
+(runs/crossings.toml). The record of commit 33fa63a (runs/crossings.txt,
+OTRA core extracted) gives the loop margin as 64.8 deg at ff, 85 C and
+1.62 V, 51.2 deg at ss, 27 C with low resistors and capacitors, and 66.6 deg
+at ff, 27 C with high ones. The first of these is kept as the rows
+filter_loop_margin_low_supply and stopband_rejection_low_supply. The worst
+rejection from 10 to 100 MHz is 15.6 dB at ss with low RC, where R2 is low,
+Rin is 6.5 kOhm and the buffers roll off least, and the test-source error is
+3.6% at ff, 85 C and 1.62 V against its 2% typical budget. Both misses are
+listed in signoff/pending.
+
+6 Layout
+--------
+
+layout/otra_core.py draws the core with klayout.db and takes every device's
+W and L from circuit/otra_core.sp by name. The cell is 182.9 by 28.1 um
+(5131 um2). The PMOS line holds the class-AB PMOS, the inverter-pair PMOS
+and the three stages' mirrors, and the NMOS lines below hold the inverter
+pair, the stages' input pairs and the class-AB NMOS. Each matched group is
+common centroid: the inverter pairs of n and p as ABBA, the four cells of
+each input interleaved in one row per device type, and each stage's pair
+and mirror as ABCDDCBA. Every row ends in dummies tied to its rail, and a
+p+ ring on vss and an n+ ring on top enclose the NMOS and PMOS lines. The
+picture is doc/otra_core_layout.png.
+
+signoff/otra_core.toml signs the core off as an analog block: zero DRC
+errors in KLayout and Magic, an LVS match in netgen, a capacitance-only
+extraction of 470 fF of wiring, and the row otra_core_rm (Rm at DC,
+3 MOhm or more, 248 MOhm at ff_hot). The extracted input nodes carry 48 fF
+each, against the 15 fF that the schematic estimated, and the stage
+outputs 14 to 29 fF against 5 fF. Every filter bench simulates the extracted
+core. The otra_block bench reads the input stack's thresholds from replica
+devices in the bench and the cancellation from the input resistances, so
+it needs no device parameters of the core. The startup bench reads the
+reference current from a device of bias_ref, which is still a schematic.
+
+7 Open items
 ------------
 
-The margin at ss_cold and ss_hot and the spread of Rm·f, Ro and Rin over the
-corners come from the core current following the inverter trip point. The
-plan allows a header set by a bias replica for this. The OTRA offset is
-61.3 mV sigma at VOA - VOB over 40 samples against 40 mV, because the input
-inverter pair and the cells are small to keep the input pole above 100 MHz.
-The output noise is 190 uVrms at typical against the 150 uVrms stretch row,
-with gm1·Rin at 0.6.
+The output noise is 189 uVrms at tt against the 150 uVrms stretch row. The
+first stage's gm1·Rin is 0.55 against the 3 that the noise budget needs.
+Its gate sits at the input node's trip point, so gm1/I1 is about 4 per volt,
+and gm1·Rin = 3 would cost about 0.7 mA more.

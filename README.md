@@ -19,42 +19,50 @@ to the same input. The buffers follow X to the pins.
     INP ── R2 ── XP ──┬── C1 ── n ───►┌────────────┐
                       └── C2 ── VOA ◄─┤    OTRA    │   n ◄── R1 ── VOA
     INN ── R2 ── XN ──┬── C1 ── p ───►│ core, comp │   p ◄── R1 ── VOB
-                      └── C2 ── VOB ◄─┤ power gates│
+                      └── C2 ── VOB ◄─┤ and header │
                                       └────────────┘
     XP or VOA ──► out_buffer ──► OUTP (2 pF)       selected by mode
     XN or VOB ──► out_buffer ──► OUTN (2 pF)
     test_source ──► n (TM = 10)      bias_ref ──► out_buffer ×2, test_source
-    mode_logic (EN, TM1, TM0) ──► power gates, switches, enables
+    mode_logic (EN, TM1, TM0) ──► header, switches, enables
 
 ## 2 Results
 
 The table below is the specification part of the spec table of the CI run
-of commit 5a8eb25 (`.ci/run` in a clean clone, 2026-12-25). Every figure
-comes from the schematics at the five corners, with junction areas and
-estimated wire loads. No layout is drawn yet. The project's own rows on the
-blocks are in signoff/rodotra.toml and in the same run's table.
+of commit 475eedd (`.ci/run` in a clean clone, 2026-12-25). Every figure
+comes from the filter with the OTRA core extracted from its layout
+(capacitance only) and the other blocks as schematics with junction areas
+and estimated wire loads, at the five corners. The project's own rows on the
+blocks are in signoff/rodotra.toml and in the same run's table, and the
+drawn core's own sign-off (signoff/otra_core.toml) ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB cutoff | 1.4 to 2.7 MHz | 1.457 MHz (2.571 MHz at ff_cold) | ss_hot | met |
-| DC differential gain | -0.5 to 0.5 dB | -0.0013 dB | ss_cold | met |
+| -3 dB cutoff | 1.4 to 2.7 MHz | 1.468 MHz (2.596 MHz at ff_cold) | ss_hot | met |
+| DC differential gain | -0.5 to 0.5 dB | -0.0008 dB | ss_cold | met |
 | passband peaking | 1 dB or less | 0 dB | every corner | met |
 | step overshoot | 10% or less | 4.6% | ss_cold | met |
-| output offset sigma, 40 samples | 4 mV or less | 1.83 mV | tt | met |
-| test-injection error | -15 to 15% | -1.48% | ss_cold | met |
-| supply current | 2.5 mA or less | 1.12 mA | tt | met |
-| power-down current | 2 uA or less | 0.135 uA | ff_hot | met |
-| output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 216 uVrms (190 at tt) | ss_hot | missed |
+| output offset sigma, 40 samples | 4 mV or less | 2.23 mV | tt | met |
+| test-injection error | -15 to 15% | -0.38% | ff_hot | met |
+| supply current | 2.5 mA or less | 1.54 mA | tt | met |
+| power-down current | 2 uA or less | 0.090 uA | ff_hot | met |
+| output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 218 uVrms (189 at tt) | ss_hot | missed |
 | HD3 from the model (stretch) | -50 dBc or better | | | not built |
-| 10 MHz rejection, whole circuit, typical | 20 dB or more | 41.2 dB | tt | met |
-| 10 MHz rejection, whole circuit | 20 dB or more | 25.0 dB | ss_cold | met |
-| filter loop phase margin | 45 deg or more | 11.0 deg (53.0 at tt) | ss_cold | missed |
-| buffer phase margin | 45 deg or more | 69.2 deg | ff_hot | met |
-| test-source loop phase margin | 45 deg or more | 64.7 deg | ff_cold | met |
+| 10 MHz rejection, whole circuit, typical | 20 dB or more | 43.2 dB | tt | met |
+| 10 MHz rejection, whole circuit | 20 dB or more | 26.8 dB | ff_cold | met |
+| filter loop phase margin | 45 deg or more | 67.2 deg | ss_cold | met |
+| buffer phase margin | 45 deg or more | 70.9 deg | ff_hot | met |
+| test-source loop phase margin | 45 deg or more | 64.3 deg | ff_cold | met |
 | bias start-up | 15 us or less | 9.05 us | ss_cold | met |
-| enable settling | 10 us or less | 3.46 us | ss_hot | met |
+| enable settling | 10 us or less | 3.50 us | ss_hot | met |
 | model cutoff error | -5 to 5% | | | not built |
 | logic bench, reset test, flow slack and routing | 0 failures, 0 ns slack | | | not built |
+
+The supply current is limited at typical only. The self-biased OTRA core
+draws more at the fast corners, and the whole filter draws 2.79 mA at
+ff_hot (row supply_max, 3.0 mA or less). The input common-mode range of
+VDD/2 ± 0.2 V is run at both ends at every corner by the ac and function
+benches (rows cutoff_cm_range, dc_gain_cm_range, function_cm_range).
 
 Every row not met, and every part not built, is listed in signoff/pending,
 which CI prints.
@@ -95,7 +103,9 @@ the pending list.
 | Command | What it does |
 |---|---|
 | `make function` | the main job: the whole filter from power-up at typical, with the 200 kHz and 10 MHz tones |
-| `make test` | the tests that CI runs: `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
+| `make test` | the tests that CI runs: the core's layout, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
+| `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
+| `make picture` | doc/otra_core_layout.png from the built layout |
 | `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
 
 `.ci/run` installs its packages, checks the tools and calls `make test`.
@@ -107,7 +117,8 @@ the pending list.
 | circuit/ | one hand-written SPICE subcircuit a block |
 | bench/ | ngspice decks, one a bench, and loop.py, which writes the loop bench's probed OTRA from circuit/otra.sp |
 | rtl/ | mode_ctrl.sv, the mode decoder that mode_logic.sp implements |
-| signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | the OTRA first cut, the design review and the design notes |
+| layout/ | otra_core.py, the klayout.db script that draws the OTRA core, and the script of its picture |
+| signoff/ | the locked limits, the filter's configuration, the drawn core's configuration and the pending list |
+| doc/ | the OTRA record, the design review, the design notes and the layout picture |
 | runs/ | the crossing configuration and recorded results of runs outside CI |
-| tests/ | pytest tests of the Python benches, with their cases in tests/cases/ |
+| tests/ | pytest tests of the Python benches, with their cases in tests/cases/, and the planted faults in tests/faults/ |
