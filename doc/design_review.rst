@@ -42,11 +42,11 @@ The first review found eleven faults, and the plan was corrected for each.
      - Buffer input pairs at ss_cold: standard pairs leave 0.56 to 0.88 V
        with neither pair on, where X and VOA sit.
      - serious
-     - A low-threshold PMOS pair that covers the range up to mid supply
-       and beyond at ss_cold. The NMOS pair later became a small
-       standard-threshold pair to hold the buffer's input capacitance over
-       the swing of X (design notes, entry 2.9); the follower row still
-       covers the whole range.
+     - Low-threshold input pairs whose ranges overlap at ss_cold. The NMOS
+       pair later became a small standard-threshold pair to hold the
+       buffer's input capacitance over the swing of X (design notes, entry
+       2.9). The follower error at ss_cold over 0.35 V to VDD - 0.35 V is
+       0.30 mV (CI run of commit 475eedd), so no dead zone remains.
      - buffer_follow from 0.35 V to VDD - 0.35 V at tt, ss_cold and ff_hot
        (row buffer_follow_error); ac at every corner
      - yes
