@@ -54,6 +54,7 @@ ac dec 50 100 1e8
 * Transistors
 * ------------------------------------------------------------------------
 let h = db(mag((v(outp) - v(outn))/(v(inp) - v(inn))))
+wrdata ac_response.txt h
 meas ac dc_gain_db find h at=100
 let h3 = dc_gain_db - 3
 meas ac f3db_hz when h=h3 fall=1

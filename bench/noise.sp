@@ -23,6 +23,8 @@ cln    outn  0  2p
 .control
 set num_threads=1
 noise v(outp,outn) vsp dec 20 1k 2meg
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 setplot noise2
 let vn_uvrms = 1e6*onoise_total
 print vn_uvrms

@@ -24,6 +24,7 @@ cln    outn  0  2p
 set num_threads=1
 tran 1n 6u 0 1n
 let vod = v(outp) - v(outn)
+wrdata step_response.txt vod
 meas tran initial_v avg vod from=1.5u to=2u
 meas tran final_v avg vod from=5.5u to=6u
 meas tran peak_v max vod from=2u to=6u
