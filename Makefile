@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function layout picture test pending crossings
+.PHONY: function layout picture curves test pending crossings
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
@@ -21,6 +21,10 @@ layout:
 
 picture: layout
 	$(PYTHON) layout/otra_core_picture.py
+
+# datasheet curves, from ac, step and noise runs at the corners
+curves: layout
+	$(PYTHON) doc/plot_curves.py
 
 # ----------------------------------------------------------------------------
 # Tests, as CI runs them
