@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function layout picture test pending crossings
+.PHONY: function layout picture test pending crossings tester
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
@@ -41,6 +41,20 @@ test: layout
 pending:
 	@echo "---- signoff/pending ----"
 	@cat signoff/pending
+
+# ----------------------------------------------------------------------------
+# Production test procedure on one simulated part at typical
+# ----------------------------------------------------------------------------
+TESTER_DIR := build/tester
+
+tester: layout
+	$(SIGNOFF) sim runs/tester.toml tester_readings --corner tt --out $(TESTER_DIR)/sim
+	@rm -f $(TESTER_DIR)/readings_tt.txt
+	$(PYTHON) tester/bench_readings.py $(TESTER_DIR)/sim/spec/tester_readings/tt/run.log \
+	  > $(TESTER_DIR)/readings_tt.part
+	@mv $(TESTER_DIR)/readings_tt.part $(TESTER_DIR)/readings_tt.txt
+	@cat $(TESTER_DIR)/readings_tt.txt
+	$(PYTHON) tester/rodotra_test.py $(TESTER_DIR)/readings_tt.txt
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, recorded outside CI

@@ -93,7 +93,57 @@ The mode logic decodes EN and TM as follows.
 | 1 | 0 1 | offset, inputs shunted to VCM | VOA, VOB |
 | 1 | 1 0 | injection, 10 uA into OTRA input n | VOA, VOB |
 
-## 5 Running
+## 5 Production test
+
+A part is screened with DC readings alone by `python3 tester/rodotra_test.py
+READINGS`. Its limits are read from the rows of signoff/rodotra.toml and the
+limits file that it includes. The inputs are held at VDD/2 for every reading,
+VREF is driven at 0.563 V, and each current is a mean VDD current, never a
+single sample.
+
+The readings file holds one reading a line as `name = value unit`, in the
+units below exactly. Blank lines and lines starting with `#` are skipped. A
+missing, repeated, unknown or unreadable reading, a reading in another unit
+or a VREF of zero or less stops the procedure with an error and no bin (exit
+status 2).
+
+| Reading | Unit | Condition |
+|---|---|---|
+| idd_powerdown | uA | EN low, TM1 and TM0 floating |
+| idd_enabled | mA | EN high, TM = 00 |
+| vod_normal | mV | OUTP − OUTN, EN high, TM = 00 |
+| vod_tm01 | mV | OUTP − OUTN, EN high, TM = 01 |
+| vod_tm10 | mV | OUTP − OUTN, EN high, TM = 10 |
+| vref | V | the VREF pin, EN high, TM = 10 |
+
+The screens are run in the order below, and the first that fails gives the
+bin. A part that passes all five is bin 1 (exit status 0), and a failing part
+exits with status 1. A value on its limit passes.
+
+| Bin | Screen | Limit | Source |
+|---|---|---|---|
+| 2 | idd_powerdown | 2.0 uA or less | row powerdown_current |
+| 3 | idd_enabled | 2.5 mA or less | row supply_current |
+| 4 | \|vod_normal\| | 16 mV or less | 4 times the 4 mV sigma of row offset |
+| 5 | \|vod_tm01\| | 120 mV or less | 3 times the 40 mV sigma of row otra_offset |
+| 6 | injection error | −15 to 15% | row injection |
+
+The injection error is 100·(−(vod_tm10 − vod_tm01)/(vref·R1/Rrep) − 1), with
+R1/Rrep = 1 because R1 and the test source's replica are both two filter
+units. The two offset rows limit a sigma over parts, so the screens are set
+from them. At four times the output offset sigma, a population that just
+meets its row loses about 6·10⁻⁵ of its parts, and a larger offset points to
+a defect rather than mismatch. The OTRA outputs are designed to hold the
+injection step with a 3σ OTRA offset, so a part beyond 3σ of row
+otra_offset may have an OTRA output clipped during the injection reading.
+
+`make tester` simulates one part at typical with bench/tester_readings.sp
+(configuration runs/tester.toml, which adds no rows), writes
+build/tester/readings_tt.txt and screens it. The part is bin 1, with
+0.00066 uA in power-down, 1.54 mA enabled and an injection error of −0.36%.
+It carries no mismatch, so both offset readings are below 1 nV.
+
+## 6 Running
 
 The project needs `signoff`, the project's sign-off tool, with ngspice and
 the sky130A PDK under `$PDK_ROOT`. Only a SIGNOFF PASS verdict of `signoff
@@ -106,11 +156,12 @@ the pending list.
 | `make test` | the tests that CI runs: the core's layout, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
 | `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
 | `make picture` | doc/otra_core_layout.png from the built layout |
+| `make tester` | one part simulated at typical through its production readings, screened by tester/rodotra_test.py, with its bin |
 | `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
 
 `.ci/run` installs its packages, checks the tools and calls `make test`.
 
-## 6 Contents
+## 7 Contents
 
 | Folder | Contents |
 |---|---|
@@ -120,5 +171,6 @@ the pending list.
 | layout/ | otra_core.py, the klayout.db script that draws the OTRA core, and the script of its picture |
 | signoff/ | the locked limits, the filter's configuration, the drawn core's configuration and the pending list |
 | doc/ | the OTRA record, the design review, the design notes and the layout picture |
-| runs/ | the crossing configuration and recorded results of runs outside CI |
-| tests/ | pytest tests of the Python benches, with their cases in tests/cases/, and the planted faults in tests/faults/ |
+| runs/ | the crossing and tester configurations and recorded results of runs outside CI |
+| tester/ | rodotra_test.py, the production test procedure, and bench_readings.py, which writes a readings file from the tester_readings bench |
+| tests/ | pytest tests of the Python benches and the test procedure, with their cases in tests/cases/, and the planted faults in tests/faults/ |
