@@ -312,6 +312,37 @@ project.
    a level that the benches include, so its kit cells come as extracted from
    the kit's layout.
 
+4.4 Decode mapped to half adders
+   The flow's adder map took the XOR and the AND of the decode for two half
+   adders (ha_1, one with its sum output left open), which the resizer then
+   grew to ha_4 and ha_2. The flow configuration clears ADDER_MAP_FILE, and
+   the decode maps to xor2, xnor2, nand2b and nor2b cells.
+
+4.5 Kept TM gates without supplies
+   Marked untouchable before the floorplan, the two TM NAND2 cells were
+   skipped by the power grid's global connection (ODB-0383), so their supply
+   pins would have stayed open. flow/preserve.tcl connects every supply pin
+   first and marks the gates and the EN and TM nets afterwards.
+
+4.6 Core too narrow for the power straps
+   A 29 um core could not hold the met5 straps of the platform grid at their
+   27.2 um pitch (PDN-0185). The die is 60 um square with a 49 um core, at
+   about 10% utilization.
+
+4.7 Port buffers on TM
+   With the flow's defaults (ports buffered, no untouchable cells) each TM
+   pin drove a clkdlybuf4s15_1 input buffer and both NAND2 cells were grown
+   to nand2_4, so a floating TM pin would bias a buffer's input at mid
+   supply. DONT_BUFFER_PORTS is set, and the flow script fails unless each
+   TM pin reaches only the B input of its nand2_1 and EN only the cells that
+   synthesis gave it.
+
+4.8 Reset test counted known outputs
+   In Icarus 13, $isunknown of a bit-select whose index is an expression
+   (outputs[5 - i]) returned 1 for known bits, and the first reset test
+   reported unknown outputs that were at their power-down levels. The
+   testbench indexes each bit with the loop variable alone.
+
 5 Benches
 ---------
 

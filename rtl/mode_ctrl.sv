@@ -2,9 +2,6 @@
 // mode_ctrl.sv   EN, TM1, TM0 mode decoder
 // ------------------------------------------------------------------------
 
-// TM1 and TM0 may float while EN is low, so each must reach nothing but its
-// NAND with EN. Keep that gate structure through synthesis, and do not let
-// the flow insert buffers on the input ports.
 module mode_ctrl (
     input  logic en,
     input  logic tm1,
@@ -17,14 +14,17 @@ module mode_ctrl (
     output logic injb
 );
 
-    logic gate1;
-    logic gate0;
+    wire  gate1;
+    wire  gate0;
     logic test_n;
     logic inject;
 
     // TM gating
-    assign gate1  = ~(en & tm1);
-    assign gate0  = ~(en & tm0);
+    // TM1 and TM0 may float while EN is low, so each pin must reach only the
+    // gate of its own NAND with EN. The two NANDs are kit cells instanced
+    // here, which the flow keeps as they are and never buffers.
+    sky130_fd_sc_hd__nand2_1 gate_tm1 (.A(en), .B(tm1), .Y(gate1));
+    sky130_fd_sc_hd__nand2_1 gate_tm0 (.A(en), .B(tm0), .Y(gate0));
 
     // decode
     assign test_n = ~(gate1 ^ gate0);

@@ -107,6 +107,9 @@ the pending list.
 | `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
 | `make picture` | doc/otra_core_layout.png from the built layout |
 | `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
+| `bash bench/logic.sh` | the mode decoder testbench and reset test in Icarus, printing failures and reset_unknowns |
+| `python3 flow/run_flow.py` | the mode decoder through the stock OpenROAD flow in build/flow, printing both corners' slack and the route violations, and writing build/flow/mode_logic.sp |
+| `python3 flow/write_mode_logic.py build/flow/results/sky130hd/mode_ctrl/base/6_final.v circuit/mode_logic.sp` | circuit/mode_logic.sp from the flow's final netlist |
 
 `.ci/run` installs its packages, checks the tools and calls `make test`.
 
