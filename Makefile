@@ -5,13 +5,45 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function layout picture test pending crossings
+.PHONY: function layout picture test pending crossings model hd3-check
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
 # ----------------------------------------------------------------------------
 function:
 	$(SIGNOFF) sim signoff/rodotra.toml function --corner tt
+
+# ----------------------------------------------------------------------------
+# Model
+# ----------------------------------------------------------------------------
+# The model's bench at typical: block runs, fitted parameters in
+# build/model/spec/model/tt/model_parameters.json, and the filter beside it.
+model: layout
+	$(SIGNOFF) sim signoff/rodotra.toml model --corner tt --out build/model
+
+# The model's HD3 against a transient of the whole filter, at the
+# specification's 400 mVpp and at half of it, at typical and at ss_cold,
+# where the model's HD3 is worst. The figures, or the failure, land in
+# runs/hd3_check.txt, which is committed.
+HD3_DIR     := build/hd3_check
+HD3_CORNERS := tt ss_cold
+
+hd3-check: layout
+	@rm -rf $(HD3_DIR) && mkdir -p $(HD3_DIR)
+	@commit=$$(git describe --always --dirty); status=0; \
+	for corner in $(HD3_CORNERS); do \
+	  $(SIGNOFF) sim runs/hd3_check.toml hd3_check --corner $$corner -j 1 --out $(HD3_DIR)/$$corner \
+	    > $(HD3_DIR)/$$corner.log 2>&1; echo "exit $$?" >> $(HD3_DIR)/$$corner.log; \
+	  tail -n 1 $(HD3_DIR)/$$corner.log | grep -qx 'exit 0' || status=1; \
+	done; \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, OTRA core extracted, other blocks schematics"; \
+	  echo "signoff sim runs/hd3_check.toml hd3_check at each corner"; \
+	  echo "transient: 14 periods of 200 kHz from the operating point, HD3 by FFT over the last 10,"; \
+	  echo "reltol 1e-5, 1024 points a period; model: harmonic balance at the same corner"; \
+	  for corner in $(HD3_CORNERS); do \
+	    echo; echo "---- $$corner"; grep -v '^Not a sign-off' $(HD3_DIR)/$$corner.log; \
+	  done; } > runs/hd3_check.txt; \
+	cat runs/hd3_check.txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # Layout

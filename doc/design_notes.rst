@@ -326,3 +326,62 @@ project.
    row passed. The phase is unwrapped from 1 kHz, and this loop crossed with
    its phase at +117 deg. The bench now brings the phase into (-360, 0]
    before it takes the margin, and the same loop reads -68 deg at tt.
+
+6 Model
+-------
+
+The model (model/rodotra_model.py) is one half of the filter for a
+differential signal, with the OTRA as Rm(s) behind Ro and Rin with its
+input capacitance, and the buffers as a fitted transfer. Its bench
+(model/model_bench.py, bench model) simulates the blocks, fits the
+parameters and runs the filter on transistors in one command. The figures
+in this section come from that bench with the OTRA core extracted from its
+layout and the other blocks as schematics.
+
+6.1 Rm(s) in one fit
+   A single fit of Rm(s) from 1 kHz to 300 MHz with three poles and one
+   zero missed the block's response by 5.7% at 40 MHz, where the Miller
+   zero and the non-dominant poles shape it. It was also 0.9% off from
+   60 kHz to 1 MHz, because a pole-zero doublet near the dominant pole
+   lowers the response above it by 0.65%. The dominant pole now comes
+   from the gain-bandwidth product between 0.1 and 1 MHz, and the rest of
+   the response, Rm(s) (1 + s/p1)/Rm0, is fitted from 0.1 to 300 MHz with
+   three zeros and four poles. The worst error is 0.83% at tt.
+
+6.2 Buffer bandwidth and the load on x
+   The buffers' transfer was fitted up to 300 MHz with two zeros and three
+   poles, and above 100 MHz it settles on a feedthrough floor near -30 dB,
+   which the fit could not follow (40% worst error). The capacitance on x
+   was fitted up to 20 MHz and read 100 fF, because the buffer's bootstrap
+   fades above its bandwidth. The model's cutoff was 1.901 MHz against
+   1.923 MHz on transistors at tt (-1.1%). The transfer is now fitted up to
+   60 MHz with three zeros and four poles (0.02%), and the capacitance from
+   0.1 to 3 MHz (39.6 fF with the select gate), which gives -0.08%.
+
+6.3 Noise of the gain stages
+   With the OTRA's input noise taken from the open-loop block as one
+   current into n, the model gave 174.4 uVrms against 188.7 uVrms on
+   transistors at tt, low from 0.5 MHz up, where the OTRA dominates. The
+   gain stages' noise acts on the transresistance and is not a current in
+   the input node, so the network at n (R1 in parallel with C1 to x) does
+   not divide it as it divides the input cells' noise. A second noise run
+   with a noiseless 4 kOhm shunt on each input separates the two parts,
+   taken as uncorrelated, and the model gives 188.2 uVrms.
+
+6.4 HD3 from static polynomials
+   With the OTRA, buffers and resistor unit as odd polynomials fitted to DC
+   sweeps, the model gave -118 dBc at 400 mVpp and tt, while a transient of
+   the whole filter gave -101.5 dBc at the outputs and -109.9 dBc at x.
+   A transient at 200 mVpp gave -115.7 dBc, 14 dB lower, so the figure is
+   distortion and not a numerical floor. The buffers' delay at 200 kHz
+   varies with the level of x (10.92 ns at mid supply, 13.8 ns at 0.3 V
+   below it), which a DC sweep cannot see. The bench now prints the delay
+   and the input capacitance at 200 kHz at 17 levels over ±0.2 V, and the
+   model carries the even part of both. The kit's res_high_po has no
+   voltage coefficient in ngspice, so the resistor term is zero.
+
+   A fourth-degree fit of the delay over ±0.3 V followed the flat middle of
+   the curve poorly (its even part at 0.05 V was a third of the simulated
+   one) and gave -98.5 dBc. A sixth-degree fit over ±0.2 V leaves 2 ps of
+   residual and gives -103.9 dBc against the transient's -101.5 dBc. The
+   figures of ``make hd3-check`` are in runs/hd3_check.txt.

@@ -1,0 +1,529 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# model_bench.py   block runs, model fit, filter against transistors
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+import rodotra_model as model  # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("loop_bench", ROOT / "bench/loop.py")
+loop_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(loop_bench)
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+
+# nets of the half fed by INP, in the order of the model's nodes
+HALF_NETS = ("inp", "xp", "n", "voa")
+PASSIVE_CELLS = ("res_unit", "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po")
+FEEDBACK_OHM = 100e6
+SHUNT_OHM = 4e3
+NOISE_BAND = (1e3, 2e6)
+HD3_AMPLITUDE_VPP = 0.4
+HD3_FREQUENCY_HZ = 200e3
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+CONTROL_START = """\
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+"""
+
+OTRA_DECK = """\
+* rodotra model, OTRA block
+.include {header}
+.include {netlist}
+.include {root}/circuit/otra.sp
+.options sparse
+vdd    vdd   0  {{vdd}}
+venb   enb   0  0
+
+* ------------------------------------------------------------------------
+* Small-signal fixture
+* ------------------------------------------------------------------------
+* The inductors close the loop at DC only, so from 100 Hz up the OTRA runs
+* open loop with antiphase input currents.
+xac    vdd  0  enb  n  p  voa  vob  otra
+lfa    voa  n    1e9
+lfb    vob  p    1e9
+iinn   0    n    dc 0 ac 1
+iinp   0    p    dc 0 ac 1 180
+iout   0    voa  dc 0 ac 0
+
+* ------------------------------------------------------------------------
+* DC fixture
+* ------------------------------------------------------------------------
+* 100 MOhm of feedback holds the outputs in range while the input current
+* stays a tenth or more of the driven one, so it is read to good precision.
+xdc    vdd  0  enb  dn  dp  doa  dob  otra
+rfa    doa  dn   {feedback}
+rfb    dob  dp   {feedback}
+idm    dp   dn   dc 0
+
+* ------------------------------------------------------------------------
+* Shunted noise fixture
+* ------------------------------------------------------------------------
+* A noiseless conductance between the inputs, {shunt} Ohm for each half,
+* divides the input cells' noise but not the gain stages'.
+xsh    vdd  0  enb  sn  sp  soa  sob  otra
+lsa    soa  sn   1e9
+lsb    sob  sp   1e9
+isnn   0    sn   dc 0 ac 1
+isnp   0    sp   dc 0 ac 1 180
+gsh    sn   sp   sn  sp  {{0.5/{shunt}}}
+
+{control}
+noise v(voa,vob) iinn dec 20 1k 2meg
+setplot previous
+wrdata otra_noise.dat inoise_spectrum
+
+noise v(soa,sob) isnn dec 20 1k 2meg
+setplot previous
+wrdata otra_noise_shunted.dat inoise_spectrum
+
+ac dec 20 100 1e9
+let rm = -v(voa)
+let zin = v(n)
+wrdata otra_input.dat rm zin
+
+alter iinn acmag=0
+alter iinp acmag=0
+alter iout acmag=1
+ac dec 20 100 1e9
+let zout = v(voa)
+wrdata otra_output.dat zout
+
+dc idm -6n 6n 0.1n
+let vo_dm = (v(doa) - v(dob))/2
+let vn_dm = (v(dn) - v(dp))/2
+wrdata otra_sweep.dat vo_dm vn_dm
+.endc
+.end
+"""
+
+BUFFER_DECK = """\
+* rodotra model, output buffers with their select gates
+.include {header}
+.include {netlist}
+.options sparse
+vdd    vdd   0  {{vdd}}
+vena   ena   0  {{vdd}}
+venb   enb   0  0
+vtst   tst   0  0
+vtstb  tstb  0  {{vdd}}
+vinj   inj   0  0
+vinjb  injb  0  {{vdd}}
+vmid   mid   0  {{vdd/2}}
+
+* ------------------------------------------------------------------------
+* Fixture
+* ------------------------------------------------------------------------
+* x is driven in antiphase about mid supply; the reference feeds both
+* buffers as in the filter, so its noise cancels in the difference.
+vxp     xp    0  dc {{vdd/2}} ac 1
+exn     xn    0  vdd  xp  1
+xbias   vdd 0 ena enb ib_bufp ib_bufn vdd                 bias_ref
+xswitch vdd 0 mid mid xp xn mid mid binp binn mid mid tst tstb inj injb  test_switch
+xbufp   vdd 0 binp outp outp ib_bufp ena enb              out_buffer
+xbufn   vdd 0 binn outn outn ib_bufn ena enb              out_buffer
+clp     outp  0  2p
+cln     outn  0  2p
+
+{control}
+noise v(outp,outn) vxp dec 20 1k 2meg
+setplot previous
+wrdata buffer_noise.dat onoise_spectrum
+
+* x swings 0.1 V each way at 400 mVpp; the sweeps cover twice that
+op
+let vlow = v(vdd)/2 - 0.2
+let vhigh = v(vdd)/2 + 0.2
+set level = "$&vlow"
+dc vxp $&vlow $&vhigh 0.005
+let vin_dm = (v(xp) - v(xn))/2
+let vout_dm = (v(outp) - v(outn))/2
+wrdata buffer_sweep.dat vin_dm vout_dm
+
+ac dec 20 100 1e9
+let gain = (v(outp) - v(outn))/(v(xp) - v(xn))
+let yx = -i(vxp)/v(xp)
+wrdata buffer_ac.dat gain yx
+
+* Delay and input capacitance at the HD3 frequency over the swing of x.
+* Each level is printed, since every analysis starts a new plot.
+repeat 17
+  alter vxp dc = $level
+  ac lin 1 {hd3_frequency} {hd3_frequency}
+  let delay = -cph((v(outp) - v(outn))/(v(xp) - v(xn)))/(2*pi*frequency)
+  let cx = imag(-i(vxp)/v(xp))/(2*pi*frequency)
+  echo "level $level $&delay $&cx"
+  let next = $level + 0.025
+  set level = "$&next"
+end
+.endc
+.end
+"""
+
+NETWORK_DECK = """\
+* rodotra model, passive network of one half and the resistor unit
+.include {header}
+.include {netlist}
+.options sparse
+vdd    vdd   0  {{vdd}}
+
+* ------------------------------------------------------------------------
+* Half network, its elements copied from circuit/rodotra.sp
+* ------------------------------------------------------------------------
+{network}
+xhalf  pin  x  n  o  0  half_network
+vpin   pin  0  dc {{vdd/2}} ac 0
+vx     x    0  dc {{vdd/2}} ac 0
+vn     n    0  dc {{vdd/2}} ac 0
+vo     o    0  dc {{vdd/2}} ac 0
+
+* ------------------------------------------------------------------------
+* Resistor unit
+* ------------------------------------------------------------------------
+xnoise rn   0    0  res_unit
+inoise 0    rn   dc 0 ac 1
+vra    ra   0    dc {{vdd/2}}
+erb    rb   0    vdd  ra  1
+xsweep ra   rb   0  res_unit
+
+{control}
+noise v(rn) inoise dec 20 1k 2meg
+setplot previous
+wrdata unit_noise.dat onoise_spectrum
+
+op
+let vlow = v(vdd)/2 - 0.3
+let vhigh = v(vdd)/2 + 0.3
+dc vra $&vlow $&vhigh 0.01
+let v_unit = v(ra) - v(rb)
+let i_unit = -i(vra)
+wrdata unit_sweep.dat v_unit i_unit
+{admittance}
+.endc
+.end
+"""
+
+ADMITTANCE_RUN = """
+alter {source} acmag=1
+ac lin 2 1e3 2e6
+wrdata network_{node}.dat i(vpin) i(vx) i(vn) i(vo)
+alter {source} acmag=0
+"""
+
+FILTER_DECK = """\
+* rodotra model, the filter on transistors
+.include {header}
+.include {netlist}
+.include {root}/circuit/otra.sp
+.include {root}/circuit/mode_logic.sp
+.include {root}/circuit/rodotra.sp
+.options sparse
+vdd    vdd   0  {{vdd}}
+vsp    sp    0  dc {{vdd/2}} ac 0.5
+vsn    sn    0  dc {{vdd/2}} ac 0.5 180
+rsp    sp    inp   100
+rsn    sn    inn   100
+ven    en_s  0  {{vdd}}
+ren    en_s  en    100
+vtm1   tm1   0  0
+vtm0   tm0   0  0
+vref   vref  0  0.563
+xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
+clp    outp  0  2p
+cln    outn  0  2p
+
+{control}
+noise v(outp,outn) vsp dec 20 1k 2meg
+setplot previous
+wrdata filter_noise.dat onoise_spectrum
+
+op
+let offset_v = v(xdut.voa) - v(xdut.vob)
+print offset_v
+
+ac dec 50 100 1e8
+let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+wrdata filter_ac.dat gain
+.endc
+.end
+"""
+
+
+class BenchError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Half network from the top cell
+# ----------------------------------------------------------------------------
+def element_nodes(line):
+    """Nodes of a passive element line, or None for any other line."""
+    tokens = line.split()
+    name = tokens[0].lower()
+    if name[0] in "rc":
+        if len(tokens) < 4:
+            raise BenchError(f"element {tokens[0]} has fewer than two nodes and a value")
+        return [token.lower() for token in tokens[1:3]]
+    if name[0] == "x":
+        positional = [token.lower() for token in tokens[1:] if "=" not in token]
+        if positional and positional[-1] in PASSIVE_CELLS:
+            return positional[:-1]
+    return None
+
+
+def half_network(rodotra_text, source="circuit/rodotra.sp"):
+    """The passive elements of the half on HALF_NETS, as a subcircuit."""
+    ports, body = loop_bench.subcircuit(rodotra_text, "rodotra", source)
+    ports = {port.lower() for port in ports}
+    passive, other_nets = [], set()
+    for line in body:
+        if line.startswith("."):
+            continue
+        nodes = element_nodes(line)
+        if nodes:
+            passive.append((line, nodes))
+        else:
+            tokens = line.split()
+            other_nets.update(token.lower() for token in tokens[1:] if "=" not in token)
+
+    half = set(HALF_NETS)
+    ground = {"vss"}
+    inner = {net for _, nodes in passive for net in nodes} - other_nets - ports - half - ground
+    chosen = [line for line, nodes in passive
+              if set(nodes) <= half | ground | inner and set(nodes) & half]
+    used = {net for line, nodes in passive if line in chosen for net in nodes}
+    for net in HALF_NETS:
+        if net not in used:
+            raise BenchError(f"{source}: no passive element of the half reaches net {net}")
+    for line, nodes in passive:
+        if line not in chosen and set(nodes) & (used & inner):
+            raise BenchError(f"{source}: inner net of the half also reaches {line.split()[0]}")
+    return "\n".join([".subckt half_network " + " ".join(HALF_NETS) + " vss", *chosen,
+                      ".ends half_network"])
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+def run_deck(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {name}.sp, see {folder}/{name}.log")
+    for line in log.splitlines():
+        if ERROR_LINE.match(line):
+            raise BenchError(f"ngspice on {name}.sp: {line.strip()}")
+    return log
+
+
+def printed(log, name):
+    values = [float(match.group(2)) for match in map(FIGURE_LINE.match, log.splitlines())
+              if match and match.group(1).lower() == name]
+    if len(values) != 1 or not math.isfinite(values[0]):
+        raise BenchError(f"ngspice printed {len(values)} values of {name}")
+    return values[0]
+
+
+def level_sweep(log, count=17):
+    """Input level, delay and x capacitance of each printed buffer level."""
+    rows = []
+    for line in log.splitlines():
+        tokens = line.split()
+        if tokens and tokens[0] == "level":
+            try:
+                rows.append([float(token) for token in tokens[1:]])
+            except ValueError:
+                raise BenchError(f"buffer level line is garbled: {line.strip()}") from None
+    if len(rows) != count or any(len(row) != 3 for row in rows):
+        raise BenchError(f"ngspice printed {len(rows)} buffer levels of three values, expected {count}")
+    rows = np.array(rows)
+    if not np.all(np.isfinite(rows)):
+        raise BenchError("a buffer level is not finite")
+    return rows[:, 0], rows[:, 1], rows[:, 2]
+
+
+def table(folder, name, columns):
+    path = folder / name
+    if not path.exists():
+        raise BenchError(f"ngspice wrote no {name}")
+    try:
+        return model.read_table(path, columns)
+    except model.ModelError as error:
+        raise BenchError(f"{name}: {error}") from None
+
+
+def simulate(folder, header, netlist, root=ROOT):
+    common = {"header": header, "netlist": netlist, "root": root, "control": CONTROL_START}
+    network = half_network((root / "circuit/rodotra.sp").read_text())
+    admittance = "".join(ADMITTANCE_RUN.format(source="v" + node, node=node)
+                         for node in ("pin", "x", "n", "o"))
+    run_deck(folder, "otra", OTRA_DECK.format(feedback=f"{FEEDBACK_OHM:g}", shunt=f"{SHUNT_OHM:g}", **common))
+    run_deck(folder, "buffer", BUFFER_DECK.format(hd3_frequency=f"{HD3_FREQUENCY_HZ:g}", **common))
+    run_deck(folder, "network", NETWORK_DECK.format(network=network, admittance=admittance, **common))
+    filter_log = run_deck(folder, "filter", FILTER_DECK.format(**common))
+    return filter_log
+
+
+# ----------------------------------------------------------------------------
+# Fit
+# ----------------------------------------------------------------------------
+def fit_parameters(folder, corner="", temperature_c=27.0):
+    p = model.Parameters(corner=corner, temperature_c=temperature_c)
+    quality = {}
+
+    # passive network
+    columns = ("i(vpin)", "i(vx)", "i(vn)", "i(vo)")
+    runs = [table(folder, f"network_{node}.dat", columns) for node in ("pin", "x", "n", "o")]
+    frequency = runs[0]["scale"]
+    admittance = np.zeros((frequency.size, 4, 4), complex)
+    for column, run in enumerate(runs):
+        for row, name in enumerate(columns):
+            admittance[:, row, column] = -run[name]
+    for name, value in model.network_elements(frequency, admittance).items():
+        setattr(p, name, value)
+
+    # resistor unit
+    unit = table(folder, "unit_sweep.dat", ("v_unit", "i_unit"))
+    conductance, p.unit_cubic = model.fit_odd_terms(unit["v_unit"], unit["i_unit"])
+    p.unit_ohm = 1 / conductance
+    unit_noise = table(folder, "unit_noise.dat", ("onoise_spectrum",))
+
+    # OTRA
+    otra = table(folder, "otra_input.dat", ("rm", "zin"))
+    frequency = otra["scale"]
+    p.rm_ohm, dominant = model.fit_dominant_pole(frequency, otra["rm"], 1e5, 1e6)
+    excess = otra["rm"] * (1 + 1j * frequency / dominant) / p.rm_ohm
+    band = (frequency >= 1e5) & (frequency <= 3e8)
+    zeros, poles, quality["rm_fit_error_pct"] = model.fit_pole_zero(frequency[band], excess[band], 3, 4)
+    p.rm_zeros_hz = list(zeros)
+    p.rm_poles_hz = [complex(-dominant)] + list(poles)
+    p.rin_ohm, p.cin_f = model.fit_shunt(frequency, otra["zin"], 1e3, 1e8)
+    output = table(folder, "otra_output.dat", ("zout",))
+    p.ro_ohm, p.co_f = model.fit_shunt(output["scale"], output["zout"], 1e3, 1e8)
+
+    sweep = table(folder, "otra_sweep.dat", ("vo_dm", "vn_dm"))
+    p.offset_current_a, rm_static, p.otra_cubic = model.fit_transfer_curve(
+        sweep["scale"], sweep["vo_dm"], sweep["vn_dm"], FEEDBACK_OHM)
+    quality["rm_static_ratio"] = rm_static / p.rm_ohm
+    otra_noise = table(folder, "otra_noise.dat", ("inoise_spectrum",))
+    shunted = table(folder, "otra_noise_shunted.dat", ("inoise_spectrum",))
+    if shunted["scale"].shape != otra_noise["scale"].shape:
+        raise BenchError("the two OTRA noise runs differ in their frequency grids")
+    input_admittance = 1 / p.rin_ohm + 2j * math.pi * otra_noise["scale"] * p.cin_f
+    cells, stages = model.split_input_noise(otra_noise["inoise_spectrum"], shunted["inoise_spectrum"],
+                                            1 / SHUNT_OHM, input_admittance)
+
+    # buffers
+    buffer = table(folder, "buffer_ac.dat", ("gain", "yx"))
+    frequency = buffer["scale"]
+    p.buffer_gain = float(buffer["gain"][0].real)
+    band = (frequency >= 1e5) & (frequency <= 6e7)
+    zeros, poles, quality["buffer_fit_error_pct"] = model.fit_pole_zero(
+        frequency[band], buffer["gain"][band] / p.buffer_gain, 3, 4)
+    p.buffer_zeros_hz, p.buffer_poles_hz = list(zeros), list(poles)
+    p.buffer_x_f = model.fit_capacitance(frequency, buffer["yx"], 1e5, 3e6)
+    sweep = table(folder, "buffer_sweep.dat", ("vin_dm", "vout_dm"))
+    _, p.buffer_cubic = model.fit_odd_terms(sweep["vin_dm"], sweep["vout_dm"])
+    level, delay, capacitance = level_sweep((folder / "buffer.log").read_text())
+    level = level - np.median(level)
+    p.buffer_delay_s, p.buffer_delay_even = model.fit_even_terms(level, delay)
+    _, p.buffer_x_even = model.fit_even_terms(level, capacitance)
+    buffer_noise = table(folder, "buffer_noise.dat", ("onoise_spectrum",))
+
+    # noise tables share the grid of the block runs
+    grids = [unit_noise["scale"], otra_noise["scale"], buffer_noise["scale"]]
+    if any(grid.shape != grids[0].shape or not np.allclose(grid, grids[0]) for grid in grids):
+        raise BenchError("the block noise runs differ in their frequency grids")
+    p.noise_hz = grids[0].tolist()
+    p.unit_noise_v = unit_noise["onoise_spectrum"].tolist()
+    p.otra_noise_a = cells.tolist()
+    p.otra_stage_noise_a = stages.tolist()
+    p.buffer_noise_v = buffer_noise["onoise_spectrum"].tolist()
+
+    quality["rm_fit_error_pct"] *= 100
+    quality["buffer_fit_error_pct"] *= 100
+    p.check()
+    return p, quality
+
+
+def transistor_figures(folder, filter_log):
+    ac = table(folder, "filter_ac.dat", ("gain",))
+    noise = table(folder, "filter_noise.dat", ("onoise_spectrum",))
+    return {
+        "tr_cutoff_mhz": model.cutoff(ac["scale"], ac["gain"]) / 1e6,
+        "tr_gain_db": 20 * math.log10(abs(np.interp(100.0, ac["scale"], np.abs(ac["gain"])))),
+        "tr_noise_uvrms": 1e6 * model.integrate_noise(noise["scale"], noise["onoise_spectrum"]),
+        "tr_offset_mv": 1e3 * printed(filter_log, "offset_v"),
+    }
+
+
+def model_figures(parameters):
+    return {
+        "cutoff_mhz": model.model_cutoff(parameters) / 1e6,
+        "gain_db": model.dc_gain_db(parameters),
+        "noise_uvrms": 1e6 * model.output_noise_v(parameters, *NOISE_BAND),
+        "offset_mv": 1e3 * model.offset_v(parameters),
+        "hd3_dbc": model.hd3(parameters, HD3_AMPLITUDE_VPP, HD3_FREQUENCY_HZ),
+    }
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+def main(environ=os.environ):
+    try:
+        header = environ["SIGNOFF_HEADER"]
+        netlist = environ["SIGNOFF_NETLIST"]
+        folder = Path(environ["SIGNOFF_DIR"])
+        corner = environ.get("SIGNOFF_CORNER", "")
+        temperature_c = float(environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as missing:
+        print(f"model: {missing} is not set; run the bench through signoff", file=sys.stderr)
+        return 1
+
+    try:
+        filter_log = simulate(folder, header, netlist)
+        parameters, quality = fit_parameters(folder, corner, temperature_c)
+        (folder / "model_parameters.json").write_text(parameters.to_json())
+        figures = model_figures(parameters)
+        figures.update(transistor_figures(folder, filter_log))
+    except (OSError, BenchError, model.ModelError, loop_bench.LoopBenchError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    figures["cutoff_error_pct"] = 100 * (figures["cutoff_mhz"] / figures["tr_cutoff_mhz"] - 1)
+    figures.update(quality)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"model: {name} is {value}", file=sys.stderr)
+            return 1
+    for name in ("cutoff_error_pct", "cutoff_mhz", "tr_cutoff_mhz", "gain_db", "tr_gain_db",
+                 "noise_uvrms", "tr_noise_uvrms", "offset_mv", "tr_offset_mv", "hd3_dbc",
+                 "rm_fit_error_pct", "buffer_fit_error_pct", "rm_static_ratio"):
+        print(f"{name} = {figures[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

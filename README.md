@@ -106,6 +106,8 @@ the pending list.
 | `make test` | the tests that CI runs: the core's layout, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
 | `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
 | `make picture` | doc/otra_core_layout.png from the built layout |
+| `make model` | the model's bench at typical: block runs, fitted parameters (model_parameters.json in its run folder) and the model's cutoff, gain, noise, offset and HD3 beside the transistors' |
+| `make hd3-check` | the model's HD3 against a transient of the whole filter at tt and ss_cold, at 400 and 200 mVpp, recorded in runs/hd3_check.txt |
 | `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
 
 `.ci/run` installs its packages, checks the tools and calls `make test`.
