@@ -383,5 +383,7 @@ layout and the other blocks as schematics.
    A fourth-degree fit of the delay over ±0.3 V followed the flat middle of
    the curve poorly (its even part at 0.05 V was a third of the simulated
    one) and gave -98.5 dBc. A sixth-degree fit over ±0.2 V leaves 2 ps of
-   residual and gives -103.9 dBc against the transient's -101.5 dBc. The
-   figures of ``make hd3-check`` are in runs/hd3_check.txt.
+   residual and gives -103.9 dBc against the transient's -101.5 dBc. At
+   ss_cold, where the delay varies most (16.9 ns at mid supply, 18.0 ns
+   0.1 V away), the model gives -68.6 dBc against -69.3 dBc. The figures of
+   ``make hd3-check`` are in runs/hd3_check.txt.
