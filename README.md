@@ -157,6 +157,8 @@ the pending list.
 | `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
 | `make picture` | doc/otra_core_layout.png from the built layout |
 | `make tester` | one part simulated at typical through its production readings, screened by tester/rodotra_test.py, with its bin |
+| `make model` | the model's bench at typical: block runs, fitted parameters (model_parameters.json in its run folder) and the model's cutoff, gain, noise, offset and HD3 beside the transistors' |
+| `make hd3-check` | the model's HD3 against a transient of the whole filter at tt and ss_cold, at 400 and 200 mVpp, recorded in runs/hd3_check.txt |
 | `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
 | `bash bench/logic.sh` | the mode decoder testbench and reset test in Icarus, printing failures and reset_unknowns |
 | `python3 flow/run_flow.py` | the mode decoder through the stock OpenROAD flow in build/flow, printing both corners' slack and the route violations, and writing build/flow/mode_logic.sp |
