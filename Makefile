@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function layout picture curves test pending crossings tester model hd3-check
+.PHONY: function layout mode-logic picture curves test pending crossings tester model hd3-check
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
@@ -51,6 +51,11 @@ hd3-check: layout
 layout:
 	$(PYTHON) layout/otra_core.py
 
+# the mode logic through the OpenROAD flow; signoff compares its netlist,
+# build/flow/mode_logic.sp, with the committed circuit/mode_logic.sp
+mode-logic:
+	$(PYTHON) flow/run_flow.py
+
 picture: layout
 	$(PYTHON) layout/otra_core_picture.py
 
@@ -61,7 +66,7 @@ curves: layout
 # ----------------------------------------------------------------------------
 # Tests, as CI runs them
 # ----------------------------------------------------------------------------
-test: layout
+test: layout mode-logic
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || status=1; \

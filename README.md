@@ -153,7 +153,7 @@ the pending list.
 | Command | What it does |
 |---|---|
 | `make function` | the main job: the whole filter from power-up at typical, with the 200 kHz and 10 MHz tones |
-| `make test` | the tests that CI runs: the core's layout, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
+| `make test` | the tests that CI runs: the core's layout, the mode logic through the flow, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
 | `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
 | `make picture` | doc/otra_core_layout.png from the built layout |
 | `make tester` | one part simulated at typical through its production readings, screened by tester/rodotra_test.py, with its bin |
