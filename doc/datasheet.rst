@@ -1,0 +1,442 @@
+rodotra datasheet
+=================
+
+1 Description
+-------------
+
+rodotra is a differential second-order low-pass channel-select filter for
+the baseband of a narrowband receiver on SKY130. It reaches a 2.0 MHz
+nominal cutoff at Q = 0.707 with one differential operational
+transresistance amplifier (OTRA), two kit resistors and two MIM capacitors a
+side, and two unity-gain output buffers. It runs from 1.62 to 1.98 V over
+-40 to 85 C and draws 1.54 mA at typical. EN powers it down, and two test
+modes let a production tester read the OTRA's offset and a known injected
+current with DC readings alone.
+
+The OTRA's input stage is a self-biased class-AB current-mode cell with no
+tail current. Each input carries a wide diode-connected inverter pair and
+four cross-connected cells, which hold the input near mid supply at an input
+resistance of about 4.3 kOhm. Three self-biased gain stages with Miller RC
+compensation follow.
+
+Every figure below names the run that made it and says whether it comes
+from the model, the schematics or the extracted layout. Unless a figure says
+otherwise, it comes from the CI run of commit 6afdc41, which simulates the
+filter with the OTRA core extracted from its layout (capacitance only) and
+every other block as a schematic with junction areas and estimated wire
+loads.
+
+2 Block diagram
+---------------
+
+Each input drives R2 into the node X. C1 joins X to an OTRA input, C2 joins
+X to an OTRA output, and R1 closes the loop from that output to the same
+input. The buffers follow X to the pins in normal mode and the OTRA outputs
+in the test modes.
+
+::
+
+    INP ── R2 ── XP ──┬── C1 ── n ───►┌────────────┐
+                      └── C2 ── VOA ◄─┤    OTRA    │   n ◄── R1 ── VOA
+    INN ── R2 ── XN ──┬── C1 ── p ───►│ core, comp │   p ◄── R1 ── VOB
+                      └── C2 ── VOB ◄─┤ and header │
+                                      └────────────┘
+    XP or VOA ──► out_buffer ──► OUTP (2 pF)       selected by mode
+    XN or VOB ──► out_buffer ──► OUTN (2 pF)
+    test_source ──► n (TM = 10)      bias_ref ──► out_buffer ×2, test_source
+    mode_logic (EN, TM1, TM0) ──► header, switches, enables
+
+The low-pass transfer of each half is G2²/(G2² + 2·C1·G2·s + 2·C1²·s²) with
+C1 = C2 = 2 pF and G2 = 2·G1. R2 is one res_high_po unit of 27.1 kOhm and R1
+is two of them in series, so the ratio holds at every corner.
+
+3 Ports
+-------
+
+The top cell ``rodotra`` (circuit/rodotra.sp) has the ports below, in this
+order. The last column names the bench that shows each claim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+     - Shown by
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - every bench at the five corners
+   * - VSS
+     - ground
+     -
+     -
+   * - INP, INN
+     - analog in
+     - differential input, common mode VDD/2 ± 0.2 V, source of 100 Ohm
+       or less
+     - ac and function at both ends of the common-mode range (rows
+       cutoff_cm_range, dc_gain_cm_range, function_cm_range)
+   * - OUTP, OUTN
+     - analog out
+     - low-pass outputs for 2 pF each; high impedance with EN low, under
+       1 uA of leakage from 0.2 V to VDD - 0.2 V
+     - output_off (row output_off_leak)
+   * - EN
+     - digital in
+     - 1 enables the filter, 0 powers it down
+     - powerdown, enable
+   * - TM1, TM0
+     - digital in
+     - test mode; with EN low they are ignored and draw only leakage, also
+       when left floating
+     - powerdown (TM at VDD/2 through 100 kOhm), logic_leak (row
+       logic_tm_floating)
+   * - VREF
+     - analog in
+     - 0.563 V test reference, used with TM = 10 only
+     - inject
+
+4 Modes
+-------
+
+The mode logic decodes EN and TM as the table shows. TM = 11 is decoded as
+normal operation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - EN
+     - TM1 TM0
+     - Mode
+     - Buffers follow
+     - Shown by
+   * - 0
+     - x x
+     - power-down
+     - off, high impedance
+     - powerdown, output_off
+   * - 1
+     - 0 0 or 1 1
+     - normal
+     - XP, XN
+     - ac, step, function, logic_leak (row logic_truth_table)
+   * - 1
+     - 0 1
+     - offset, inputs shunted to VCM
+     - VOA, VOB
+     - offset, inject
+   * - 1
+     - 1 0
+     - injection, 10 uA into OTRA input n
+     - VOA, VOB
+     - inject
+
+5 Electrical characteristics
+----------------------------
+
+The table below gives the specification's rows over the five corners of the
+CI run: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C),
+ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), with the resistors and
+capacitors at their slow corner with ss and their fast corner with ff. The
+minimum and maximum are over the five corners and the typical value is tt.
+Rows given at typical only have one value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Limit
+     - Bench
+   * - -3 dB cutoff (MHz)
+     - 1.468
+     - 1.923
+     - 2.596
+     - 1.4 to 2.7
+     - ac
+   * - DC differential gain (dB)
+     - -0.0008
+     - -0.0004
+     - -0.0001
+     - -0.5 to 0.5
+     - ac
+   * - Passband peaking (dB)
+     - 0.00
+     - 0.00
+     - 0.00
+     - 1 or less
+     - ac
+   * - Step overshoot, 100 mV step (%)
+     - 4.12
+     - 4.23
+     - 4.55
+     - 10 or less
+     - step
+   * - Output offset sigma, 40 samples at tt (mV)
+     -
+     - 2.78
+     -
+     - 4 or less
+     - offset
+   * - Test-injection error (%)
+     - -0.38
+     - -0.36
+     - -0.35
+     - -15 to 15
+     - inject
+   * - Supply current, EN high (mA)
+     - 0.55
+     - 1.54
+     - 2.79
+     - 2.5 or less at tt
+     - supply
+   * - Power-down current, EN low (uA)
+     - 0.0004
+     - 0.0009
+     - 0.0947
+     - 2 or less
+     - powerdown
+   * - Output noise, 1 kHz to 2 MHz (uVrms)
+     - 149
+     - 189
+     - 218
+     - 150 or less (stretch)
+     - noise
+   * - HD3, 400 mVpp differential, 200 kHz (dBc), model
+     - -118.5
+     - -103.9
+     - -68.6
+     - -50 or less (stretch)
+     - model
+   * - 10 MHz tone against 200 kHz tone (dB)
+     - 26.8
+     - 43.2
+     - 43.2
+     - 20 or more
+     - function
+   * - Worst rejection, 10 to 100 MHz (dB)
+     - 24.3
+     - 30.6
+     - 30.6
+     - 20 or more (project)
+     - ac
+   * - Filter loop phase margin (deg)
+     - 67.2
+     - 69.7
+     - 73.9
+     - 45 or more
+     - loop
+   * - Buffer phase margin (deg)
+     - 70.9
+     - 72.7
+     - 74.4
+     - 45 or more
+     - buffer_loop
+   * - Test-source loop phase margin (deg)
+     - 64.3
+     - 70.5
+     - 74.2
+     - 45 or more
+     - source_loop
+   * - Bias start-up from a 10 us ramp (us)
+     - 7.27
+     - 7.77
+     - 9.03
+     - 15 or less
+     - startup
+   * - Enable settling to 5 mV (us)
+     - 0.39
+     - 2.26
+     - 3.50
+     - 10 or less
+     - enable
+   * - Output leakage, EN low (nA)
+     - 0.0043
+     - 0.915
+     - 264
+     - 1000 or less (project)
+     - output_off
+   * - Model cutoff against transistors (%)
+     - -0.29
+     - -0.08
+     - 0.01
+     - -5 to 5
+     - model
+
+The filter draws more at the fast corners because its OTRA is self-biased.
+The supply current at ff_hot is the datasheet maximum (row supply_max, 3.0 mA
+or less). The output offset sigma is of OUTP - OUTN in normal mode over 40
+mismatch samples at tt, and the OTRA's own offset (TM = 01 reading) is
+32.8 mV sigma over the same samples.
+
+6 Typical curves
+----------------
+
+The response at the five corners comes from the ac bench of the same
+commit, with the OTRA core extracted. The response has a notch between 7
+and 17 MHz and rises above it towards the floor that Rin, Ro and R2 set at X
+once the OTRA's loop gain has faded. The row stopband_rejection holds the
+worst rejection from 10 to 100 MHz at 20 dB or more.
+
+.. image:: response.png
+
+The step response to a 100 mV differential input step with 1 ns edges comes
+from the step bench at the five corners.
+
+.. image:: step.png
+
+The output noise density at tt comes from the noise bench (.noise of the
+whole filter, 1 kHz to 2 MHz).
+
+.. image:: noise.png
+
+HD3 against the differential output amplitude at 200 kHz comes from the
+model with the parameters that its bench fitted at tt in the same run
+(section 8). It is -103.9 dBc at 400 mVpp.
+
+.. image:: hd3.png
+
+7 Test procedure
+----------------
+
+A production tester screens a part with the DC readings below, taken with
+the inputs at VDD/2 and VREF at 0.563 V. ``python3 tester/rodotra_test.py
+READINGS`` reads them from a file, one reading a line as ``name = value
+unit``, and returns a pass or fail for each screen and a bin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bin
+     - Screen
+     - Reading
+     - Limit
+   * - 2
+     - power-down current
+     - VDD current, EN low, TM floating
+     - 2.0 uA or less
+   * - 3
+     - supply current
+     - VDD current, EN high, TM = 00
+     - 2.5 mA or less
+   * - 4
+     - output offset
+     - OUTP - OUTN, TM = 00
+     - 16 mV or less in magnitude
+   * - 5
+     - OTRA offset
+     - OUTP - OUTN, TM = 01
+     - 120 mV or less in magnitude
+   * - 6
+     - injection error
+     - OUTP - OUTN at TM = 10 less that at TM = 01, against VREF·R1/Rrep
+     - -15 to 15%
+
+The screens run in the order of the table and the first that fails gives
+the bin; a part that passes all five is bin 1. The offset limits are four
+times the output offset row's sigma and three times the OTRA offset row's
+sigma, since those rows limit a spread over parts. ``make tester`` simulates
+one part at tt (schematics with the extracted OTRA core) and screens it as
+bin 1.
+
+8 Model
+-------
+
+The model (model/rodotra_model.py) describes one half of the filter for a
+differential signal: the passive network with the values of the top cell's
+netlist, the OTRA as Rm(s) behind Ro with Rin and its input capacitance,
+the capacitance on X, the 100 Ohm source and the buffers as a fitted
+transfer. It gives the transfer and cutoff, the OTRA offset at VOA - VOB as
+the input offset current times the DC resistance to the output, the output
+noise from 1 kHz to 2 MHz, and HD3 by harmonic balance from the
+nonlinearity of the OTRA, the buffers and the resistor unit.
+
+Its bench (model/model_bench.py) runs the block simulations at each corner,
+fits the parameters, and runs the whole filter's ac and noise in the same
+command. The table below compares the model with the transistors at the
+five corners of the CI run, with the OTRA core extracted. Both offsets are
+below 1 uV without mismatch, so they are left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cutoff, model
+     - Cutoff, transistors
+     - Error
+     - Noise, model
+     - Noise, transistors
+     - HD3, model
+   * - tt
+     - 1.921 MHz
+     - 1.923 MHz
+     - -0.08%
+     - 188.2 uVrms
+     - 188.7 uVrms
+     - -103.9 dBc
+   * - ss_cold
+     - 1.555 MHz
+     - 1.555 MHz
+     - +0.01%
+     - 160.5 uVrms
+     - 161.3 uVrms
+     - -68.6 dBc
+   * - ss_hot
+     - 1.467 MHz
+     - 1.468 MHz
+     - -0.05%
+     - 217.6 uVrms
+     - 218.5 uVrms
+     - -78.6 dBc
+   * - ff_cold
+     - 2.594 MHz
+     - 2.596 MHz
+     - -0.06%
+     - 149.1 uVrms
+     - 149.5 uVrms
+     - -118.5 dBc
+   * - ff_hot
+     - 2.380 MHz
+     - 2.387 MHz
+     - -0.29%
+     - 186.5 uVrms
+     - 186.5 uVrms
+     - -115.3 dBc
+
+The model's HD3 was checked once, outside CI, against a transient of the
+whole filter at 200 kHz (runs/hd3_check.txt, commit 5b8c860, 14 periods
+with the FFT over the last 10). The table below gives both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and amplitude
+     - Model
+     - Transistor transient
+   * - tt, 400 mVpp
+     - -103.9 dBc
+     - -101.5 dBc
+   * - tt, 200 mVpp
+     - -119.8 dBc
+     - -115.7 dBc
+   * - ss_cold, 400 mVpp
+     - -68.6 dBc
+     - -69.3 dBc
+   * - ss_cold, 200 mVpp
+     - -83.5 dBc
+     - -85.5 dBc
+
+9 Layout
+--------
+
+The OTRA core is drawn by layout/otra_core.py with klayout.db. The cell is
+182.9 by 28.1 um. Each matched group is common centroid with dummies at both
+ends of its row, inside guard rings, and every port is labelled on metal. It
+has zero DRC errors in KLayout and Magic and matches its schematic in
+netgen (signoff/otra_core.toml, SIGNOFF PASS in the CI run of commit 6afdc41).
+The other blocks are not drawn yet.
+
+.. image:: otra_core_layout.png

@@ -29,12 +29,14 @@ to the same input. The buffers follow X to the pins.
 ## 2 Results
 
 The table below is the specification part of the spec table of the CI run
-of commit 475eedd (`.ci/run` in a clean clone, 2026-12-25). Every figure
-comes from the filter with the OTRA core extracted from its layout
-(capacitance only) and the other blocks as schematics with junction areas
-and estimated wire loads, at the five corners. The project's own rows on the
-blocks are in signoff/rodotra.toml and in the same run's table, and the
-drawn core's own sign-off (signoff/otra_core.toml) ended in SIGNOFF PASS.
+of commit 6afdc41 (`.ci/run` in a clean clone, 2026-12-25), which ended in
+SIGNOFF PASS for both configurations. Every figure comes from the filter
+with the OTRA core extracted from its layout (capacitance only) and the
+other blocks as schematics with junction areas and estimated wire loads, at
+the five corners, except HD3, which comes from the model fitted at each
+corner in the same run. The project's own rows on the blocks are in
+signoff/rodotra.toml and in the same run's table, and the datasheet
+(doc/datasheet.rst) gives minimum, typical and maximum values.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -42,21 +44,23 @@ drawn core's own sign-off (signoff/otra_core.toml) ended in SIGNOFF PASS.
 | DC differential gain | -0.5 to 0.5 dB | -0.0008 dB | ss_cold | met |
 | passband peaking | 1 dB or less | 0 dB | every corner | met |
 | step overshoot | 10% or less | 4.6% | ss_cold | met |
-| output offset sigma, 40 samples | 4 mV or less | 2.23 mV | tt | met |
+| output offset sigma, 40 samples | 4 mV or less | 2.78 mV | tt | met |
 | test-injection error | -15 to 15% | -0.38% | ff_hot | met |
 | supply current | 2.5 mA or less | 1.54 mA | tt | met |
-| power-down current | 2 uA or less | 0.090 uA | ff_hot | met |
+| power-down current | 2 uA or less | 0.095 uA | ff_hot | met |
 | output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 218 uVrms (189 at tt) | ss_hot | missed |
-| HD3 from the model (stretch) | -50 dBc or better | | | not built |
+| HD3 from the model (stretch) | -50 dBc or better | -68.6 dBc (-103.9 at tt) | ss_cold | met |
 | 10 MHz rejection, whole circuit, typical | 20 dB or more | 43.2 dB | tt | met |
 | 10 MHz rejection, whole circuit | 20 dB or more | 26.8 dB | ff_cold | met |
 | filter loop phase margin | 45 deg or more | 67.2 deg | ss_cold | met |
 | buffer phase margin | 45 deg or more | 70.9 deg | ff_hot | met |
 | test-source loop phase margin | 45 deg or more | 64.3 deg | ff_cold | met |
-| bias start-up | 15 us or less | 9.05 us | ss_cold | met |
+| bias start-up | 15 us or less | 9.03 us | ss_cold | met |
 | enable settling | 10 us or less | 3.50 us | ss_hot | met |
-| model cutoff error | -5 to 5% | | | not built |
-| logic bench, reset test, flow slack and routing | 0 failures, 0 ns slack | | | not built |
+| model cutoff error | -5 to 5% | -0.29% | ff_hot | met |
+| logic bench failures, reset unknowns | 0 | 0, 0 | | met |
+| flow slack, slow and fast, 5% derate | 0 ns or more | 3.35 ns, 4.30 ns | | met |
+| flow routing violations | 0 | 0 | | met |
 
 The supply current is limited at typical only. The self-biased OTRA core
 draws more at the fast corners, and the whole filter draws 2.79 mA at
@@ -64,8 +68,8 @@ ff_hot (row supply_max, 3.0 mA or less). The input common-mode range of
 VDD/2 ± 0.2 V is run at both ends at every corner by the ac and function
 benches (rows cutoff_cm_range, dc_gain_cm_range, function_cm_range).
 
-Every row not met, and every part not built, is listed in signoff/pending,
-which CI prints.
+Every row not met, and every figure missed at the crossings outside CI, is
+listed in signoff/pending, which CI prints.
 
 ## 3 Ports
 
@@ -156,6 +160,7 @@ the pending list.
 | `make test` | the tests that CI runs: the core's layout, the mode logic through the flow, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
 | `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
 | `make picture` | doc/otra_core_layout.png from the built layout |
+| `make curves` | the datasheet's curves in doc/ (response and step at the five corners, noise density at tt, HD3 against amplitude from the model), by doc/plot_curves.py |
 | `make tester` | one part simulated at typical through its production readings, screened by tester/rodotra_test.py, with its bin |
 | `make model` | the model's bench at typical: block runs, fitted parameters (model_parameters.json in its run folder) and the model's cutoff, gain, noise, offset and HD3 beside the transistors' |
 | `make hd3-check` | the model's HD3 against a transient of the whole filter at tt and ss_cold, at 400 and 200 mVpp, recorded in runs/hd3_check.txt |
@@ -175,7 +180,7 @@ the pending list.
 | rtl/ | mode_ctrl.sv, the mode decoder that mode_logic.sp implements |
 | layout/ | otra_core.py, the klayout.db script that draws the OTRA core, and the script of its picture |
 | signoff/ | the locked limits, the filter's configuration, the drawn core's configuration and the pending list |
-| doc/ | the OTRA record, the design review, the design notes and the layout picture |
+| doc/ | the datasheet (datasheet.rst) with its curves and their script, the OTRA record, the design review, the design notes and the layout picture |
 | runs/ | the crossing and tester configurations and recorded results of runs outside CI |
 | tester/ | rodotra_test.py, the production test procedure, and bench_readings.py, which writes a readings file from the tester_readings bench |
 | tests/ | pytest tests of the Python benches and the test procedure, with their cases in tests/cases/, and the planted faults in tests/faults/ |
