@@ -275,8 +275,10 @@ mismatch samples at tt, and the OTRA's own offset (TM = 01 reading) is
 6 Typical curves
 ----------------
 
-The response at the five corners comes from the ac bench of the same
-commit, with the OTRA core extracted. The response has a notch between 7
+The curves were drawn by doc/plot_curves.py (``make curves``) from runs of
+the benches on commit 2db3b46, whose circuits are those of the CI run, with
+the OTRA core extracted and the other blocks as schematics. The response at
+the five corners comes from the ac bench. It has a notch between 7
 and 17 MHz and rises above it towards the floor that Rin, Ro and R2 set at X
 once the OTRA's loop gain has faded. The row stopband_rejection holds the
 worst rejection from 10 to 100 MHz at 20 dB or more.
@@ -294,8 +296,8 @@ whole filter, 1 kHz to 2 MHz).
 .. image:: noise.png
 
 HD3 against the differential output amplitude at 200 kHz comes from the
-model with the parameters that its bench fitted at tt in the same run
-(section 8). It is -103.9 dBc at 400 mVpp.
+model with the parameters that its bench fitted at tt in those runs
+(section 8). It is -103.9 dBc at 400 mVpp, as in the CI run.
 
 .. image:: hd3.png
 
