@@ -44,8 +44,8 @@ xmnd  pg    oa    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=6.72 l=4    ad=1.948
 * quarter copy sinks the cascode bias diode
 xmnc  vcp   oa    vss   vss  sky130_fd_pr__nfet_01v8_lvt  w=1.68 l=4    ad=0.4872 as=0.4872 pd=3.94  ps=3.94
 
-* full-size diode, its gm keeps the pg pole near 9 MHz
-xmpa  pg    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58
+* full-size diode, matched to the mirror below
+xmpa  pg    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=4    ad=9.28   as=9.28   pd=64.58 ps=64.58
 
 * cascode bias diode, small W/L leaves the top pair about 0.45 V of VSD
 xmpc  vcp   vcp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=6    ad=0.29   as=0.29   pd=2.58  ps=2.58
@@ -53,13 +53,14 @@ xmpc  vcp   vcp   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=6    ad=0.29 
 * ------------------------------------------------------------------------
 * Replica and output mirror
 * ------------------------------------------------------------------------
-* matched pair, 64 um2 each and 0.27 V VDSAT for the 1:1 copy
-xmpr  xr    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58
-xmpo  xo    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=4    ad=4.64   as=4.64   pd=32.58 ps=32.58
+* matched pair, 128 um2 each; the low VDSAT keeps the copy within 2% up to
+* an output of 1.2 V at a 1.62 V supply
+xmpr  xr    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=4    ad=9.28   as=9.28   pd=64.58 ps=64.58
+xmpo  xo    pg    vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=4    ad=9.28   as=9.28   pd=64.58 ps=64.58
 
 * cascodes equalise the mirror VDS, short L for low VDSAT
-xmprc vr    vcp   xr    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58
-xmpoc iout  vcp   xo    vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=1    ad=4.64   as=4.64   pd=32.58 ps=32.58
+xmprc vr    vcp   xr    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=1    ad=9.28   as=9.28   pd=64.58 ps=64.58
+xmpoc iout  vcp   xo    vdd  sky130_fd_pr__pfet_01v8_lvt  w=32   l=1    ad=9.28   as=9.28   pd=64.58 ps=64.58
 
 * replica of the filter R1, two of its units in series
 xrr1  vr    rm    vss   res_unit

@@ -294,6 +294,17 @@ project.
    An off low-threshold mirror and cascode stack leaked 1.9 nA into the OTRA
    input at ff_hot. The cascode sources are pulled to ground when disabled.
 
+3.7 Test source compliance at the low supply
+   At ff, 85 C and 1.62 V (make crossings) the test current was 3.6% off
+   its replica at an output of 1.2 V, against the 2% budget, because the
+   cascode of the output mirror fell into triode with 46 mV across it. Side
+   runs of source_loop at that crossing tried three changes. Mirror and
+   diode at 24/4 gave 2.45%. A wider cascode bias diode (2/3 or 1.5/4), which
+   lifts the cascode gate, pushed the mirror itself into triode and gave
+   3.9%. Mirror, diode and cascodes at twice their width give 1.90%, with
+   the loop margin at 58.5 deg or more (ff_cold lowest). The last is kept,
+   and the crossing is a row (source_accuracy_low_supply).
+
 4 Switches and logic
 --------------------
 
