@@ -85,6 +85,20 @@ project.
    powerdown read 1.89 uA at ff_hot against 2 uA. The header is
    pfet_01v8_hvt, and powerdown reads 0.090 uA there.
 
+1.10 Stopband at the slow, low-RC crossing
+   At ss, 27 C and 1.62 V with low resistors and capacitors (make
+   crossings), the worst rejection from 10 to 100 MHz is 15.6 dB against
+   the 20 dB that the five corners meet. The cutoff sits at 2.54 MHz there,
+   so an ideal OTRA would give only 23.6 dB at 10 MHz, and the response
+   peaks at 30 to 40 MHz, where the slow OTRA's loop gain has faded and X
+   rises towards the floor that Rin (6.5 kOhm) and the low R2 set. Side runs
+   of the loop and ac benches at that crossing tried three changes. A
+   5.6 kOhm Miller resistor gave 16.7 dB but a 84.7 MHz crossover at tt,
+   outside its 40 to 80 MHz window. A 0.2 or 0.4 pF MIM capacitor on each
+   OTRA input gave 14.7 and 13.9 dB, with less margin. Buffer Miller
+   capacitors of 2.15 pF gave 16.7 dB. None reaches 20 dB, and the design is
+   unchanged. The miss stays listed with its best figure.
+
 2 Output buffer
 ---------------
 
