@@ -167,15 +167,17 @@ ss_cold and ff_hot, inside 0.6 V to VDD - 0.6 V.
 
 ``make crossings`` runs each block's shortest bench and the loop and ac
 benches at ss_cold and at three crossings of the specification's ranges
-(runs/crossings.toml). The record of commit 33fa63a (runs/crossings.txt,
+(runs/crossings.toml). The record of commit 12f8bd0 (runs/crossings.txt,
 OTRA core extracted) gives the loop margin as 64.8 deg at ff, 85 C and
 1.62 V, 51.2 deg at ss, 27 C with low resistors and capacitors, and 66.6 deg
 at ff, 27 C with high ones. The first of these is kept as the rows
-filter_loop_margin_low_supply and stopband_rejection_low_supply. The worst
-rejection from 10 to 100 MHz is 15.6 dB at ss with low RC, where R2 is low,
-Rin is 6.5 kOhm and the buffers roll off least, and the test-source error is
-3.6% at ff, 85 C and 1.62 V against its 2% typical budget. Both misses are
-listed in signoff/pending.
+filter_loop_margin_low_supply, stopband_rejection_low_supply and
+source_accuracy_low_supply; the test source needed a wider output mirror
+there (design notes, entry 3.7). The worst rejection from 10 to 100 MHz is
+15.6 dB at ss with low RC, where the cutoff is 2.54 MHz, R2 is low, Rin is
+6.5 kOhm and the buffers roll off least. Three attempts did not reach
+20 dB (design notes, entry 1.10), and the miss is listed in
+signoff/pending.
 
 6 Layout
 --------
