@@ -21,7 +21,7 @@ compensation follow.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematics or the extracted layout. Unless a figure says
-otherwise, it comes from the CI run of commit 6afdc41, which simulates the
+otherwise, it comes from the CI run of commit 4982aed, which simulates the
 filter with the OTRA core extracted from its layout (capacitance only) and
 every other block as a schematic with junction areas and estimated wire
 loads.
@@ -182,9 +182,9 @@ Rows given at typical only have one value.
      - 4 or less
      - offset
    * - Test-injection error (%)
-     - -0.38
-     - -0.36
      - -0.35
+     - -0.34
+     - -0.33
      - -15 to 15
      - inject
    * - Supply current, EN high (mA)
@@ -196,7 +196,7 @@ Rows given at typical only have one value.
    * - Power-down current, EN low (uA)
      - 0.0004
      - 0.0009
-     - 0.0947
+     - 0.0999
      - 2 or less
      - powerdown
    * - Output noise, 1 kHz to 2 MHz (uVrms)
@@ -236,9 +236,9 @@ Rows given at typical only have one value.
      - 45 or more
      - buffer_loop
    * - Test-source loop phase margin (deg)
-     - 64.3
-     - 70.5
-     - 74.2
+     - 58.5
+     - 66.2
+     - 70.8
      - 45 or more
      - source_loop
    * - Bias start-up from a 10 us ramp (us)
@@ -276,8 +276,9 @@ mismatch samples at tt, and the OTRA's own offset (TM = 01 reading) is
 ----------------
 
 The curves were drawn by doc/plot_curves.py (``make curves``) from runs of
-the benches on commit 2db3b46, whose circuits are those of the CI run, with
-the OTRA core extracted and the other blocks as schematics. The response at
+the benches on commit 2db3b46, with the OTRA core extracted and the other
+blocks as schematics. Its circuits differ from those of the CI run only in
+the test source's output mirror, which is off in normal mode. The response at
 the five corners comes from the ac bench. It has a notch between 7
 and 17 MHz and rises above it towards the floor that Rin, Ro and R2 set at X
 once the OTRA's loop gain has faded. The row stopband_rejection holds the
@@ -438,7 +439,7 @@ The OTRA core is drawn by layout/otra_core.py with klayout.db. The cell is
 182.9 by 28.1 um. Each matched group is common centroid with dummies at both
 ends of its row, inside guard rings, and every port is labelled on metal. It
 has zero DRC errors in KLayout and Magic and matches its schematic in
-netgen (signoff/otra_core.toml, SIGNOFF PASS in the CI run of commit 6afdc41).
+netgen (signoff/otra_core.toml, SIGNOFF PASS in the CI run of commit 4982aed).
 The other blocks are not drawn yet.
 
 .. image:: otra_core_layout.png

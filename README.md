@@ -29,7 +29,7 @@ to the same input. The buffers follow X to the pins.
 ## 2 Results
 
 The table below is the specification part of the spec table of the CI run
-of commit 6afdc41 (`.ci/run` in a clean clone, 2026-12-25), which ended in
+of commit 4982aed (`.ci/run` in a clean clone, 2026-12-25), which ended in
 SIGNOFF PASS for both configurations. Every figure comes from the filter
 with the OTRA core extracted from its layout (capacitance only) and the
 other blocks as schematics with junction areas and estimated wire loads, at
@@ -45,16 +45,16 @@ signoff/rodotra.toml and in the same run's table, and the datasheet
 | passband peaking | 1 dB or less | 0 dB | every corner | met |
 | step overshoot | 10% or less | 4.6% | ss_cold | met |
 | output offset sigma, 40 samples | 4 mV or less | 2.78 mV | tt | met |
-| test-injection error | -15 to 15% | -0.38% | ff_hot | met |
+| test-injection error | -15 to 15% | -0.35% | ff_hot | met |
 | supply current | 2.5 mA or less | 1.54 mA | tt | met |
-| power-down current | 2 uA or less | 0.095 uA | ff_hot | met |
+| power-down current | 2 uA or less | 0.100 uA | ff_hot | met |
 | output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 218 uVrms (189 at tt) | ss_hot | missed |
 | HD3 from the model (stretch) | -50 dBc or better | -68.6 dBc (-103.9 at tt) | ss_cold | met |
 | 10 MHz rejection, whole circuit, typical | 20 dB or more | 43.2 dB | tt | met |
 | 10 MHz rejection, whole circuit | 20 dB or more | 26.8 dB | ff_cold | met |
 | filter loop phase margin | 45 deg or more | 67.2 deg | ss_cold | met |
 | buffer phase margin | 45 deg or more | 70.9 deg | ff_hot | met |
-| test-source loop phase margin | 45 deg or more | 64.3 deg | ff_cold | met |
+| test-source loop phase margin | 45 deg or more | 58.5 deg | ff_cold | met |
 | bias start-up | 15 us or less | 9.03 us | ss_cold | met |
 | enable settling | 10 us or less | 3.50 us | ss_hot | met |
 | model cutoff error | -5 to 5% | -0.29% | ff_hot | met |
