@@ -143,9 +143,10 @@ otra_offset may have an OTRA output clipped during the injection reading.
 
 `make tester` simulates one part at typical with bench/tester_readings.sp
 (configuration runs/tester.toml, which adds no rows), writes
-build/tester/readings_tt.txt and screens it. On commit 4982aed the part is bin 1, with 0.00093 uA in power-down,
-1.54 mA enabled and an injection error of −0.34%. It carries no mismatch,
-so both offset readings are below 1 nV.
+build/tester/readings_tt.txt and screens it. On commit 4982aed the part is
+bin 1, with 0.00093 uA in power-down, 1.54 mA enabled and an injection
+error of −0.34%. It carries no mismatch, so both offset readings are below
+1 nV.
 
 ## 6 Running
 
