@@ -182,44 +182,12 @@ clp    outp  0  2p
 cln    outn  0  2p
 """
 
-ANALYSIS = """\
-.control
-set num_threads=1
-
-* ------------------------------------------------------------------------
-* Differential loop
-* ------------------------------------------------------------------------
+# Middlebrook's two injections with both outputs driven, in antiphase (180)
+# for the differential loop and in phase (0) for the common mode
+INJECTION = """\
 alter @v.{otra}.vza[acmag]=1
 alter @v.{otra}.vzb[acmag]=1
-alter @v.{otra}.vzb[acphase]=180
-ac dec 40 1e3 1e9
-let tv = -v({otra}.{core_a})/v({net_a})
-
-alter @v.{otra}.vza[acmag]=0
-alter @v.{otra}.vzb[acmag]=0
-alter @i.{otra}.iza[acmag]=1
-alter @i.{otra}.izb[acmag]=1
-alter @i.{otra}.izb[acphase]=180
-ac dec 40 1e3 1e9
-let ti = i(v.{otra}.vza)/(1 - i(v.{otra}.vza))
-let t_dm = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
-let mag_dm = db(t_dm)
-let ph_dm = 180/pi*cph(t_dm)
-meas ac fc_hz when mag_dm=0 fall=last
-meas ac phase_dm find ph_dm at=fc_hz
-
-* cph unwraps from 1 kHz, so a loop that turns the wrong way can cross at
-* +117 deg and read a margin of 297. The phase is brought into (-360, 0]
-* first, so an unstable loop reads a negative margin.
-let pm_dm_deg = 180 + phase_dm - 360*ceil(phase_dm/360)
-let fc_mhz = fc_hz/1e6
-
-* ------------------------------------------------------------------------
-* Common-mode loop
-* ------------------------------------------------------------------------
-alter @v.{otra}.vza[acmag]=1
-alter @v.{otra}.vzb[acmag]=1
-alter @v.{otra}.vzb[acphase]=0
+alter @v.{otra}.vzb[acphase]={phase}
 alter @i.{otra}.iza[acmag]=0
 alter @i.{otra}.izb[acmag]=0
 ac dec 40 1e3 1e9
@@ -229,11 +197,38 @@ alter @v.{otra}.vza[acmag]=0
 alter @v.{otra}.vzb[acmag]=0
 alter @i.{otra}.iza[acmag]=1
 alter @i.{otra}.izb[acmag]=1
-alter @i.{otra}.izb[acphase]=0
+alter @i.{otra}.izb[acphase]={phase}
 ac dec 40 1e3 1e9
 let ti = i(v.{otra}.vza)/(1 - i(v.{otra}.vza))
-let t_cm = (ac3.tv*ti - 1)/(ac3.tv + ti + 2)
-let mag_cm = db(t_cm)
+let t_{mode} = ({voltage_plot}.tv*ti - 1)/({voltage_plot}.tv + ti + 2)
+let mag_{mode} = db(t_{mode})
+"""
+
+# cph unwraps from 1 kHz, so a loop that turns the wrong way can cross at
+# +117 deg and read a margin of 297. The phase is brought into (-360, 0]
+# first, so an unstable loop reads a negative margin.
+MARGIN = """\
+let ph_{mode} = 180/pi*cph(t_{mode})
+meas ac fc_{mode}_hz when mag_{mode}=0 fall=last
+meas ac phase_{mode} find ph_{mode} at=fc_{mode}_hz
+let pm_{mode}_deg = 180 + phase_{mode} - 360*ceil(phase_{mode}/360)
+"""
+
+ANALYSIS = """\
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------
+* Differential loop
+* ------------------------------------------------------------------------
+{differential}
+{differential_margin}
+let fc_mhz = fc_dm_hz/1e6
+
+* ------------------------------------------------------------------------
+* Common-mode loop
+* ------------------------------------------------------------------------
+{common_mode}
 meas ac cm_peak_db max mag_cm
 
 * A common-mode loop whose gain stays below 1 has no crossing and counts
@@ -242,10 +237,7 @@ let pm_dm_deg = ac2.pm_dm_deg
 let fc_mhz = ac2.fc_mhz
 let pm_deg = pm_dm_deg
 if cm_peak_db ge 0
-  let ph_cm = 180/pi*cph(t_cm)
-  meas ac fc_cm_hz when mag_cm=0 fall=last
-  meas ac phase_cm find ph_cm at=fc_cm_hz
-  let pm_cm_deg = 180 + phase_cm - 360*ceil(phase_cm/360)
+{common_mode_margin}
   let pm_deg = (pm_dm_deg + pm_cm_deg - abs(pm_dm_deg - pm_cm_deg))/2
   print pm_cm_deg
 end
@@ -253,6 +245,19 @@ print pm_deg pm_dm_deg fc_mhz cm_peak_db
 .endc
 .end
 """
+
+
+def analysis(names):
+    """The control block, both loops from the same injection and margin steps."""
+    def indent(text):
+        return "".join("  " + line + "\n" for line in text.splitlines())
+
+    return ANALYSIS.format(
+        differential=INJECTION.format(mode="dm", phase=180, voltage_plot="ac1", **names),
+        differential_margin=MARGIN.format(mode="dm"),
+        common_mode=INJECTION.format(mode="cm", phase=0, voltage_plot="ac3", **names),
+        common_mode_margin=indent(MARGIN.format(mode="cm")).rstrip("\n"),
+    )
 
 
 def deck(header, netlist, otra_text, rodotra_text, root=ROOT):
@@ -274,7 +279,7 @@ def deck(header, netlist, otra_text, rodotra_text, root=ROOT):
         "* ------------------------------------------------------------------------",
         wrapper,
         FIXTURE.format(root=root),
-        ANALYSIS.format(**names),
+        analysis(names),
     ])
 
 
