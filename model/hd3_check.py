@@ -22,28 +22,15 @@ POINTS_PER_PERIOD = 1024
 # numerical floor does not.
 AMPLITUDES_VPP = (0.4, 0.2)
 
-TRANSIENT_DECK = """\
-* rodotra HD3 check, whole filter in transient
-.include {header}
-.include {netlist}
-.include {root}/circuit/otra.sp
-.include {root}/circuit/mode_logic.sp
-.include {root}/circuit/rodotra.sp
-.options reltol=1e-5 vntol=1e-7 abstol=1e-13
-vdd    vdd   0  {{vdd}}
+SOURCES = """\
 vcm    cm    0  {{vdd/2}}
 vsp    sp    cm sin(0 {peak} {frequency})
-vsn    cm    sn sin(0 {peak} {frequency})
-rsp    sp    inp   100
-rsn    sn    inn   100
-ven    en_s  0  {{vdd}}
-ren    en_s  en    100
-vtm1   tm1   0  0
-vtm0   tm0   0  0
-vref   vref  0  0.563
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
-clp    outp  0  2p
-cln    outn  0  2p
+vsn    cm    sn sin(0 {peak} {frequency})"""
+
+TRANSIENT_DECK = """\
+* rodotra HD3 check, whole filter in transient
+{fixture}
+.options reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
 set num_threads=1
@@ -61,8 +48,9 @@ wrdata {name}.dat vod
 def transient_hd3(folder, header, netlist, amplitude_vpp, root=ROOT):
     name = f"transient_{round(amplitude_vpp * 1000)}mvpp"
     period = 1 / FREQUENCY_HZ
-    text = TRANSIENT_DECK.format(header=header, netlist=netlist, root=root, name=name,
-                                 peak=f"{amplitude_vpp / 4:g}", frequency=f"{FREQUENCY_HZ:g}",
+    sources = SOURCES.format(peak=f"{amplitude_vpp / 4:g}", frequency=f"{FREQUENCY_HZ:g}")
+    fixture = bench.FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=sources)
+    text = TRANSIENT_DECK.format(fixture=fixture, name=name,
                                  step=f"{period / POINTS_PER_PERIOD:.6g}",
                                  stop=f"{period * (SETTLE_PERIODS + FFT_PERIODS):.6g}")
     bench.run_deck(folder, name, text)

@@ -228,17 +228,16 @@ wrdata network_{node}.dat i(vpin) i(vx) i(vn) i(vo)
 alter {source} acmag=0
 """
 
-FILTER_DECK = """\
-* rodotra model, the filter on transistors
+# The whole filter in the fixture of the filter benches. Its input sources
+# come in as {sources}, on nodes sp and sn.
+FILTER_FIXTURE = """\
 .include {header}
 .include {netlist}
 .include {root}/circuit/otra.sp
 .include {root}/circuit/mode_logic.sp
 .include {root}/circuit/rodotra.sp
-.options sparse
 vdd    vdd   0  {{vdd}}
-vsp    sp    0  dc {{vdd/2}} ac 0.5
-vsn    sn    0  dc {{vdd/2}} ac 0.5 180
+{sources}
 rsp    sp    inp   100
 rsn    sn    inn   100
 ven    en_s  0  {{vdd}}
@@ -249,6 +248,16 @@ vref   vref  0  0.563
 xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
 clp    outp  0  2p
 cln    outn  0  2p
+"""
+
+FILTER_SOURCES = """\
+vsp    sp    0  dc {vdd/2} ac 0.5
+vsn    sn    0  dc {vdd/2} ac 0.5 180"""
+
+FILTER_DECK = """\
+* rodotra model, the filter on transistors
+{fixture}
+.options sparse
 
 {control}
 noise v(outp,outn) vsp dec 20 1k 2meg
@@ -381,7 +390,8 @@ def simulate(folder, header, netlist, root=ROOT):
     run_deck(folder, "otra", OTRA_DECK.format(feedback=f"{FEEDBACK_OHM:g}", shunt=f"{SHUNT_OHM:g}", **common))
     run_deck(folder, "buffer", BUFFER_DECK.format(hd3_frequency=f"{HD3_FREQUENCY_HZ:g}", **common))
     run_deck(folder, "network", NETWORK_DECK.format(network=network, admittance=admittance, **common))
-    filter_log = run_deck(folder, "filter", FILTER_DECK.format(**common))
+    fixture = FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=FILTER_SOURCES)
+    filter_log = run_deck(folder, "filter", FILTER_DECK.format(fixture=fixture, control=common["control"]))
     return filter_log
 
 
