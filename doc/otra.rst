@@ -26,7 +26,8 @@ have source and body on vss, so the core has no footer.
 
 Every stack of the core is self-biased, so the core current follows the
 supply less the threshold sum of its stacks. It is 0.25 mA at ss_cold and
-2.0 mA at ff_hot against 1.0 mA at tt. The first cut lost its loop margin at
+2.0 mA at ff_hot against 1.0 mA at tt (otra_bias, CI run of commit 475eedd,
+OTRA core extracted). The first cut lost its loop margin at
 the slow corners (11.0 deg at ss_cold), and side runs that scaled one stage
 at a time showed that the split pole of the Miller stage, which follows gm2,
 fell below the crossover at low current.
@@ -44,8 +45,8 @@ fully on, so a set current could only cap the other corners, and a cap
 would cost the slow corners the header's drop. The reference current is
 also 1.5 times its typical value at ff_hot (bias_level), so a cap that
 leaves tt alone would barely act there. The price is the supply current at
-the fast corners, 2.79 mA at ff_hot, which the row supply_max holds at
-3.0 mA or less.
+the fast corners, 2.79 mA at ff_hot in the same run, which the row
+supply_max holds at 3.0 mA or less.
 
 3 Pole placement
 ----------------
@@ -193,10 +194,10 @@ and mirror as ABCDDCBA. Every row ends in dummies tied to its rail, and a
 p+ ring on vss and an n+ ring on top enclose the NMOS and PMOS lines. The
 picture is doc/otra_core_layout.png.
 
-signoff/otra_core.toml signs the core off as an analog block: zero DRC
-errors in KLayout and Magic, an LVS match in netgen, a capacitance-only
-extraction of 470 fF of wiring, and the row otra_core_rm (Rm at DC,
-3 MOhm or more, 248 MOhm at ff_hot). The extracted input nodes carry 48 fF
+signoff/otra_core.toml signs the core off as an analog block. In the CI
+run of commit 475eedd it gave zero DRC errors in KLayout and Magic, an
+LVS match in netgen, a capacitance-only extraction of 470 fF of wiring,
+and the row otra_core_rm (Rm at DC, 3 MOhm or more, 248 MOhm at ff_hot). The extracted input nodes carry 48 fF
 each, against the 15 fF that the schematic estimated, and the stage
 outputs 14 to 29 fF against 5 fF. Every filter bench simulates the extracted
 core. The otra_block bench reads the input stack's thresholds from replica
@@ -207,7 +208,8 @@ reference current from a device of bias_ref, which is still a schematic.
 7 Open items
 ------------
 
-The output noise is 189 uVrms at tt against the 150 uVrms stretch row. The
+The output noise is 189 uVrms at tt against the 150 uVrms stretch row (noise,
+CI run of commit 475eedd, OTRA core extracted). The
 first stage's gm1·Rin is 0.55 against the 3 that the noise budget needs.
 Its gate sits at the input node's trip point, so gm1/I1 is about 4 per volt,
 and gm1·Rin = 3 would cost about 0.7 mA more.
