@@ -41,6 +41,7 @@ xmp_mir3_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.24
 * ------------------------------------------------------------------------
 * Input node p
 * ------------------------------------------------------------------------
+* mirror image of input n, sized alike for matching
 xmn_inv_p   p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.2   l=3.0   ad=0.928  as=0.928  pd=6.98  ps=6.98
 xmp_inv_p   p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=8.6   l=1.6   ad=2.494  as=2.494  pd=17.78 ps=17.78
 
