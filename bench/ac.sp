@@ -16,16 +16,28 @@ ren    en_s  en    100
 vtm1   tm1   0  0
 vtm0   tm0   0  0
 vref   vref  0  0.563
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
+.param bp_level = 0
+.param fc_code = 8
+.include bench/mode_pins.sp
+xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
 clp    outp  0  2p
 cln    outn  0  2p
 
 * ------------------------------------------------------------------------
 * Passives alone
 * ------------------------------------------------------------------------
-* The kit's units and capacitors of the same corner, the 100 Ohm source
-* and 100 fF on x, around an ideal OTRA: its inputs are held at mid
-* supply by a high-gain amplifier, so only the network sets the cutoff.
+* The kit's units and capacitor arrays of the same corner and code, the
+* 100 Ohm source and 100 fF on x, around an ideal OTRA: its inputs are held
+* at mid supply by a high-gain amplifier, so only the network sets the
+* cutoff. A segment is connected while its FC bit is 0.
+vqs3   qs3   0  {vdd*(1 - floor(fc_code/8))}
+vqs2   qs2   0  {vdd*(1 - floor(fc_code/4) + 2*floor(fc_code/8))}
+vqs1   qs1   0  {vdd*(1 - floor(fc_code/2) + 2*floor(fc_code/4))}
+vqs0   qs0   0  {vdd*(1 - fc_code + 2*floor(fc_code/2))}
+eqs3   qs3b  0  vdd  qs3  1
+eqs2   qs2b  0  vdd  qs2  1
+eqs1   qs1b  0  vdd  qs1  1
+eqs0   qs0b  0  vdd  qs0  1
 vqp    qsp   0  dc {vdd/2 + vcm_offset} ac 0.5
 vqn    qsn   0  dc {vdd/2 + vcm_offset} ac 0.5 180
 rqp    qsp   qip   100
@@ -33,15 +45,15 @@ rqn    qsn   qin   100
 xq2p   qip   qxp   0  res_unit
 xq1pa  qoa   qmp   0  res_unit
 xq1pb  qmp   qn    0  res_unit
-xqc1p  qxp   qn    sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
-xqc2p  qxp   qoa   sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+xqc1p  qxp   qn    qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b vdd 0  cap_array
+xqc2p  qxp   qoa   qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b vdd 0  cap_array
 cqxp   qxp   0  100f
 eqa    qoa   0  qcm  qn  1e6
 xq2n   qin   qxn   0  res_unit
 xq1na  qob   qmn   0  res_unit
 xq1nb  qmn   qp    0  res_unit
-xqc1n  qxn   qp    sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
-xqc2n  qxn   qob   sky130_fd_pr__cap_mim_m3_1  w=31.6  l=31.6
+xqc1n  qxn   qp    qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b vdd 0  cap_array
+xqc2n  qxn   qob   qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b vdd 0  cap_array
 cqxn   qxn   0  100f
 eqb    qob   0  qcm  qp  1e6
 vqcm   qcm   0  {vdd/2}

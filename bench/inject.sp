@@ -19,7 +19,10 @@ rtm1   tm1_s tm1   100
 rtm0   tm0_s tm0   100
 vref   vref_s 0  0.563
 rref   vref_s vref  100
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
+.param bp_level = 0
+.param fc_code = 8
+.include bench/mode_pins.sp
+xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
 clp    outp  0  2p
 cln    outn  0  2p
 

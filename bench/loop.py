@@ -14,6 +14,7 @@ FIGURES = ("pm_deg", "pm_dm_deg", "fc_mhz", "cm_peak_db")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+DEFAULT_CODE = 8
 
 
 class LoopBenchError(Exception):
@@ -177,7 +178,10 @@ ren    en_s  en    100
 vtm1   tm1   0  0
 vtm0   tm0   0  0
 vref   vref  0  0.563
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
+.param bp_level = 0
+.param fc_code = {fc_code}
+.include {root}/bench/mode_pins.sp
+xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
 clp    outp  0  2p
 cln    outn  0  2p
 """
@@ -260,7 +264,20 @@ def analysis(names):
     )
 
 
-def deck(header, netlist, otra_text, rodotra_text, root=ROOT):
+def code_from(environ):
+    """The FC code of the run: SIGNOFF_FC_CODE where a row sets it, else the default."""
+    text = environ.get("SIGNOFF_FC_CODE", str(DEFAULT_CODE))
+    try:
+        code = float(text)
+    except ValueError:
+        raise LoopBenchError(f"FC code {text!r} is not a number") from None
+    if code != int(code) or not 0 <= code <= 15:
+        raise LoopBenchError(f"FC code {text} is not a whole number from 0 to 15")
+    return int(code)
+
+
+def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=None):
+    fc_code = DEFAULT_CODE if fc_code is None else fc_code
     core_ports, _ = subcircuit(Path(netlist).read_text(), "otra_core", "$SIGNOFF_NETLIST")
     wrapper, otra_ports, outputs = probed_otra(otra_text, core_ports)
     instance, port_nets = otra_in_top(rodotra_text, otra_ports)
@@ -278,7 +295,7 @@ def deck(header, netlist, otra_text, rodotra_text, root=ROOT):
         "* OTRA with loop probes, written from circuit/otra.sp",
         "* ------------------------------------------------------------------------",
         wrapper,
-        FIXTURE.format(root=root),
+        FIXTURE.format(root=root, fc_code=fc_code),
         analysis(names),
     ])
 
@@ -319,7 +336,7 @@ def main(root=ROOT, environ=os.environ):
     try:
         otra_text = (root / "circuit/otra.sp").read_text()
         rodotra_text = (root / "circuit/rodotra.sp").read_text()
-        text = deck(header, netlist, otra_text, rodotra_text, root)
+        text = deck(header, netlist, otra_text, rodotra_text, root, code_from(environ))
     except (OSError, LoopBenchError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

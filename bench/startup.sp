@@ -15,7 +15,10 @@ ren    vdd   en    100
 vtm1   tm1   0  0
 vtm0   tm0   0  0
 vref   vref  0  0.563
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
+.param bp_level = 0
+.param fc_code = 8
+.include bench/mode_pins.sp
+xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
 clp    outp  0  2p
 cln    outn  0  2p
 .save @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -21,8 +21,8 @@ rlow   low_s   low     100
 vlevel level   0       0.8
 
 * normal mode, X-side select closed
-xnorm_p  vdd 0 level level level level level level bnp_p bnn_p level level low high low high test_switch
-xnorm_m  vdd 0 level level level level level level bnp_m bnn_m level level low high low high test_switch
+xnorm_p  vdd 0 level level level level level level bnp_p bnn_p level level low high low high low high test_switch
+xnorm_m  vdd 0 level level level level level level bnp_m bnn_m level level low high low high low high test_switch
 inorm_pp bnp_p 0 {itest}
 inorm_pn bnn_p 0 {itest}
 inorm_mp bnp_m 0 {-itest}
@@ -30,8 +30,8 @@ inorm_mn bnn_m 0 {-itest}
 
 * injection mode, shunts, OTRA-side select and injection closed
 * VCM is forced through its inner net to sweep the shunt level.
-xinj_p   vdd 0 inp_p inn_p level level level level bip_p bin_p isrc_p level high low high low test_switch
-xinj_m   vdd 0 inp_m inn_m level level level level bip_m bin_m isrc_m level high low high low test_switch
+xinj_p   vdd 0 inp_p inn_p level level level level bip_p bin_p isrc_p level high low high low high low test_switch
+xinj_m   vdd 0 inp_m inn_m level level level level bip_m bin_m isrc_m level high low high low high low test_switch
 vvcm_p   xinj_p.vcm  level  0
 vvcm_m   xinj_m.vcm  level  0
 iinj_p1  inp_p  0 {itest}
@@ -47,7 +47,7 @@ iinj_m5  isrc_m 0 {-itest}
 
 * divider alone on its own supply, shunt pins left open
 vdiv     vdd_div  0  {vdd}
-xdiv     vdd_div 0 div_p div_n level level level level div_bp div_bn level level high low low high test_switch
+xdiv     vdd_div 0 div_p div_n level level level level div_bp div_bn level level high low high low low high test_switch
 
 * ------------------------------------------------------------------------
 * Capacitance fixture
@@ -73,26 +73,26 @@ vcn07  ac07  xn07  0
 vcn09  ac09  xn09  0
 vcn11  ac11  xn11  0
 vcn13  ac13  xn13  0
-xcn03  vdd 0 dc03 dc03 xn03 dc03 dc03 dc03 bn03 bm03 dc03 dc03 low high low high test_switch
-xcn05  vdd 0 dc05 dc05 xn05 dc05 dc05 dc05 bn05 bm05 dc05 dc05 low high low high test_switch
-xcn07  vdd 0 dc07 dc07 xn07 dc07 dc07 dc07 bn07 bm07 dc07 dc07 low high low high test_switch
-xcn09  vdd 0 dc09 dc09 xn09 dc09 dc09 dc09 bn09 bm09 dc09 dc09 low high low high test_switch
-xcn11  vdd 0 dc11 dc11 xn11 dc11 dc11 dc11 bn11 bm11 dc11 dc11 low high low high test_switch
-xcn13  vdd 0 dc13 dc13 xn13 dc13 dc13 dc13 bn13 bm13 dc13 dc13 low high low high test_switch
+xcn03  vdd 0 dc03 dc03 xn03 dc03 dc03 dc03 bn03 bm03 dc03 dc03 low high low high low high test_switch
+xcn05  vdd 0 dc05 dc05 xn05 dc05 dc05 dc05 bn05 bm05 dc05 dc05 low high low high low high test_switch
+xcn07  vdd 0 dc07 dc07 xn07 dc07 dc07 dc07 bn07 bm07 dc07 dc07 low high low high low high test_switch
+xcn09  vdd 0 dc09 dc09 xn09 dc09 dc09 dc09 bn09 bm09 dc09 dc09 low high low high low high test_switch
+xcn11  vdd 0 dc11 dc11 xn11 dc11 dc11 dc11 bn11 bm11 dc11 dc11 low high low high low high test_switch
+xcn13  vdd 0 dc13 dc13 xn13 dc13 dc13 dc13 bn13 bm13 dc13 dc13 low high low high low high test_switch
 
-* same with tst high, X-side select open
+* same with sel high, X-side select open as in band-pass mode
 vct03  ac03  xt03  0
 vct05  ac05  xt05  0
 vct07  ac07  xt07  0
 vct09  ac09  xt09  0
 vct11  ac11  xt11  0
 vct13  ac13  xt13  0
-xct03  vdd 0 dc03 dc03 xt03 dc03 dc03 dc03 bt03 bu03 dc03 dc03 high low low high test_switch
-xct05  vdd 0 dc05 dc05 xt05 dc05 dc05 dc05 bt05 bu05 dc05 dc05 high low low high test_switch
-xct07  vdd 0 dc07 dc07 xt07 dc07 dc07 dc07 bt07 bu07 dc07 dc07 high low low high test_switch
-xct09  vdd 0 dc09 dc09 xt09 dc09 dc09 dc09 bt09 bu09 dc09 dc09 high low low high test_switch
-xct11  vdd 0 dc11 dc11 xt11 dc11 dc11 dc11 bt11 bu11 dc11 dc11 high low low high test_switch
-xct13  vdd 0 dc13 dc13 xt13 dc13 dc13 dc13 bt13 bu13 dc13 dc13 high low low high test_switch
+xct03  vdd 0 dc03 dc03 xt03 dc03 dc03 dc03 bt03 bu03 dc03 dc03 low high high low low high test_switch
+xct05  vdd 0 dc05 dc05 xt05 dc05 dc05 dc05 bt05 bu05 dc05 dc05 low high high low low high test_switch
+xct07  vdd 0 dc07 dc07 xt07 dc07 dc07 dc07 bt07 bu07 dc07 dc07 low high high low low high test_switch
+xct09  vdd 0 dc09 dc09 xt09 dc09 dc09 dc09 bt09 bu09 dc09 dc09 low high high low low high test_switch
+xct11  vdd 0 dc11 dc11 xt11 dc11 dc11 dc11 bt11 bu11 dc11 dc11 low high high low low high test_switch
+xct13  vdd 0 dc13 dc13 xt13 dc13 dc13 dc13 bt13 bu13 dc13 dc13 low high high low low high test_switch
 
 * ------------------------------------------------------------------------
 * Analyses

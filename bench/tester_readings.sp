@@ -2,10 +2,11 @@
 * ------------------------------------------------------------------------
 * Fixture
 * ------------------------------------------------------------------------
-* Power-down to 20 us with both TM pins at mid supply through 100 kOhm, as
-* a floating pin may sit. EN rises at 20 us into normal mode, TM = 01 from
-* 30 us and TM = 10 from 40 us. TM stays behind 100 kOhm throughout because
-* the pins load only two NAND2 inputs, so each code settles in nanoseconds.
+* Power-down to 20 us with TM, BP and FC at mid supply through 100 kOhm, as
+* a floating pin may sit. EN rises at 20 us into normal mode at the default
+* code (BP = 0, FC = 1000), TM = 01 from 30 us and TM = 10 from 40 us. The
+* pins stay behind 100 kOhm throughout because each loads one NAND2 input,
+* so every code settles in nanoseconds.
 .include circuit/otra.sp
 .include circuit/mode_logic.sp
 .include circuit/rodotra.sp
@@ -20,9 +21,19 @@ vtm1   tm1_s  0  pwl(0 {vdd/2} 20u {vdd/2} 20.001u 0 40u 0 40.001u {vdd})
 vtm0   tm0_s  0  pwl(0 {vdd/2} 20u {vdd/2} 20.001u 0 30u 0 30.001u {vdd} 40u {vdd} 40.001u 0)
 rtm1   tm1_s  tm1   100k
 rtm0   tm0_s  tm0   100k
+vbp    bp_s   0  pwl(0 {vdd/2} 20u {vdd/2} 20.001u 0)
+vfc3   fc3_s  0  pwl(0 {vdd/2} 20u {vdd/2} 20.001u {vdd})
+vfc2   fc2_s  0  pwl(0 {vdd/2} 20u {vdd/2} 20.001u 0)
+vfc1   fc1_s  0  pwl(0 {vdd/2} 20u {vdd/2} 20.001u 0)
+vfc0   fc0_s  0  pwl(0 {vdd/2} 20u {vdd/2} 20.001u 0)
+rbp    bp_s   bp    100k
+rfc3   fc3_s  fc3   100k
+rfc2   fc2_s  fc2   100k
+rfc1   fc1_s  fc1   100k
+rfc0   fc0_s  fc0   100k
 vref   vref_s 0  0.563
 rref   vref_s vref  100
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
+xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
 clp    outp   0  2p
 cln    outn   0  2p
 

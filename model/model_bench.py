@@ -123,8 +123,10 @@ BUFFER_DECK = """\
 vdd    vdd   0  {{vdd}}
 vena   ena   0  {{vdd}}
 venb   enb   0  0
-vtst   tst   0  0
-vtstb  tstb  0  {{vdd}}
+vshunt shunt 0  0
+vshntb shuntb 0 {{vdd}}
+vsel   sel   0  0
+vselb  selb  0  {{vdd}}
 vinj   inj   0  0
 vinjb  injb  0  {{vdd}}
 vmid   mid   0  {{vdd/2}}
@@ -137,7 +139,7 @@ vmid   mid   0  {{vdd/2}}
 vxp     xp    0  dc {{vdd/2}} ac 1
 exn     xn    0  vdd  xp  1
 xbias   vdd 0 ena enb ib_bufp ib_bufn vdd                 bias_ref
-xswitch vdd 0 mid mid xp xn mid mid binp binn mid mid tst tstb inj injb  test_switch
+xswitch vdd 0 mid mid xp xn mid mid binp binn mid mid shunt shuntb sel selb inj injb  test_switch
 xbufp   vdd 0 binp outp outp ib_bufp ena enb              out_buffer
 xbufn   vdd 0 binn outn outn ib_bufn ena enb              out_buffer
 clp     outp  0  2p
@@ -245,7 +247,10 @@ ren    en_s  en    100
 vtm1   tm1   0  0
 vtm0   tm0   0  0
 vref   vref  0  0.563
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref  rodotra
+.param bp_level = 0
+.param fc_code = {fc_code}
+.include {root}/bench/mode_pins.sp
+xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
 clp    outp  0  2p
 cln    outn  0  2p
 """
@@ -390,7 +395,8 @@ def simulate(folder, header, netlist, root=ROOT):
     run_deck(folder, "otra", OTRA_DECK.format(feedback=f"{FEEDBACK_OHM:g}", shunt=f"{SHUNT_OHM:g}", **common))
     run_deck(folder, "buffer", BUFFER_DECK.format(hd3_frequency=f"{HD3_FREQUENCY_HZ:g}", **common))
     run_deck(folder, "network", NETWORK_DECK.format(network=network, admittance=admittance, **common))
-    fixture = FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=FILTER_SOURCES)
+    fixture = FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=FILTER_SOURCES,
+                                    fc_code=loop_bench.DEFAULT_CODE)
     filter_log = run_deck(folder, "filter", FILTER_DECK.format(fixture=fixture, control=common["control"]))
     return filter_log
 

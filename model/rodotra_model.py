@@ -14,6 +14,14 @@ KELVIN = 273.15
 PIN, X, N, O = range(4)
 NODE_NAMES = ("pin", "x", "n", "o")
 
+# cutoff code: each of C1 and C2 is FIXED_UNITS units plus the segments
+# whose FC bit is 0, so the cutoff rises with the code
+CODES = range(16)
+DEFAULT_CODE = 8
+FIXED_UNITS = 15
+SEGMENT_UNITS = (1, 2, 4, 8)
+TARGET_HZ = 2.0e6
+
 
 class ModelError(Exception):
     pass
@@ -91,6 +99,54 @@ def cutoff(frequency, gain, reference_hz=100.0):
         raise ModelError("cutoff: the gain is already 3 dB down at the reference")
     share = (level[index - 1] - target) / (level[index - 1] - level[index])
     return 10 ** (log_frequency[index - 1] + share * (log_frequency[index] - log_frequency[index - 1]))
+
+
+def band_centre(frequency, gain):
+    """Centre, centre gain in dB, and -3 dB band of a band-pass response.
+
+    The centre is the geometric mean of the two points 3 dB below the peak,
+    and the centre gain is the gain there.
+    """
+    frequency = np.asarray(frequency, float)
+    level = 20 * np.log10(np.abs(np.asarray(gain)))
+    if frequency.size < 3 or frequency.size != level.size or not np.all(np.isfinite(level)):
+        raise ModelError("band centre needs a finite gain at three frequencies or more")
+    if not np.all(np.diff(frequency) > 0):
+        raise ModelError("band centre needs an increasing frequency grid")
+    peak = int(np.argmax(level))
+    target = level[peak] - 3.0
+    log_frequency = np.log10(frequency)
+
+    below = np.nonzero(level[:peak] < target)[0]
+    above = np.nonzero(level[peak:] < target)[0]
+    if below.size == 0 or above.size == 0:
+        raise ModelError("band centre: the gain does not fall 3 dB on both sides of its peak")
+    low = below[-1]
+    share = (target - level[low]) / (level[low + 1] - level[low])
+    low_hz = 10 ** (log_frequency[low] + share * (log_frequency[low + 1] - log_frequency[low]))
+    high = peak + above[0]
+    share = (level[high - 1] - target) / (level[high - 1] - level[high])
+    high_hz = 10 ** (log_frequency[high - 1] + share * (log_frequency[high] - log_frequency[high - 1]))
+
+    centre = math.sqrt(low_hz * high_hz)
+    centre_db = float(np.interp(math.log10(centre), log_frequency, level))
+    return centre, centre_db, low_hz, high_hz
+
+
+def connected_units(code):
+    """Units of each filter capacitor that are connected at CODE."""
+    if code not in CODES:
+        raise ModelError(f"code {code} is outside 0 to {CODES[-1]}")
+    return FIXED_UNITS + sum(units for bit, units in enumerate(SEGMENT_UNITS) if not (code >> bit) & 1)
+
+
+def best_code(cutoffs_hz, target_hz=TARGET_HZ):
+    """The code whose cutoff lies nearest TARGET_HZ, and its error in percent."""
+    cutoffs = dict(cutoffs_hz)
+    if not cutoffs:
+        raise ModelError("no cutoff to search")
+    code = min(cutoffs, key=lambda key: (abs(cutoffs[key] / target_hz - 1), key))
+    return code, 100 * (cutoffs[code] / target_hz - 1)
 
 
 # ----------------------------------------------------------------------------

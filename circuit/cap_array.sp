@@ -1,0 +1,76 @@
+* ------------------------------------------------------------------------
+* cap_array.sp   switched MIM array of one filter capacitor
+* ------------------------------------------------------------------------
+.subckt cap_array top bot seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b vdd vss
+
+* ------------------------------------------------------------------------
+* Units
+* ------------------------------------------------------------------------
+* 90.8 fF units, 22 of them at the default code. Fifteen fixed units set
+* a span of 2:1 over the codes, which the load on x and the OTRA's own
+* shift compress to about 1.9:1, and a top step of 1/15 that they bring
+* under 6%. Top plates face x and bottom plates face the low-impedance
+* node. An open segment leaves its bottom node floating, so it loads x
+* only through that node's few fF.
+* fixed part, 15 units
+xcf0   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf1   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf2   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf3   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf4   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf5   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf6   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf7   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf8   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf9   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf10  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf11  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf12  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf13  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcf14  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+
+* segment 0, 1 unit
+xcs0_0 top  b0   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+
+* segment 1, 2 units
+xcs1_0 top  b1   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs1_1 top  b1   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+
+* segment 2, 4 units
+xcs2_0 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2_1 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2_2 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2_3 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+
+* segment 3, 8 units
+xcs3_0 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3_1 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3_2 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3_3 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3_4 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3_5 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3_6 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3_7 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+
+* ------------------------------------------------------------------------
+* Segment switches
+* ------------------------------------------------------------------------
+* Widths follow the segment, so every segment sees the same Ron*C. The
+* MSB pair gives about 3.8 kOhm at ss_cold, where the fixed 15 units carry
+* the loop's high-frequency path alone; wider gates only add load on x.
+xsn0  b0  seg0   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+xsp0  b0  seg0b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsn1  b1  seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsp1  b1  seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsn2  b2  seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsp2  b2  seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsn3  b3  seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
+
+* estimated wire load, bottom plates (met3 over substrate) and their straps,
+* 2 fF a unit
+cw_b0  b0  vss  2f
+cw_b1  b1  vss  4f
+cw_b2  b2  vss  8f
+cw_b3  b3  vss  16f
+.ends cap_array
