@@ -5,13 +5,26 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function layout mode-logic picture curves test pending crossings tester model hd3-check
+.PHONY: function packages layout mode-logic picture curves test pending crossings tester model hd3-check trim
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
 # ----------------------------------------------------------------------------
-function:
+# The benches simulate the OTRA core extracted from its layout, so every
+# target that simulates builds the layout first.
+function: layout
 	$(SIGNOFF) sim signoff/rodotra.toml function --corner tt
+
+# ----------------------------------------------------------------------------
+# Python packages
+# ----------------------------------------------------------------------------
+# The layout script, the tests, the model and the curves import these. A
+# fresh machine gets them from the package index on first use.
+PACKAGES := pytest numpy matplotlib klayout
+
+packages:
+	@$(PYTHON) -c "import pytest, numpy, matplotlib, klayout.db" 2>/dev/null || \
+	  $(PYTHON) -m pip install --quiet --disable-pip-version-check $(PACKAGES)
 
 # ----------------------------------------------------------------------------
 # Model
@@ -48,12 +61,12 @@ hd3-check: layout
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
-layout:
+layout: packages
 	$(PYTHON) layout/otra_core.py
 
 # the mode logic through the OpenROAD flow; signoff compares its netlist,
 # build/flow/mode_logic.sp, with the committed circuit/mode_logic.sp
-mode-logic:
+mode-logic: packages
 	$(PYTHON) flow/run_flow.py
 
 picture: layout
@@ -101,12 +114,14 @@ tester: layout
 # Crossings of the specification's ranges, recorded outside CI
 # ----------------------------------------------------------------------------
 # Each block's shortest bench and the filter's loop and ac benches at the
-# corners that the five CI corners miss, plus ss_cold. Every run has its own
-# --out folder, so the runs can share the machine. The figures, the rows and
-# every crash land in runs/crossings.txt, which is committed.
+# corners that the five CI corners miss, plus ss_cold. A bench named NAME-codes
+# runs NAME at the lowest and highest FC code. Every run has its own --out
+# folder, so the runs can share the machine. The figures, the rows and every
+# crash land in runs/crossings.txt, which is committed.
 CROSSING_CONFIG  := runs/crossings.toml
 CROSSING_BENCHES := otra_bias otra_block buffer_follow buffer_loop source_loop \
-                    bias_block switch_ron logic_leak loop ac
+                    bias_block switch_ron logic_leak loop ac loop-codes ac-codes \
+                    bandpass trim
 CROSSING_CORNERS := ss_cold ff_hot_low_vdd ss_low_rc ff_high_rc
 CROSSING_JOBS    ?= 3
 CROSSING_DIR     := build/crossings
@@ -114,7 +129,7 @@ CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),\
                       $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(bench)@$(corner).log))
 FIGURE_LINE      := ^[^ :]+ [^ :]+( [^ :]+)?: [A-Za-z0-9_]+=[^ ,]+(, [A-Za-z0-9_]+=[^ ,]+)*$$
 
-crossings:
+crossings: layout
 	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
 	@commit=$$(git describe --always --dirty); \
 	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_RUNS); \
@@ -137,7 +152,8 @@ crossings:
 
 $(CROSSING_DIR)/%.log:
 	@bench=$$(echo $* | cut -d@ -f1); corner=$$(echo $* | cut -d@ -f2); \
-	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j 1 --out $(CROSSING_DIR)/$* \
+	case $$bench in *-codes) bench=$${bench%-codes}; codes="--at fc_code=0,15";; *) codes="";; esac; \
+	$(SIGNOFF) sim $(CROSSING_CONFIG) $$bench --corner $$corner -j 1 $$codes --out $(CROSSING_DIR)/$* \
 	  > $@.part 2>&1; \
 	echo "exit $$?" >> $@.part; \
 	grep -v '^Not a sign-off' $@.part > $@; rm -f $@.part; \

@@ -178,7 +178,7 @@ ren    en_s  en    100
 vtm1   tm1   0  0
 vtm0   tm0   0  0
 vref   vref  0  0.563
-.param bp_level = 0
+.param bp_level = {bp_level}
 .param fc_code = {fc_code}
 .include {root}/bench/mode_pins.sp
 xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
@@ -264,20 +264,19 @@ def analysis(names):
     )
 
 
-def code_from(environ):
-    """The FC code of the run: SIGNOFF_FC_CODE where a row sets it, else the default."""
-    text = environ.get("SIGNOFF_FC_CODE", str(DEFAULT_CODE))
+def pin_setting(environ, name, default, highest):
+    """A whole-number pin setting from SIGNOFF_<NAME> where a row sets it, else DEFAULT."""
+    text = environ.get(f"SIGNOFF_{name}", str(default))
     try:
-        code = float(text)
+        value = float(text)
     except ValueError:
-        raise LoopBenchError(f"FC code {text!r} is not a number") from None
-    if code != int(code) or not 0 <= code <= 15:
-        raise LoopBenchError(f"FC code {text} is not a whole number from 0 to 15")
-    return int(code)
+        raise LoopBenchError(f"{name.lower()} {text!r} is not a number") from None
+    if value != int(value) or not 0 <= value <= highest:
+        raise LoopBenchError(f"{name.lower()} {text} is not a whole number from 0 to {highest}")
+    return int(value)
 
 
-def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=None):
-    fc_code = DEFAULT_CODE if fc_code is None else fc_code
+def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=DEFAULT_CODE, bp_level=0):
     core_ports, _ = subcircuit(Path(netlist).read_text(), "otra_core", "$SIGNOFF_NETLIST")
     wrapper, otra_ports, outputs = probed_otra(otra_text, core_ports)
     instance, port_nets = otra_in_top(rodotra_text, otra_ports)
@@ -295,7 +294,7 @@ def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=None):
         "* OTRA with loop probes, written from circuit/otra.sp",
         "* ------------------------------------------------------------------------",
         wrapper,
-        FIXTURE.format(root=root, fc_code=fc_code),
+        FIXTURE.format(root=root, fc_code=fc_code, bp_level=bp_level),
         analysis(names),
     ])
 
@@ -336,7 +335,9 @@ def main(root=ROOT, environ=os.environ):
     try:
         otra_text = (root / "circuit/otra.sp").read_text()
         rodotra_text = (root / "circuit/rodotra.sp").read_text()
-        text = deck(header, netlist, otra_text, rodotra_text, root, code_from(environ))
+        text = deck(header, netlist, otra_text, rodotra_text, root,
+                    pin_setting(environ, "FC_CODE", DEFAULT_CODE, 15),
+                    pin_setting(environ, "BP_LEVEL", 0, 1))
     except (OSError, LoopBenchError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
