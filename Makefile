@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function packages layout mode-logic picture curves test pending crossings tester model hd3-check trim
+.PHONY: function packages layout mode-logic picture curves test pending crossings tester model hd3-check code-table
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
@@ -109,6 +109,27 @@ tester: layout
 	@mv $(TESTER_DIR)/readings_tt.part $(TESTER_DIR)/readings_tt.txt
 	@cat $(TESTER_DIR)/readings_tt.txt
 	$(PYTHON) tester/rodotra_test.py $(TESTER_DIR)/readings_tt.txt
+
+# ----------------------------------------------------------------------------
+# Cutoff per code at the five corners, recorded for the datasheet
+# ----------------------------------------------------------------------------
+# The trim bench at every corner; its per-code table and its figures land in
+# runs/code_table.txt, which is committed.
+CODE_DIR     := build/code_table
+CODE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+
+code-table: layout
+	@rm -rf $(CODE_DIR) && mkdir -p $(CODE_DIR)
+	@commit=$$(git describe --always --dirty); status=0; \
+	$(SIGNOFF) sim signoff/rodotra.toml trim -j 3 --out $(CODE_DIR) > $(CODE_DIR)/trim.log 2>&1 || status=1; \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, OTRA core extracted, other blocks schematics"; \
+	  echo "signoff sim signoff/rodotra.toml trim at the five corners"; \
+	  for corner in $(CODE_CORNERS); do \
+	    echo; echo "---- $$corner"; \
+	    cat $(CODE_DIR)/spec/trim/$$corner/command.log 2>/dev/null || echo "no table: the run failed"; \
+	  done; \
+	  echo; grep '^row ' $(CODE_DIR)/trim.log; } > runs/code_table.txt; \
+	cat runs/code_table.txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, recorded outside CI

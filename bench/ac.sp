@@ -45,15 +45,15 @@ rqn    qsn   qin   100
 xq2p   qip   qxp   0  res_unit
 xq1pa  qoa   qmp   0  res_unit
 xq1pb  qmp   qn    0  res_unit
-xqc1p  qxp   qn    qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b vdd 0  cap_array
-xqc2p  qxp   qoa   qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b vdd 0  cap_array
+xqc1p  qxp   qn    qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b 0 vdd vdd 0  cap_array
+xqc2p  qxp   qoa   qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b 0 vdd vdd 0  cap_array
 cqxp   qxp   0  100f
 eqa    qoa   0  qcm  qn  1e6
 xq2n   qin   qxn   0  res_unit
 xq1na  qob   qmn   0  res_unit
 xq1nb  qmn   qp    0  res_unit
-xqc1n  qxn   qp    qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b vdd 0  cap_array
-xqc2n  qxn   qob   qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b vdd 0  cap_array
+xqc1n  qxn   qp    qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b 0 vdd vdd 0  cap_array
+xqc2n  qxn   qob   qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b 0 vdd vdd 0  cap_array
 cqxn   qxn   0  100f
 eqb    qob   0  qcm  qp  1e6
 vqcm   qcm   0  {vdd/2}

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------
 * cap_array.sp   switched MIM array of one filter capacitor
 * ------------------------------------------------------------------------
-.subckt cap_array top bot seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b vdd vss
+.subckt cap_array top bot seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b band bandb vdd vss
 
 * ------------------------------------------------------------------------
 * Units
@@ -52,6 +52,9 @@ xcs3_5 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcs3_6 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcs3_7 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
+* band-pass unit, connected in band-pass mode only
+xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+
 * ------------------------------------------------------------------------
 * Segment switches
 * ------------------------------------------------------------------------
@@ -67,10 +70,18 @@ xsp2  b2  seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  
 xsn3  b3  seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
 xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
 
+* The OTRA's own shift lowers the low-pass cutoff by 4 to 5% but leaves
+* the band-pass centre at the network's natural frequency. One more unit in
+* band-pass mode lowers that centre by the same share, so a code sets the
+* same frequency in both modes.
+xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
+xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
 * estimated wire load, bottom plates (met3 over substrate) and their straps,
 * 2 fF a unit
 cw_b0  b0  vss  2f
 cw_b1  b1  vss  4f
 cw_b2  b2  vss  8f
 cw_b3  b3  vss  16f
+cw_bb  bb  vss  2f
 .ends cap_array

@@ -30,12 +30,14 @@ xr2n    inn   xn    vss  res_unit
 xr1na   vob   r1nm  vss  res_unit
 xr1nb   r1nm  p     vss  res_unit
 
-* C1 and C2 as switched arrays, 2.0 pF each at the default code; top
-* plates on x, bottom plates on the low-impedance nodes
-xc1p    xp  n    seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b vdd vss  cap_array
-xc2p    xp  voa  seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b vdd vss  cap_array
-xc1n    xn  p    seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b vdd vss  cap_array
-xc2n    xn  vob  seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b vdd vss  cap_array
+* C1 and C2 as switched arrays, 2.0 pF each at the default code in
+* low-pass mode; top plates on x, bottom plates on the low-impedance nodes.
+* sel, which sets the buffers on the OTRA outputs, also connects each
+* array's band-pass unit.
+xc1p    xp  n    seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b sel selb vdd vss  cap_array
+xc2p    xp  voa  seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b sel selb vdd vss  cap_array
+xc1n    xn  p    seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b sel selb vdd vss  cap_array
+xc2n    xn  vob  seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b sel selb vdd vss  cap_array
 
 * ------------------------------------------------------------------------
 * Test path and buffer select
