@@ -33,9 +33,9 @@ export CORE_AREA       = 5.52 5.44 54.74 54.4
 # ----------------------------------------------------------------------------
 # Input ports
 # ----------------------------------------------------------------------------
-# A floating TM pin must see nothing but its own NAND gate, so the ports are
-# never buffered and preserve.tcl marks the gates and input nets untouchable
-# before the resizer first runs.
+# A floating mode or code pin must see nothing but its own NAND gate, so the
+# ports are never buffered and preserve.tcl marks the gates and input nets
+# untouchable before the resizer first runs.
 export DONT_BUFFER_PORTS  = 1
 export PRE_FLOORPLAN_TCL  = $(FLOW_DIR)/preserve.tcl
 

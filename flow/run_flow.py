@@ -17,7 +17,8 @@ BUILD = Path("build/flow").resolve()
 CONFIG = Path("flow/config.mk").resolve()
 RESULTS = BUILD / "results/sky130hd/mode_ctrl/base"
 LOGS = BUILD / "logs/sky130hd/mode_ctrl/base"
-GATES = {"tm1": "gate_tm1", "tm0": "gate_tm0"}
+GATES = {"tm1": "gate_tm1", "tm0": "gate_tm0", "bp": "gate_bp", "fc3": "gate_fc3",
+         "fc2": "gate_fc2", "fc1": "gate_fc1", "fc0": "gate_fc0"}
 
 # Worst setup and hold slack of each corner, on the routed database with the
 # flow's own extraction.
@@ -73,8 +74,8 @@ seconds = time.monotonic() - start
 # ----------------------------------------------------------------------------
 # Input nets
 # ----------------------------------------------------------------------------
-# Each TM pin must reach its own kept NAND2 alone, and EN only the cells that
-# synthesis gave it, so the flow has added no buffer on any input.
+# Each mode and code pin must reach its own kept NAND2 alone, and EN only the
+# cells that synthesis gave it, so the flow has added no buffer on any input.
 final = RESULTS / "6_final.v"
 for pin, gate in GATES.items():
     found = loads(final, pin)
