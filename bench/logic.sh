@@ -8,7 +8,7 @@ cells="${PDK_ROOT:-/opt/pdk}/sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 work="${SIGNOFF_DIR:-build/logic}"
 mkdir -p "$work"
 
-# The kit's functional models give the two instanced NAND cells.
+# The kit's functional models give the instanced NAND cells.
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o "$work/logic_tb.vvp" \
   "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" rtl/mode_ctrl.sv bench/logic_tb.sv
 vvp -n "$work/logic_tb.vvp" > "$work/logic.log"
