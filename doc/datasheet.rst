@@ -44,7 +44,7 @@ in the test modes.
     XP or VOA ──► out_buffer ──► OUTP (2 pF)       selected by mode
     XN or VOB ──► out_buffer ──► OUTN (2 pF)
     test_source ──► n (TM = 10)      bias_ref ──► out_buffer ×2, test_source
-    mode_logic (EN, TM1, TM0) ──► header, switches, enables
+    mode_logic (EN, TM1, TM0, BP, FC3..0) ──► header, switches, enables, arrays
 
 The low-pass transfer of each half is G2²/(G2² + 2·C1·G2·s + 2·C1²·s²) with
 C1 = C2 = 2 pF and G2 = 2·G1. R2 is one res_high_po unit of 27.1 kOhm and R1
@@ -96,41 +96,70 @@ order. The last column names the bench that shows each claim.
      - analog in
      - 0.563 V test reference, used with TM = 10 only
      - inject
+   * - BP
+     - digital in
+     - 1 selects the band-pass outputs with TM = 00 or 11; ignored with
+       EN low, drawing only leakage when left floating
+     - bandpass, powerdown and logic_leak (BP at VDD/2 through 100 kOhm)
+   * - FC3 to FC0
+     - digital in
+     - cutoff code, FC3 the most significant bit, default 1000; ignored
+       with EN low, drawing only leakage when left floating
+     - trim, ac, step and loop at codes 0 and 15, powerdown and
+       logic_leak (FC at VDD/2 through 100 kOhm)
 
 4 Modes
 -------
 
-The mode logic decodes EN and TM as the table shows. TM = 11 is decoded as
-normal operation.
+The mode logic decodes EN, TM and BP as the table shows. TM = 11 is decoded
+as TM = 00, and BP is ignored in both test modes. The cutoff code applies in
+every enabled mode.
 
 .. list-table::
    :header-rows: 1
 
    * - EN
      - TM1 TM0
+     - BP
      - Mode
      - Buffers follow
      - Shown by
    * - 0
      - x x
+     - x
      - power-down
      - off, high impedance
      - powerdown, output_off
    * - 1
      - 0 0 or 1 1
-     - normal
+     - 0
+     - low-pass
      - XP, XN
      - ac, step, function, logic_leak (row logic_truth_table)
    * - 1
+     - 0 0 or 1 1
+     - 1
+     - band-pass
+     - VOA, VOB
+     - bandpass, loop in band-pass mode
+   * - 1
      - 0 1
+     - x
      - offset, inputs shunted to VCM
      - VOA, VOB
      - offset, inject
    * - 1
      - 1 0
+     - x
      - injection, 10 uA into OTRA input n
      - VOA, VOB
      - inject
+
+In band-pass mode the outputs carry VOA and VOB, whose transfer from the
+input is −C1·G2·s/(C1·C2·s² + G1·(C1 + C2)·s + G1·G2), with its centre within
+3% of the low-pass cutoff of the same code and a centre gain of about 0 dB. Their
+differential DC level is the OTRA's output offset (row otra_offset, tens of
+mV), so the band-pass outputs must be AC coupled.
 
 5 Electrical characteristics
 ----------------------------

@@ -443,3 +443,47 @@ layout and the other blocks as schematics.
    ss_cold, where the delay varies most (16.9 ns at mid supply, 18.0 ns
    0.1 V away), the model gives -68.6 dBc against -69.3 dBc. The figures of
    ``make hd3-check`` are in runs/hd3_check.txt.
+
+7 Cutoff code and band-pass output
+----------------------------------
+
+7.1 Range with sixteen fixed units
+   The first arrays had 16 fixed units, which gave an ideal span of 31:16.
+   At tt the cutoff at code 0 was 0.763 times the default code's and the
+   cutoff at code 15 1.374 times, against 0.76 and 1.38 (ac with
+   ``--at fc_code``, side run). The open segments' load on x and the
+   OTRA's shift, which grows with frequency, take about 4% off the span.
+   Fifteen fixed units widen the ideal span to 30:15, and the range is now
+   0.755 and 1.399 at tt (trim).
+
+7.2 Band-pass centre above the window
+   With plain arrays the band-pass centre at the default code reached
+   2.744 MHz at ff_cold, where the low-pass cutoff is 2.632 MHz (trim,
+   commit 5d35a69). The OTRA's finite transresistance lowers the low-pass
+   −3 dB point by 4 to 5% but leaves the band-pass centre at the network's
+   natural frequency, so the two outputs cannot share the 1.4 to 2.7 MHz
+   window from one placement. Each array now holds one more unit that sel
+   connects in band-pass mode only. The centre is 2.631 MHz at ff_cold and
+   1.439 MHz at ss_hot (bandpass, commit af7adcd).
+
+7.3 Q read from the phase at x
+   The trim bench first took Q as the gain of x at the −90 deg point of its
+   phase over its DC gain. It read 0.664 at the default code and 0.641 at
+   code 15 at tt, against about 0.69 that the load on x allows. The OTRA's
+   finite transresistance adds a zero to the response at x, so the phase
+   passes −90 deg away from the natural frequency. Q is now read as centre
+   over −3 dB bandwidth of the band-pass response that the OTRA outputs
+   carry in low-pass mode, which holds 0.684 to 0.709 over the codes and
+   corners.
+
+7.4 Narrower segment switches
+   Halving the switch widths of segments 1 to 3 was tried to take load off
+   x. At ff_hot the low end of the range moved only from 0.760 to 0.759,
+   while the largest step at ss_cold rose from 5.93% to 6.12% against the
+   6% row (trim, side run). The widths stay as drawn in the schematic.
+
+7.5 Run time of the trim search
+   The trim bench runs 48 AC sweeps in one ngspice session: every code in
+   low-pass and band-pass mode at the corner, then every code in low-pass
+   mode at 27 C, and a second short deck for the load on x. It takes about
+   85 s a corner on one core with nothing else running.

@@ -243,3 +243,85 @@ were reported.
        corner
      - yes
 
+
+5 Review of the band-pass output and the cutoff code
+----------------------------------------------------
+
+The plan's extension (band-pass output, cutoff code, the remaining layouts
+and the noise row) was reviewed by one reader who had the specification,
+the plan, the built netlists and the figures of the CI run of the built
+filter. The reader worked by hand and ran no simulation. Five faults were
+reported, and the plan was corrected for each before the arrays were
+designed. Found sound were the band-pass swing within the buffer's input
+range, the select's load on VOA, a loop crossover that does not depend on
+the code, the feasibility of the range and step with about 16 fixed units,
+and floating BP and FC pins behind EN-gated gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 20 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Run
+   * - 20
+     - A capacitor array leaves every open segment's floating bottom node
+       on x. With switches sized for a 200 MHz pole, x would carry about
+       186 fF at code 0 and Q fall to about 0.66.
+     - serious
+     - Switch widths follow their segment and are not sized for a pole,
+       because the fixed units carry the loop's high-frequency path. The
+       default code is placed with its real load on x. The load is printed
+       at code 0 and at the default code, and Q is held at every code.
+     - trim at the five corners (rows trim_q, trim_range_low,
+       trim_range_high, trim_step); ac, step and loop at codes 0 and 15
+       (rows peaking_code_ends, overshoot_code_ends,
+       filter_loop_margin_code_ends)
+     - yes
+   * - 21
+     - At ss with low RC the rejection from 10 to 100 MHz is 15.6 dB, and a
+       larger C does not lift it, because the worst point lies above the
+       loop crossover on a floor that holds no C.
+     - serious
+     - No claim that the code lifts it. The crossing stays listed, and the
+       rejection is printed at codes 0 and 15.
+     - make crossings, ac at codes 0, 8 and 15 (runs/crossings.txt)
+     - yes
+   * - 22
+     - A best code searched at each corner assumes a new search at every
+       temperature. A code found once at 27 C drifts about 4% to the ends
+       of the temperature range, and about 7% with the step.
+     - serious
+     - Two rows: the best code of the corner within 3%, and the code found
+       at 27 C at the corner's process and supply within 8% at the corner's
+       temperature. The datasheet gives a one-tone search at 27 C.
+     - trim at the five corners (rows trim_resolution, trim_temperature)
+     - yes
+   * - 23
+     - The load on x lowers the low-pass −3 dB point below the natural
+       frequency but not the band-pass centre, and band-pass mode opens the
+       X-side select, so the band-pass figures differ from the plan's
+       ideal ones.
+     - minor
+     - Rows of their own for the band-pass centre, centre gain and gain at
+       1 kHz at every corner. The OTRA's shift turned out to be the larger
+       part of the gap (4 to 5%), so each array connects one more unit in
+       band-pass mode.
+     - bandpass at the five corners (rows bandpass_centre, bandpass_gain,
+       bandpass_low_frequency); loop in band-pass mode (row
+       bandpass_loop_margin); trim prints the centre at every code
+     - yes
+   * - 24
+     - Doubling gm1 at the same current at most halves the first stage's
+       noise power, which leaves about 157 uVrms at tt and 180 uVrms at
+       ss_hot against the 150 uVrms stretch row, and the supply row leaves
+       0.21 mA at ff_hot.
+     - minor (stretch row)
+     - The plan no longer promises the stretch row. It stays listed as
+       missed with its best figure until a route that raises Rin or cuts
+       the first stage's share without current is shown.
+     - noise at tt and ss_hot
+     - yes

@@ -205,7 +205,78 @@ devices in the bench and the cancellation from the input resistances, so
 it needs no device parameters of the core. The startup bench reads the
 reference current from a device of bias_ref, which is still a schematic.
 
-7 Open items
+7 Cutoff code and band-pass output
+----------------------------------
+
+The code FC3 to FC0 scales C1 and C2 of both halves together, so Q holds
+over the codes. Each capacitor is one cap_array (circuit/cap_array.sp) of
+identical 90.8 fF MIM units: 15 fixed units and four binary segments of 1,
+2, 4 and 8 units. A segment is connected while its FC bit is 0, so the
+cutoff rises with the code, and the default code 8 connects 22 units
+(2.0 pF). A resistor array was the alternative. It keeps x clean, but its
+switches would carry the signal in series with R1 and R2, and a bypass
+switch small against the 1.2 kOhm least segment of R2 would be larger than
+every switch of the capacitor array.
+
+The switches sit at the bottom plates, on the low-impedance nodes n, p, VOA
+and VOB. Each is a low-threshold transmission gate whose width follows its
+segment, from 0.5/1.0 um for one unit to 4/8 um for eight, which gives the
+eight-unit segment about 3.8 kOhm at ss_cold. The loop's high-frequency
+path runs through the 15 fixed units, which have no switch, so the
+switches' resistance does not reach the crossover. An open segment leaves
+its bottom node floating and loads x through that node alone: the
+switch's junctions and overlaps and an estimated 2 fF a unit of
+bottom-plate wiring, about 2.75 fF for each open unit of each array.
+
+The load on x, besides C1 and C2, is the sum below at tt. The trim bench
+prints it at code 0 and at the default code from an AC run with every
+low-impedance node held at AC ground (trim, commit af7adcd, OTRA core
+extracted, other blocks schematics).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Code 0
+     - Code 8
+   * - Wire estimate
+     - 20 fF
+     - 20 fF
+   * - Buffer select, closed, and buffer input
+     - 36 fF
+     - 36 fF
+   * - Open segments of both arrays
+     - 0 (band-pass units only, 6 fF)
+     - 44 fF (eight units each)
+   * - Total, trim bench
+     - 62 fF
+     - 106 fF
+
+At the default code the load is 5.3% of C, which puts Q at about
+√2/(2 + 0.053) = 0.689 with an ideal OTRA. At code 15 the open units grow
+the load to about 145 fF against 1.36 pF, and Q falls to about 0.670. The
+lowest Q that the trim bench reads from the response over the codes is
+0.684 (ff_cold), against the 0.65 row.
+
+Fifteen fixed units give an ideal span of 30:15. The load on x and the
+OTRA's own shift, which grows with frequency (-3.3% at code 0, -5.9% at
+code 15 at tt), compress it at the top and stretch it at the bottom. Both
+ends then sit just inside their rows at ff_hot, where the range is 0.760
+and 1.386 times the default code's cutoff, while the largest step is 5.93%
+at ss_cold against the 6% row. Sixteen fixed units missed both range rows
+at tt (design notes, entry 5.1). Fourteen would push the top step over
+6%, because the same compression that narrows the range is what keeps
+that step under the row.
+
+The OTRA's shift lowers the low-pass −3 dB point by 4 to 5% but leaves the
+band-pass centre at the network's natural frequency, and the two share one
+window. Each array therefore holds one more unit, connected in band-pass
+mode only by sel, which lowers the centre by 1/23 at the default code. The
+centre then lies between 0.8% below and 2.7% above the low-pass cutoff at
+every code and corner (trim), and from 1.439 to 2.631 MHz at the default
+code (bandpass). Without that unit it reached 2.744 MHz at ff_cold.
+
+8 Open items
 ------------
 
 The output noise is 189 uVrms at tt against the 150 uVrms stretch row (noise,

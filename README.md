@@ -24,7 +24,7 @@ to the same input. The buffers follow X to the pins.
     XP or VOA ──► out_buffer ──► OUTP (2 pF)       selected by mode
     XN or VOB ──► out_buffer ──► OUTN (2 pF)
     test_source ──► n (TM = 10)      bias_ref ──► out_buffer ×2, test_source
-    mode_logic (EN, TM1, TM0) ──► header, switches, enables
+    mode_logic (EN, TM1, TM0, BP, FC3..0) ──► header, switches, enables, arrays
 
 ## 2 Results
 
@@ -85,17 +85,30 @@ order.
 | EN | digital in | 1 enables the filter, 0 powers it down |
 | TM1, TM0 | digital in | test mode, ignored and drawing no current with EN low |
 | VREF | analog in | 0.563 V test reference, used with TM = 10 only |
+| BP | digital in | 1 selects the band-pass outputs in normal mode, ignored with EN low |
+| FC3 to FC0 | digital in | cutoff code, FC3 the most significant bit, default 1000, ignored with EN low |
 
 ## 4 Modes
 
-The mode logic decodes EN and TM as follows.
+The mode logic decodes EN, TM and BP as follows. FC applies in every
+enabled mode.
 
-| EN | TM1 TM0 | Mode | Buffers follow |
-|---|---|---|---|
-| 0 | x x | power-down | off, high impedance |
-| 1 | 0 0 or 1 1 | normal | XP, XN |
-| 1 | 0 1 | offset, inputs shunted to VCM | VOA, VOB |
-| 1 | 1 0 | injection, 10 uA into OTRA input n | VOA, VOB |
+| EN | TM1 TM0 | BP | Mode | Buffers follow |
+|---|---|---|---|---|
+| 0 | x x | x | power-down | off, high impedance |
+| 1 | 0 0 or 1 1 | 0 | low-pass | XP, XN |
+| 1 | 0 0 or 1 1 | 1 | band-pass | VOA, VOB |
+| 1 | 0 1 | x | offset, inputs shunted to VCM | VOA, VOB |
+| 1 | 1 0 | x | injection, 10 uA into OTRA input n | VOA, VOB |
+
+The cutoff code switches units of C1 and C2 in both halves. Each of the
+four capacitors holds 15 fixed units and segments of 1, 2, 4 and 8 units,
+and a segment is connected while its FC bit is 0, so the cutoff rises with
+the code. The default code 1000 keeps the placement of 1.91 MHz at typical.
+In band-pass mode each capacitor connects one more unit, so the band-pass
+centre follows the low-pass cutoff of the same code. The band-pass outputs
+carry the OTRA's output offset as their differential DC level, so they are
+meant to be AC coupled.
 
 ## 5 Production test
 
@@ -162,6 +175,7 @@ the pending list.
 | `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
 | `make picture` | doc/otra_core_layout.png from the built layout |
 | `make curves` | the datasheet's curves in doc/ (response and step at the five corners, noise density at tt, HD3 against amplitude from the model), by doc/plot_curves.py |
+| `make code-table` | the trim bench at the five corners: cutoff, band-pass centre and Q at every code, the best code and the range, recorded in runs/code_table.txt |
 | `make tester` | one part simulated at typical through its production readings, screened by tester/rodotra_test.py, with its bin |
 | `make model` | the model's bench at typical: block runs, fitted parameters (model_parameters.json in its run folder) and the model's cutoff, gain, noise, offset and HD3 beside the transistors' |
 | `make hd3-check` | the model's HD3 against a transient of the whole filter at tt and ss_cold, at 400 and 200 mVpp, recorded in runs/hd3_check.txt |
