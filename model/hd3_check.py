@@ -50,7 +50,7 @@ def transient_hd3(folder, header, netlist, amplitude_vpp, root=ROOT):
     period = 1 / FREQUENCY_HZ
     sources = SOURCES.format(peak=f"{amplitude_vpp / 4:g}", frequency=f"{FREQUENCY_HZ:g}")
     fixture = bench.FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=sources,
-                                          fc_code=bench.loop_bench.DEFAULT_CODE)
+                                          fc_code=model.DEFAULT_CODE)
     text = TRANSIENT_DECK.format(fixture=fixture, name=name,
                                  step=f"{period / POINTS_PER_PERIOD:.6g}",
                                  stop=f"{period * (SETTLE_PERIODS + FFT_PERIODS):.6g}")
@@ -68,13 +68,14 @@ def main(environ=os.environ):
         netlist = environ["SIGNOFF_NETLIST"]
         folder = Path(environ["SIGNOFF_DIR"])
         temperature_c = float(environ["SIGNOFF_TEMP"])
+        vdd = float(environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as missing:
         print(f"hd3_check: {missing} is not set; run the bench through signoff", file=sys.stderr)
         return 1
 
     figures = {}
     try:
-        bench.simulate(folder, header, netlist)
+        bench.simulate(folder, header, netlist, vdd)
         parameters, _ = bench.fit_parameters(folder, environ.get("SIGNOFF_CORNER", ""), temperature_c)
         for amplitude_vpp in AMPLITUDES_VPP:
             label = f"{round(amplitude_vpp * 1000)}mvpp"

@@ -27,6 +27,9 @@ ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 # nets of the half fed by INP, in the order of the model's nodes
 HALF_NETS = ("inp", "xp", "n", "voa")
 PASSIVE_CELLS = ("res_unit", "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po")
+SWITCHED_CELLS = ("cap_array",)
+SEGMENT_NET = re.compile(r"^seg(\d+)(b?)$")
+NETWORK_CODES = (model.CODES[0], model.DEFAULT_CODE, model.CODES[-1])
 FEEDBACK_OHM = 100e6
 SHUNT_OHM = 4e3
 NOISE_BAND = (1e3, 2e6)
@@ -190,8 +193,10 @@ vdd    vdd   0  {{vdd}}
 * ------------------------------------------------------------------------
 * Half network, its elements copied from circuit/rodotra.sp
 * ------------------------------------------------------------------------
+* The arrays' segment selects are static sources, set to each code in turn.
 {network}
-xhalf  pin  x  n  o  0  half_network
+xhalf  pin  x  n  o  0  {controls}  half_network
+{selects}
 vpin   pin  0  dc {{vdd/2}} ac 0
 vx     x    0  dc {{vdd/2}} ac 0
 vn     n    0  dc {{vdd/2}} ac 0
@@ -226,7 +231,7 @@ wrdata unit_sweep.dat v_unit i_unit
 ADMITTANCE_RUN = """
 alter {source} acmag=1
 ac lin 2 1e3 2e6
-wrdata network_{node}.dat i(vpin) i(vx) i(vn) i(vo)
+wrdata network_{code}_{node}.dat i(vpin) i(vx) i(vn) i(vo)
 alter {source} acmag=0
 """
 
@@ -289,22 +294,34 @@ class BenchError(Exception):
 # Half network from the top cell
 # ----------------------------------------------------------------------------
 def element_nodes(line):
-    """Nodes of a passive element line, or None for any other line."""
+    """Terminal and control nets of a passive element line, or None.
+
+    A switched cell's first two ports are its terminals and the rest are
+    its selects and supplies.
+    """
     tokens = line.split()
     name = tokens[0].lower()
     if name[0] in "rc":
         if len(tokens) < 4:
             raise BenchError(f"element {tokens[0]} has fewer than two nodes and a value")
-        return [token.lower() for token in tokens[1:3]]
+        return [token.lower() for token in tokens[1:3]], []
     if name[0] == "x":
         positional = [token.lower() for token in tokens[1:] if "=" not in token]
         if positional and positional[-1] in PASSIVE_CELLS:
-            return positional[:-1]
+            return positional[:-1], []
+        if positional and positional[-1] in SWITCHED_CELLS:
+            if len(positional) < 4:
+                raise BenchError(f"switched element {tokens[0]} has fewer than two terminals and a select")
+            return positional[:2], positional[2:-1]
     return None
 
 
 def half_network(rodotra_text, source="circuit/rodotra.sp"):
-    """The passive elements of the half on HALF_NETS, as a subcircuit."""
+    """The passive elements of the half on HALF_NETS, as a subcircuit.
+
+    Returns the subcircuit and the control nets that follow vss in its
+    ports, in the order that the elements name them.
+    """
     ports, body = loop_bench.subcircuit(rodotra_text, "rodotra", source)
     ports = {port.lower() for port in ports}
     passive, other_nets = [], set()
@@ -313,25 +330,72 @@ def half_network(rodotra_text, source="circuit/rodotra.sp"):
             continue
         nodes = element_nodes(line)
         if nodes:
-            passive.append((line, nodes))
+            passive.append((line, *nodes))
         else:
             tokens = line.split()
             other_nets.update(token.lower() for token in tokens[1:] if "=" not in token)
 
     half = set(HALF_NETS)
     ground = {"vss"}
-    inner = {net for _, nodes in passive for net in nodes} - other_nets - ports - half - ground
-    chosen = [line for line, nodes in passive
-              if set(nodes) <= half | ground | inner and set(nodes) & half]
-    used = {net for line, nodes in passive if line in chosen for net in nodes}
+    controlled = {net for _, _, controls in passive for net in controls}
+    inner = ({net for _, nodes, _ in passive for net in nodes}
+             - other_nets - controlled - ports - half - ground)
+    chosen = [element for element in passive
+              if set(element[1]) <= half | ground | inner and set(element[1]) & half]
+    used = {net for _, nodes, _ in chosen for net in nodes}
     for net in HALF_NETS:
         if net not in used:
             raise BenchError(f"{source}: no passive element of the half reaches net {net}")
-    for line, nodes in passive:
-        if line not in chosen and set(nodes) & (used & inner):
-            raise BenchError(f"{source}: inner net of the half also reaches {line.split()[0]}")
-    return "\n".join([".subckt half_network " + " ".join(HALF_NETS) + " vss", *chosen,
-                      ".ends half_network"])
+    for element in passive:
+        if element not in chosen and set(element[1]) & (used & inner):
+            raise BenchError(f"{source}: inner net of the half also reaches {element[0].split()[0]}")
+
+    controls = []
+    for line, _, names in chosen:
+        for net in names:
+            if net in half | inner:
+                raise BenchError(f"{source}: {line.split()[0]} takes signal net {net} as a control")
+            if net not in ground and net not in controls:
+                controls.append(net)
+    text = "\n".join([".subckt half_network " + " ".join([*HALF_NETS, "vss", *controls]),
+                      *(line for line, _, _ in chosen), ".ends half_network"])
+    return text, controls
+
+
+def segment_levels(controls, code, vdd):
+    """Voltage of each segment select of CONTROLS at CODE.
+
+    Segment K is connected (segK high, segKb low) when FC bit K is 0. The
+    supply is fed from the deck's own vdd, so it is left out.
+    """
+    model.connected_units(code)
+    levels = {}
+    for net in controls:
+        if net == "vdd":
+            continue
+        match = SEGMENT_NET.match(net)
+        if not match or int(match.group(1)) >= len(model.SEGMENT_UNITS):
+            raise BenchError(f"half network: control net {net} is no segment select")
+        connected = not (code >> int(match.group(1))) & 1
+        inverted = match.group(2) == "b"
+        levels[net] = vdd if connected != inverted else 0.0
+    return levels
+
+
+def network_deck(header, netlist, vdd, root=ROOT, codes=NETWORK_CODES):
+    """The network deck, with the admittance runs at each of CODES."""
+    network, controls = half_network((root / "circuit/rodotra.sp").read_text())
+    selects = "\n".join(f"v{net:<6} {net:<6} 0  dc {level:g}"
+                        for net, level in segment_levels(controls, codes[0], vdd).items())
+    runs = []
+    for code in codes:
+        runs.append("".join(f"\nalter v{net} dc = {level:g}"
+                            for net, level in segment_levels(controls, code, vdd).items()))
+        runs.extend(ADMITTANCE_RUN.format(source="v" + node, node=node, code=code)
+                    for node in ("pin", "x", "n", "o"))
+    return NETWORK_DECK.format(header=header, netlist=netlist, root=root, control=CONTROL_START,
+                               network=network, controls=" ".join(controls), selects=selects,
+                               admittance="".join(runs))
 
 
 # ----------------------------------------------------------------------------
@@ -387,16 +451,13 @@ def table(folder, name, columns):
         raise BenchError(f"{name}: {error}") from None
 
 
-def simulate(folder, header, netlist, root=ROOT):
+def simulate(folder, header, netlist, vdd, root=ROOT):
     common = {"header": header, "netlist": netlist, "root": root, "control": CONTROL_START}
-    network = half_network((root / "circuit/rodotra.sp").read_text())
-    admittance = "".join(ADMITTANCE_RUN.format(source="v" + node, node=node)
-                         for node in ("pin", "x", "n", "o"))
     run_deck(folder, "otra", OTRA_DECK.format(feedback=f"{FEEDBACK_OHM:g}", shunt=f"{SHUNT_OHM:g}", **common))
     run_deck(folder, "buffer", BUFFER_DECK.format(hd3_frequency=f"{HD3_FREQUENCY_HZ:g}", **common))
-    run_deck(folder, "network", NETWORK_DECK.format(network=network, admittance=admittance, **common))
+    run_deck(folder, "network", network_deck(header, netlist, vdd, root))
     fixture = FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=FILTER_SOURCES,
-                                    fc_code=loop_bench.DEFAULT_CODE)
+                                    fc_code=model.DEFAULT_CODE)
     filter_log = run_deck(folder, "filter", FILTER_DECK.format(fixture=fixture, control=common["control"]))
     return filter_log
 
@@ -404,20 +465,35 @@ def simulate(folder, header, netlist, root=ROOT):
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
+def network_at_code(folder, code):
+    """Elements of the half network from its admittance runs at CODE."""
+    columns = ("i(vpin)", "i(vx)", "i(vn)", "i(vo)")
+    runs = [table(folder, f"network_{code}_{node}.dat", columns) for node in ("pin", "x", "n", "o")]
+    frequency = runs[0]["scale"]
+    admittance = np.zeros((frequency.size, 4, 4), complex)
+    for column, run in enumerate(runs):
+        if run["scale"].shape != frequency.shape:
+            raise BenchError(f"the network runs at code {code} differ in their frequency grids")
+        for row, name in enumerate(columns):
+            admittance[:, row, column] = -run[name]
+    try:
+        return model.network_elements(frequency, admittance)
+    except model.ModelError as error:
+        raise BenchError(f"code {code}: {error}") from None
+
+
 def fit_parameters(folder, corner="", temperature_c=27.0):
     p = model.Parameters(corner=corner, temperature_c=temperature_c)
     quality = {}
 
-    # passive network
-    columns = ("i(vpin)", "i(vx)", "i(vn)", "i(vo)")
-    runs = [table(folder, f"network_{node}.dat", columns) for node in ("pin", "x", "n", "o")]
-    frequency = runs[0]["scale"]
-    admittance = np.zeros((frequency.size, 4, 4), complex)
-    for column, run in enumerate(runs):
-        for row, name in enumerate(columns):
-            admittance[:, row, column] = -run[name]
-    for name, value in model.network_elements(frequency, admittance).items():
+    # passive network at each measured code
+    elements = {code: network_at_code(folder, code) for code in NETWORK_CODES}
+    p.r1_ohm = elements[model.DEFAULT_CODE]["r1_ohm"]
+    p.r2_ohm = elements[model.DEFAULT_CODE]["r2_ohm"]
+    fitted, network_error = model.fit_code_network(elements)
+    for name, value in fitted.items():
         setattr(p, name, value)
+    quality["network_fit_error_pct"] = 100 * network_error
 
     # resistor unit
     unit = table(folder, "unit_sweep.dat", ("v_unit", "i_unit"))
@@ -514,12 +590,13 @@ def main(environ=os.environ):
         folder = Path(environ["SIGNOFF_DIR"])
         corner = environ.get("SIGNOFF_CORNER", "")
         temperature_c = float(environ["SIGNOFF_TEMP"])
+        vdd = float(environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as missing:
         print(f"model: {missing} is not set; run the bench through signoff", file=sys.stderr)
         return 1
 
     try:
-        filter_log = simulate(folder, header, netlist)
+        filter_log = simulate(folder, header, netlist, vdd)
         parameters, quality = fit_parameters(folder, corner, temperature_c)
         (folder / "model_parameters.json").write_text(parameters.to_json())
         figures = model_figures(parameters)
@@ -536,7 +613,7 @@ def main(environ=os.environ):
             return 1
     for name in ("cutoff_error_pct", "cutoff_mhz", "tr_cutoff_mhz", "gain_db", "tr_gain_db",
                  "noise_uvrms", "tr_noise_uvrms", "offset_mv", "tr_offset_mv", "hd3_dbc",
-                 "rm_fit_error_pct", "buffer_fit_error_pct", "rm_static_ratio"):
+                 "rm_fit_error_pct", "buffer_fit_error_pct", "rm_static_ratio", "network_fit_error_pct"):
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import json
 import math
+import numbers
 from dataclasses import asdict, dataclass, field
 
 import numpy as np
@@ -15,11 +16,14 @@ PIN, X, N, O = range(4)
 NODE_NAMES = ("pin", "x", "n", "o")
 
 # cutoff code: each of C1 and C2 is FIXED_UNITS units plus the segments
-# whose FC bit is 0, so the cutoff rises with the code
+# whose FC bit is 0, so the cutoff rises with the code. Both arrays hang on
+# x, and every open unit loads x through its floating bottom node.
 CODES = range(16)
 DEFAULT_CODE = 8
 FIXED_UNITS = 15
 SEGMENT_UNITS = (1, 2, 4, 8)
+ARRAY_UNITS = FIXED_UNITS + sum(SEGMENT_UNITS)
+X_ARRAYS = 2
 TARGET_HZ = 2.0e6
 
 
@@ -135,9 +139,14 @@ def band_centre(frequency, gain):
 
 def connected_units(code):
     """Units of each filter capacitor that are connected at CODE."""
-    if code not in CODES:
-        raise ModelError(f"code {code} is outside 0 to {CODES[-1]}")
+    if isinstance(code, bool) or not isinstance(code, numbers.Integral) or code not in CODES:
+        raise ModelError(f"code {code!r} is not a whole number from 0 to {CODES[-1]}")
     return FIXED_UNITS + sum(units for bit, units in enumerate(SEGMENT_UNITS) if not (code >> bit) & 1)
+
+
+def open_units(code):
+    """Units of each filter capacitor that are open at CODE."""
+    return ARRAY_UNITS - connected_units(code)
 
 
 def best_code(cutoffs_hz, target_hz=TARGET_HZ):
@@ -462,6 +471,69 @@ def network_elements(frequency, admittance, tolerance=0.02):
     return elements
 
 
+def shared_slope(counts, series):
+    """Intercepts and common slope of lines through several series.
+
+    Each of SERIES holds one value at each of COUNTS; the lines share one
+    slope and have their own intercepts, fitted by least squares.
+    """
+    counts = np.asarray(counts, float)
+    series = np.asarray(series, float)
+    if len(set(counts)) < 2:
+        raise ModelError("code network: fewer than two distinct unit counts")
+    if series.ndim != 2 or series.shape[1] != counts.size or not np.all(np.isfinite(series)):
+        raise ModelError("code network: a value is missing or not finite")
+    rows = []
+    for index in range(series.shape[0]):
+        offsets = np.zeros((counts.size, series.shape[0]))
+        offsets[:, index] = 1
+        rows.append(np.column_stack([offsets, counts]))
+    solution = np.linalg.lstsq(np.vstack(rows), series.ravel(), rcond=None)[0]
+    return [float(value) for value in solution[:-1]], float(solution[-1])
+
+
+def fit_code_network(elements):
+    """Fixed parts, unit and per-unit loads from the half network at several codes.
+
+    ELEMENTS maps a code to network_elements at that code. C1 and C2 are
+    lines in the connected switched units with one slope, the unit, and so
+    are the n and o shunts, whose slope is the bottom-plate load that each
+    connected unit brings. The x shunt is a line in the open units of both
+    arrays. Returns the fitted values and the worst relative error of the
+    lines at the measured codes.
+    """
+    codes = sorted(elements)
+    for code in codes:
+        connected_units(code)
+    switched = [connected_units(code) - FIXED_UNITS for code in codes]
+    opened = [X_ARRAYS * open_units(code) for code in codes]
+
+    def values(name):
+        try:
+            return [elements[code][name] for code in codes]
+        except KeyError:
+            raise ModelError(f"code network: no {name} at every code") from None
+
+    (c1_fixed, c2_fixed), unit = shared_slope(switched, [values("c1_f"), values("c2_f")])
+    (n_shunt, o_shunt), bottom = shared_slope(switched, [values("n_shunt_f"), values("o_shunt_f")])
+    (x_shunt,), open_unit = shared_slope(opened, [values("x_shunt_f")])
+    fitted = {"c1_fixed_f": c1_fixed, "c2_fixed_f": c2_fixed, "unit_f": unit,
+              "x_shunt_f": x_shunt, "open_unit_f": open_unit,
+              "n_shunt_f": n_shunt, "o_shunt_f": o_shunt, "bottom_unit_f": bottom}
+    if not unit > 0:
+        raise ModelError(f"code network: the unit is {unit:g} F, not positive")
+    for name in ("open_unit_f", "bottom_unit_f"):
+        if fitted[name] < 0:
+            raise ModelError(f"code network: {name} is {fitted[name]:g}, negative")
+
+    error = 0.0
+    for code in codes:
+        lines = network_at(Parameters(**fitted), code)
+        for name, value in lines.items():
+            error = max(error, abs(value / elements[code][name] - 1))
+    return fitted, error
+
+
 # ----------------------------------------------------------------------------
 # Parameters
 # ----------------------------------------------------------------------------
@@ -470,15 +542,19 @@ class Parameters:
     corner: str = ""
     temperature_c: float = 27.0
 
-    # passive network of one half, from the netlist of the top cell
+    # passive network of one half, from the netlist of the top cell; the
+    # capacitors and shunts follow the code through network_at
     source_ohm: float = 100.0
     r1_ohm: float = 0.0
     r2_ohm: float = 0.0
-    c1_f: float = 0.0
-    c2_f: float = 0.0
+    c1_fixed_f: float = 0.0
+    c2_fixed_f: float = 0.0
+    unit_f: float = 0.0
     x_shunt_f: float = 0.0
+    open_unit_f: float = 0.0
     n_shunt_f: float = 0.0
     o_shunt_f: float = 0.0
+    bottom_unit_f: float = 0.0
 
     # OTRA, half-circuit differential
     rm_ohm: float = 0.0
@@ -529,9 +605,14 @@ class Parameters:
         return cls(**data)
 
     def check(self):
-        for name in ("r1_ohm", "r2_ohm", "c1_f", "c2_f", "rm_ohm", "rin_ohm", "ro_ohm", "unit_ohm"):
+        for name in ("r1_ohm", "r2_ohm", "c1_fixed_f", "c2_fixed_f", "rm_ohm", "rin_ohm", "ro_ohm",
+                     "unit_ohm"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
+                raise ModelError(f"parameter {name} is {value}")
+        for name in ("unit_f", "x_shunt_f", "open_unit_f", "n_shunt_f", "o_shunt_f", "bottom_unit_f"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"parameter {name} is {value}")
         lengths = {len(self.noise_hz), len(self.unit_noise_v), len(self.otra_noise_a),
                    len(self.otra_stage_noise_a), len(self.buffer_noise_v)}
@@ -549,6 +630,20 @@ class Parameters:
 # side; each solution holds the four node voltages.
 
 
+def network_at(parameters, code=DEFAULT_CODE):
+    """C1, C2 and the node shunts of the half at CODE, in farads."""
+    p = parameters
+    switched = connected_units(code) - FIXED_UNITS
+    opened = X_ARRAYS * open_units(code)
+    return {
+        "c1_f": p.c1_fixed_f + p.unit_f * switched,
+        "c2_f": p.c2_fixed_f + p.unit_f * switched,
+        "x_shunt_f": p.x_shunt_f + p.open_unit_f * opened,
+        "n_shunt_f": p.n_shunt_f + p.bottom_unit_f * switched,
+        "o_shunt_f": p.o_shunt_f + p.bottom_unit_f * switched,
+    }
+
+
 def otra_transresistance(parameters, frequency):
     return pole_zero_response(frequency, parameters.rm_ohm, parameters.rm_zeros_hz, parameters.rm_poles_hz)
 
@@ -558,12 +653,13 @@ def buffer_response(parameters, frequency):
                               parameters.buffer_poles_hz)
 
 
-def node_matrix(parameters, frequency):
+def node_matrix(parameters, frequency, code=DEFAULT_CODE):
     """Nodal matrix of the half circuit, one 4 x 4 matrix a frequency."""
     p = parameters
+    network = network_at(p, code)
     s = 2j * math.pi * np.asarray(frequency, float)
     gs, g1, g2 = 1 / p.source_ohm, 1 / p.r1_ohm, 1 / p.r2_ohm
-    yc1, yc2 = s * p.c1_f, s * p.c2_f
+    yc1, yc2 = s * network["c1_f"], s * network["c2_f"]
     yin = 1 / p.rin_ohm + s * p.cin_f
     yout = 1 / p.ro_ohm + s * p.co_f
     rm = otra_transresistance(p, frequency)
@@ -573,24 +669,24 @@ def node_matrix(parameters, frequency):
     matrix[..., PIN, X] = -g2
 
     matrix[..., X, PIN] = -g2
-    matrix[..., X, X] = g2 + s * (p.x_shunt_f + p.buffer_x_f) + yc1 + yc2
+    matrix[..., X, X] = g2 + s * (network["x_shunt_f"] + p.buffer_x_f) + yc1 + yc2
     matrix[..., X, N] = -yc1
     matrix[..., X, O] = -yc2
 
     matrix[..., N, X] = -yc1
-    matrix[..., N, N] = yin + s * p.n_shunt_f + yc1 + g1
+    matrix[..., N, N] = yin + s * network["n_shunt_f"] + yc1 + g1
     matrix[..., N, O] = -g1
 
     # OTRA output: (-Rm i_n - Vo) Yout flows into o, with i_n = Yin Vn
     matrix[..., O, X] = -yc2
     matrix[..., O, N] = -g1 + yout * rm * yin
-    matrix[..., O, O] = s * p.o_shunt_f + yc2 + g1 + yout
+    matrix[..., O, O] = s * network["o_shunt_f"] + yc2 + g1 + yout
     return matrix
 
 
-def solve_half(parameters, frequency, currents):
+def solve_half(parameters, frequency, currents, code=DEFAULT_CODE):
     """Node voltages for CURRENTS (..., 4) injected into the nodes."""
-    matrix = node_matrix(parameters, frequency)
+    matrix = node_matrix(parameters, frequency, code)
     currents = np.broadcast_to(np.asarray(currents, complex), matrix.shape[:-1])
     return np.linalg.solve(matrix, currents[..., None])[..., 0]
 
@@ -600,16 +696,21 @@ def source_vector(parameters, volts=1.0):
     return np.array([volts / parameters.source_ohm, 0, 0, 0], complex)
 
 
-def response(parameters, frequency):
+def response(parameters, frequency, code=DEFAULT_CODE):
     """Differential transfer from the input pins to the outputs."""
     frequency = np.atleast_1d(np.asarray(frequency, float))
-    nodes = solve_half(parameters, frequency, source_vector(parameters))
+    nodes = solve_half(parameters, frequency, source_vector(parameters), code)
     return buffer_response(parameters, frequency) * nodes[:, X] / nodes[:, PIN]
 
 
-def model_cutoff(parameters, points_per_decade=200):
+def model_cutoff(parameters, code=DEFAULT_CODE, points_per_decade=200):
     frequency = np.logspace(2, 8, 6 * points_per_decade + 1)
-    return cutoff(frequency, response(parameters, frequency))
+    return cutoff(frequency, response(parameters, frequency, code))
+
+
+def model_cutoffs(parameters):
+    """Cutoff at every code."""
+    return {code: model_cutoff(parameters, code) for code in CODES}
 
 
 def dc_gain_db(parameters):

@@ -19,7 +19,7 @@ def ideal_parameters(**changes):
     """A filter with a near-ideal OTRA and buffers, 2 MHz by the formula."""
     unit = 28.1e3
     p = model.Parameters(
-        r1_ohm=2 * unit, r2_ohm=unit, c1_f=2e-12, c2_f=2e-12, source_ohm=1e-3,
+        r1_ohm=2 * unit, r2_ohm=unit, c1_fixed_f=2e-12, c2_fixed_f=2e-12, source_ohm=1e-3,
         rm_ohm=1e15, rm_poles_hz=[complex(-1e3)], rin_ohm=1e-2, ro_ohm=1e-2,
         unit_ohm=unit, buffer_gain=1.0,
         noise_hz=list(np.logspace(3, 6.3, 67)), unit_noise_v=[math.sqrt(4 * KT * unit)] * 67,
@@ -108,6 +108,60 @@ def test_cutoff_takes_the_first_crossing(first, second):
 def test_bad_cutoff_input_fails(frequency, gain, message):
     with pytest.raises(model.ModelError, match=message):
         model.cutoff(frequency, gain)
+
+
+def band_pass(frequency, centre_hz, q=1 / math.sqrt(2)):
+    s = 1j * frequency / centre_hz
+    return -(s / q) / (s * s + s / q + 1)
+
+
+def test_band_centre_of_second_order_band_pass():
+    frequency = np.logspace(3, 8, 2001)
+    centre, centre_db, low_hz, high_hz = model.band_centre(frequency, band_pass(frequency, 2e6))
+    assert centre == pytest.approx(2e6, rel=1e-4)
+    assert centre_db == pytest.approx(0, abs=1e-3)
+    # 3 dB down where Q (x - 1/x) = sqrt(10^0.3 - 1), x = f/f0
+    spread = math.sqrt(2) * math.sqrt(10 ** 0.3 - 1)
+    assert low_hz == pytest.approx(2e6 * (math.sqrt(spread ** 2 + 4) - spread) / 2, rel=1e-4)
+    assert high_hz == pytest.approx(2e6 * (math.sqrt(spread ** 2 + 4) + spread) / 2, rel=1e-4)
+
+
+def test_band_centre_of_a_low_pass_fails():
+    frequency = np.logspace(3, 8, 201)
+    with pytest.raises(model.ModelError, match="both sides"):
+        model.band_centre(frequency, butterworth(frequency, 2e6))
+
+
+# ----------------------------------------------------------------------------
+# Cutoff code
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("code, connected", [(0, 30), (1, 29), (2, 28), (4, 26), (8, 22), (9, 21), (15, 15)])
+def test_units_follow_the_code(code, connected):
+    assert model.connected_units(code) == connected
+    assert model.open_units(code) == 30 - connected
+
+
+@pytest.mark.parametrize("code", [-1, 16, 8.5, "8", None, True])
+def test_code_that_is_no_code_fails(code):
+    with pytest.raises(model.ModelError, match="whole number from 0 to 15"):
+        model.connected_units(code)
+
+
+@pytest.mark.parametrize("cutoffs, code, error", [
+    ({3: 1.90e6, 4: 2.05e6}, 4, 2.5),
+    ({3: 1.95e6, 4: 2.10e6}, 3, -2.5),
+    ({4: 2.05e6, 3: 1.90e6}, 4, 2.5),
+    ({7: 1.90e6, 8: 2.10e6}, 7, -5.0),
+])
+def test_best_code_is_the_nearest(cutoffs, code, error):
+    found, found_error = model.best_code(cutoffs)
+    assert found == code
+    assert found_error == pytest.approx(error)
+
+
+def test_best_code_of_nothing_fails():
+    with pytest.raises(model.ModelError, match="no cutoff"):
+        model.best_code({})
 
 
 # ----------------------------------------------------------------------------
@@ -354,12 +408,79 @@ def test_network_with_missing_capacitor_fails():
         model.network_elements(frequency, admittance)
 
 
+CODE_NETWORK = dict(c1_fixed_f=1.35e-12, c2_fixed_f=1.40e-12, unit_f=90e-15, x_shunt_f=24e-15,
+                    open_unit_f=2.5e-15, n_shunt_f=60e-15, o_shunt_f=61e-15, bottom_unit_f=6e-15)
+
+
+@pytest.mark.parametrize("code, c1, c2, x, n, o", [
+    (0, 2.70e-12, 2.75e-12, 24e-15, 150e-15, 151e-15),
+    (1, 2.61e-12, 2.66e-12, 29e-15, 144e-15, 145e-15),
+    (8, 1.98e-12, 2.03e-12, 64e-15, 102e-15, 103e-15),
+    (15, 1.35e-12, 1.40e-12, 99e-15, 60e-15, 61e-15),
+])
+def test_network_at_code(code, c1, c2, x, n, o):
+    network = model.network_at(model.Parameters(**CODE_NETWORK), code)
+    assert network == pytest.approx({"c1_f": c1, "c2_f": c2, "x_shunt_f": x, "n_shunt_f": n, "o_shunt_f": o},
+                                    rel=1e-12)
+
+
+def measured_network(codes, **changes):
+    p = model.Parameters(**{**CODE_NETWORK, **changes})
+    return {code: {"r1_ohm": 54e3, "r2_ohm": 27e3, **model.network_at(p, code)} for code in codes}
+
+
+@pytest.mark.parametrize("codes", [(0, 8, 15), (0, 15), (15, 3)])
+def test_code_network_fit_recovers_the_lines(codes):
+    fitted, error = model.fit_code_network(measured_network(codes))
+    assert fitted == pytest.approx(CODE_NETWORK, rel=1e-9)
+    assert error < 1e-9
+
+
+def test_code_network_fit_reports_a_bent_line():
+    elements = measured_network((0, 8, 15))
+    elements[8]["x_shunt_f"] *= 1.03
+    _, error = model.fit_code_network(elements)
+    assert 0.005 < error < 0.03
+
+
+def test_code_network_with_swapped_codes_fails():
+    elements = measured_network((0, 8, 15))
+    elements[0], elements[15] = elements[15], elements[0]
+    with pytest.raises(model.ModelError, match="unit is .* not positive"):
+        model.fit_code_network(elements)
+
+
+def test_code_network_with_unloading_open_units_fails():
+    with pytest.raises(model.ModelError, match="open_unit_f is .* negative"):
+        model.fit_code_network(measured_network((0, 8, 15), open_unit_f=-1e-15))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda elements: [elements.pop(code) for code in (0, 8)], "fewer than two distinct"),
+    (lambda elements: elements[8].update(c2_f=math.nan), "missing or not finite"),
+    (lambda elements: elements[8].pop("x_shunt_f"), "no x_shunt_f"),
+    (lambda elements: elements.update({16: elements[15]}), "whole number from 0 to 15"),
+])
+def test_garbled_code_network_fails(change, message):
+    elements = measured_network((0, 8, 15))
+    change(elements)
+    with pytest.raises(model.ModelError, match=message):
+        model.fit_code_network(elements)
+
+
+def test_shared_slope():
+    counts = [0, 7, 15]
+    intercepts, slope = model.shared_slope(counts, [[1 + 2 * k for k in counts], [5 + 2 * k for k in counts]])
+    assert intercepts == pytest.approx([1, 5])
+    assert slope == pytest.approx(2)
+
+
 # ----------------------------------------------------------------------------
 # Equations
 # ----------------------------------------------------------------------------
 def test_ideal_otra_gives_the_textbook_cutoff():
     p = ideal_parameters()
-    expected = 1 / (p.r2_ohm * 2 * math.pi * math.sqrt(2) * p.c1_f) * THREE_DB
+    expected = 1 / (p.r2_ohm * 2 * math.pi * math.sqrt(2) * p.c1_fixed_f) * THREE_DB
     assert model.model_cutoff(p) == pytest.approx(expected, rel=1e-4)
     assert model.dc_gain_db(p) == pytest.approx(0, abs=1e-6)
 
@@ -369,6 +490,40 @@ def test_unequal_feedback_resistor_moves_the_cutoff():
     # Q = 0.5, two poles at 1/(R C), 3 dB down where (1 + x^2)^2 = 10^0.3
     formula = 1 / (2 * math.pi * 28.1e3 * 2e-12) * math.sqrt(10 ** 0.15 - 1)
     assert model.model_cutoff(equal) == pytest.approx(formula, rel=1e-4)
+
+
+def textbook_cutoff(p, capacitance):
+    return 1 / (p.r2_ohm * 2 * math.pi * math.sqrt(2) * capacitance) * THREE_DB
+
+
+@pytest.mark.parametrize("code, units", [(0, 30), (1, 29), (8, 22), (15, 15)])
+def test_cutoff_follows_the_connected_units(code, units):
+    p = ideal_parameters(c1_fixed_f=1.5e-12, c2_fixed_f=1.5e-12, unit_f=100e-15)
+    assert model.model_cutoff(p, code) == pytest.approx(textbook_cutoff(p, units * 100e-15), rel=1e-4)
+
+
+def test_cutoff_spans_two_to_one_over_the_codes():
+    p = ideal_parameters(c1_fixed_f=1.5e-12, c2_fixed_f=1.5e-12, unit_f=100e-15)
+    cutoffs = model.model_cutoffs(p)
+    assert sorted(cutoffs) == list(model.CODES)
+    assert cutoffs[15] / cutoffs[0] == pytest.approx(2, rel=1e-4)
+    assert all(cutoffs[code + 1] > cutoffs[code] for code in range(15))
+    assert model.model_cutoff(p) == cutoffs[model.DEFAULT_CODE]
+    assert cutoffs[5] == model.model_cutoff(p, code=5)
+
+
+def test_open_units_lower_the_cutoff_except_at_code_0():
+    clean = ideal_parameters(c1_fixed_f=1.5e-12, c2_fixed_f=1.5e-12, unit_f=100e-15)
+    loaded = ideal_parameters(c1_fixed_f=1.5e-12, c2_fixed_f=1.5e-12, unit_f=100e-15, open_unit_f=3e-15)
+    assert model.model_cutoff(loaded, 0) == pytest.approx(model.model_cutoff(clean, 0), rel=1e-12)
+    assert model.model_cutoff(loaded, 15) < 0.99 * model.model_cutoff(clean, 15)
+    drop = [1 - model.model_cutoff(loaded, code) / model.model_cutoff(clean, code) for code in (1, 8, 15)]
+    assert drop[0] < drop[1] < drop[2]
+
+
+def test_cutoff_at_no_code_fails():
+    with pytest.raises(model.ModelError, match="whole number"):
+        model.model_cutoff(ideal_parameters(), 16)
 
 
 def test_x_load_lowers_the_cutoff():
@@ -407,7 +562,8 @@ def test_linear_filter_has_no_hd3():
 
 
 def test_parameters_round_trip():
-    p = ideal_parameters(rm_zeros_hz=[complex(-25e6, 0)], buffer_poles_hz=[complex(-20e6, 30e6)])
+    p = ideal_parameters(rm_zeros_hz=[complex(-25e6, 0)], buffer_poles_hz=[complex(-20e6, 30e6)],
+                         **CODE_NETWORK)
     again = model.Parameters.from_json(p.to_json())
     assert again == p
     again.check()
@@ -422,3 +578,11 @@ def test_parameters_with_unknown_name_fail():
 def test_parameters_without_resistor_fail():
     with pytest.raises(model.ModelError, match="r1_ohm"):
         ideal_parameters(r1_ohm=0.0).check()
+
+
+@pytest.mark.parametrize("name, value", [("c1_fixed_f", 0.0), ("c2_fixed_f", math.nan),
+                                         ("unit_f", -1e-15), ("open_unit_f", -1e-15),
+                                         ("bottom_unit_f", math.inf)])
+def test_parameters_with_bad_network_fail(name, value):
+    with pytest.raises(model.ModelError, match=name):
+        ideal_parameters(**{name: value}).check()
