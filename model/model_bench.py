@@ -285,6 +285,20 @@ wrdata filter_ac.dat gain
 .end
 """
 
+# The same fixture and ac sweep at one FC code, for the code search
+CODE_DECK = """\
+* rodotra model, the filter on transistors at FC code {code}
+{fixture}
+.options sparse
+
+{control}
+ac dec 50 100 1e8
+let gain = (v(outp) - v(outn))/(v(inp) - v(inn))
+wrdata filter_ac_{code}.dat gain
+.endc
+.end
+"""
+
 
 class BenchError(Exception):
     pass
@@ -462,6 +476,48 @@ def simulate(folder, header, netlist, vdd, root=ROOT):
     return filter_log
 
 
+def transistor_cutoff(folder, header, netlist, code, root=ROOT):
+    """Cutoff of the filter on transistors at one FC code."""
+    fixture = FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=FILTER_SOURCES,
+                                    fc_code=code)
+    run_deck(folder, f"filter_{code}", CODE_DECK.format(fixture=fixture, control=CONTROL_START, code=code))
+    ac = table(folder, f"filter_ac_{code}.dat", ("gain",))
+    return model.cutoff(ac["scale"], ac["gain"])
+
+
+# ----------------------------------------------------------------------------
+# Code search
+# ----------------------------------------------------------------------------
+def walk_best_code(start, cutoff_at, target_hz=model.TARGET_HZ):
+    """Code whose cutoff lies nearest TARGET_HZ, walking from START.
+
+    CUTOFF_AT(code) gives the cutoff at one code. The cutoff rises with the
+    code, so the walk steps the way that lowers the error and stops where
+    the error rises. A step that does not move the cutoff the expected way
+    is refused, since the walk would then miss codes. Returns the best code
+    and the cutoffs that were run.
+    """
+    if start not in model.CODES:
+        raise BenchError(f"code search: start code {start} is outside 0 to {model.CODES[-1]}")
+
+    def error(code):
+        return abs(cutoffs[code] / target_hz - 1)
+
+    cutoffs = {start: cutoff_at(start)}
+    step = 1 if cutoffs[start] < target_hz else -1
+    code = start
+    while code + step in model.CODES:
+        cutoffs[code + step] = cutoff_at(code + step)
+        if (cutoffs[code + step] - cutoffs[code]) * step <= 0:
+            raise BenchError(f"code search: the cutoff does not rise from code "
+                             f"{min(code, code + step)} to {max(code, code + step)}")
+        if error(code + step) >= error(code):
+            break
+        code += step
+    best, _ = model.best_code(cutoffs, target_hz)
+    return best, cutoffs
+
+
 # ----------------------------------------------------------------------------
 # Fit
 # ----------------------------------------------------------------------------
@@ -570,6 +626,18 @@ def transistor_figures(folder, filter_log):
     }
 
 
+def code_table(model_cutoffs, transistor_cutoffs):
+    """The model's cutoff at every code, beside the transistors' where run."""
+    lines = ["code  units  model_MHz  transistor_MHz  error_pct"]
+    for code in sorted(model_cutoffs):
+        line = f"{code:4d}  {model.connected_units(code):5d}  {model_cutoffs[code] / 1e6:9.4f}"
+        if code in transistor_cutoffs:
+            error = 100 * (model_cutoffs[code] / transistor_cutoffs[code] - 1)
+            line += f"  {transistor_cutoffs[code] / 1e6:14.4f}  {error:9.2f}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
 def model_figures(parameters):
     return {
         "cutoff_mhz": model.model_cutoff(parameters) / 1e6,
@@ -601,18 +669,34 @@ def main(environ=os.environ):
         (folder / "model_parameters.json").write_text(parameters.to_json())
         figures = model_figures(parameters)
         figures.update(transistor_figures(folder, filter_log))
+
+        # code search, on the model and then on transistors from its code
+        model_cutoffs = model.model_cutoffs(parameters)
+        figures["model_best_code"], _ = model.best_code(model_cutoffs)
+        known = {model.DEFAULT_CODE: 1e6 * figures["tr_cutoff_mhz"]}
+
+        def cutoff_at(code):
+            if code not in known:
+                known[code] = transistor_cutoff(folder, header, netlist, code)
+            return known[code]
+
+        figures["tr_best_code"], _ = walk_best_code(figures["model_best_code"], cutoff_at)
     except (OSError, BenchError, model.ModelError, loop_bench.LoopBenchError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     figures["cutoff_error_pct"] = 100 * (figures["cutoff_mhz"] / figures["tr_cutoff_mhz"] - 1)
+    figures["best_code_difference"] = abs(figures["model_best_code"] - figures["tr_best_code"])
     figures.update(quality)
     for name, value in figures.items():
         if not math.isfinite(value):
             print(f"model: {name} is {value}", file=sys.stderr)
             return 1
+
+    print(code_table(model_cutoffs, known))
     for name in ("cutoff_error_pct", "cutoff_mhz", "tr_cutoff_mhz", "gain_db", "tr_gain_db",
                  "noise_uvrms", "tr_noise_uvrms", "offset_mv", "tr_offset_mv", "hd3_dbc",
+                 "model_best_code", "tr_best_code", "best_code_difference",
                  "rm_fit_error_pct", "buffer_fit_error_pct", "rm_static_ratio", "network_fit_error_pct"):
         print(f"{name} = {figures[name]:.6g}")
     return 0
