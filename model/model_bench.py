@@ -29,6 +29,9 @@ HALF_NETS = ("inp", "xp", "n", "voa")
 PASSIVE_CELLS = ("res_unit", "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po")
 SWITCHED_CELLS = ("cap_array",)
 SEGMENT_NET = re.compile(r"^seg(\d+)(b?)$")
+# The arrays' band-pass units follow sel, which is low in low-pass mode, so
+# the network runs with those units open.
+LOW_PASS_SELECTS = {"sel": False, "selb": True}
 NETWORK_CODES = (model.CODES[0], model.DEFAULT_CODE, model.CODES[-1])
 FEEDBACK_OHM = 100e6
 SHUNT_OHM = 4e3
@@ -377,7 +380,7 @@ def half_network(rodotra_text, source="circuit/rodotra.sp"):
 
 
 def segment_levels(controls, code, vdd):
-    """Voltage of each segment select of CONTROLS at CODE.
+    """Voltage of each segment select of CONTROLS at CODE, low-pass mode.
 
     Segment K is connected (segK high, segKb low) when FC bit K is 0. The
     supply is fed from the deck's own vdd, so it is left out.
@@ -386,6 +389,9 @@ def segment_levels(controls, code, vdd):
     levels = {}
     for net in controls:
         if net == "vdd":
+            continue
+        if net in LOW_PASS_SELECTS:
+            levels[net] = vdd if LOW_PASS_SELECTS[net] else 0.0
             continue
         match = SEGMENT_NET.match(net)
         if not match or int(match.group(1)) >= len(model.SEGMENT_UNITS):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 import model_bench as bench  # noqa: E402
 
 TOP = (ROOT / "circuit/rodotra.sp").read_text()
-SELECTS = ["seg3", "seg3b", "seg2", "seg2b", "seg1", "seg1b", "seg0", "seg0b"]
+SELECTS = ["seg3", "seg3b", "seg2", "seg2b", "seg1", "seg1b", "seg0", "seg0b", "sel", "selb"]
 
 
 # ----------------------------------------------------------------------------
@@ -78,6 +78,7 @@ def test_segment_levels(code, low):
         connected = f"seg{bit}" not in low
         assert levels[f"seg{bit}"] == (1.8 if connected else 0.0)
         assert levels[f"seg{bit}b"] == (0.0 if connected else 1.8)
+    assert (levels["sel"], levels["selb"]) == (0.0, 1.8)
 
 
 @pytest.mark.parametrize("controls, code, message", [
