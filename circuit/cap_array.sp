@@ -59,23 +59,25 @@ xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 * Segment switches
 * ------------------------------------------------------------------------
 * Widths follow the segment, so every segment sees the same Ron*C. The
-* MSB pair gives about 3.8 kOhm at ss_cold, where the fixed 15 units carry
-* the loop's high-frequency path alone; wider gates only add load on x.
-xsn0  b0  seg0   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-xsp0  b0  seg0b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xsn1  b1  seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xsp1  b1  seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsn2  b2  seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsp2  b2  seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsn3  b3  seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
+* MSB pair gives about 1.9 kOhm at ss_cold. The fixed 15 units carry the
+* loop's high-frequency path alone, so Ron does not reach the crossover.
+* Half these widths took load off x but let the top step pass 6% at
+* ss_cold, because that load is what narrows the step at code 15.
+xsn0  b0  seg0   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsp0  b0  seg0b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsn1  b1  seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsp1  b1  seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsn2  b2  seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsp2  b2  seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
+xsn3  b3  seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58
+xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64  as=4.64  pd=32.58 ps=32.58
 
 * The OTRA's own shift lowers the low-pass cutoff by 4 to 5% but leaves
 * the band-pass centre at the network's natural frequency. One more unit in
 * band-pass mode lowers that centre by the same share, so a code sets the
 * same frequency in both modes.
-xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145 as=0.145 pd=1.58  ps=1.58
-xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * estimated wire load, bottom plates (met3 over substrate) and their straps,
 * 2 fF a unit

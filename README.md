@@ -115,8 +115,8 @@ meant to be AC coupled.
 A part is screened with DC readings alone by `python3 tester/rodotra_test.py
 READINGS`. Its limits are read from the rows of signoff/rodotra.toml and the
 limits file that it includes. The inputs are held at VDD/2 for every reading,
-VREF is driven at 0.563 V, and each current is a mean VDD current, never a
-single sample.
+VREF is driven at 0.563 V, BP is low and FC is at its default 1000 with EN
+high, and each current is a mean VDD current, never a single sample.
 
 The readings file holds one reading a line as `name = value unit`, in the
 units below exactly. Blank lines and lines starting with `#` are skipped. A
@@ -126,7 +126,7 @@ status 2).
 
 | Reading | Unit | Condition |
 |---|---|---|
-| idd_powerdown | uA | EN low, TM1 and TM0 floating |
+| idd_powerdown | uA | EN low, TM1, TM0, BP and FC3 to FC0 floating |
 | idd_enabled | mA | EN high, TM = 00 |
 | vod_normal | mV | OUTP − OUTN, EN high, TM = 00 |
 | vod_tm01 | mV | OUTP − OUTN, EN high, TM = 01 |
