@@ -23,8 +23,8 @@ iout  0    voa  dc 0 ac 0
 * is extracted, so the core's own devices are not probed.
 ern_g  rn_g  0  n      0  1
 erp_s  rp_s  0  x1.top 0  1
-xrn    rn_g  rn_g  0     0     sky130_fd_pr__nfet_01v8_lvt  w=3.2  l=3.0  ad=0.928 as=0.928 pd=6.98  ps=6.98
-xrp    rn_g  rn_g  rp_s  rp_s  sky130_fd_pr__pfet_01v8_lvt  w=8.6  l=1.6  ad=2.494 as=2.494 pd=17.78 ps=17.78
+xrn    rn_g  rn_g  0     0     sky130_fd_pr__nfet_01v8_lvt  w=5.6  l=5.25 ad=1.624 as=1.624 pd=11.78 ps=11.78
+xrp    rn_g  rn_g  rp_s  rp_s  sky130_fd_pr__pfet_01v8_lvt  w=18.4 l=3.2  ad=5.336 as=5.336 pd=37.38 ps=37.38
 
 .control
 set num_threads=1

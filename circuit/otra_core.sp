@@ -11,75 +11,81 @@
 * the diode conductances less what the cross-connected mirrors cancel.
 
 * wide inverter pair: 240 uS of the 315 uS diode conductance
-* 9.6 and 13.8 um2, since its PMOS led the OTRA offset
-xmn_inv_n   n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.2   l=3.0   ad=0.928  as=0.928  pd=6.98  ps=6.98
-xmp_inv_n   n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=8.6   l=1.6   ad=2.494  as=2.494  pd=17.78 ps=17.78
+* 29 and 59 um2, about three and four times the first area at the same
+* W/L, since the pair led the OTRA offset. The PMOS is 7% wider than plain
+* scaling gives, because its longer channel had raised Rin.
+xmn_inv_n   n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.6   l=5.25  ad=1.624  as=1.624  pd=11.78 ps=11.78
+xmp_inv_n   n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.4  l=3.2   ad=5.336  as=5.336  pd=37.38 ps=37.38
 
 * class AB cells, diode at n, mirror into p
 * 2 uA each; four cells cancel 24% of the diode conductance at p
-* narrow and long to keep the capacitance on n low
+* narrow and long to keep the capacitance on n low. The PMOS have twice
+* their first area at the same W/L, since their Avt is twice the NMOS one.
 xmn_dio0_n  n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_dio0_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_dio0_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 xmn_mir0_n  p  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_mir0_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_mir0_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 xmn_dio1_n  n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_dio1_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_dio1_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 xmn_mir1_n  p  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_mir1_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_mir1_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 xmn_dio2_n  n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_dio2_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_dio2_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 xmn_mir2_n  p  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_mir2_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_mir2_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 xmn_dio3_n  n  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_dio3_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_dio3_n  n  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 xmn_mir3_n  p  n  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_mir3_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_mir3_n  p  n  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 * ------------------------------------------------------------------------
 * Input node p
 * ------------------------------------------------------------------------
 * mirror image of input n, sized alike for matching
-xmn_inv_p   p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.2   l=3.0   ad=0.928  as=0.928  pd=6.98  ps=6.98
-xmp_inv_p   p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=8.6   l=1.6   ad=2.494  as=2.494  pd=17.78 ps=17.78
+xmn_inv_p   p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.6   l=5.25  ad=1.624  as=1.624  pd=11.78 ps=11.78
+xmp_inv_p   p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.4  l=3.2   ad=5.336  as=5.336  pd=37.38 ps=37.38
 
 xmn_dio0_p  p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_dio0_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_dio0_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 xmn_mir0_p  n  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_mir0_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_mir0_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 xmn_dio1_p  p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_dio1_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_dio1_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 xmn_mir1_p  n  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_mir1_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_mir1_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 xmn_dio2_p  p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_dio2_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_dio2_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 xmn_mir2_p  n  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_mir2_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_mir2_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 xmn_dio3_p  p  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_dio3_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_dio3_p  p  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 xmn_mir3_p  n  p  vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.6   l=5.6   ad=0.174  as=0.174  pd=1.78  ps=1.78
-xmp_mir3_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=0.84  l=2.0   ad=0.2436 as=0.2436 pd=2.26  ps=2.26
+xmp_mir3_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.348  as=0.348  pd=2.98  ps=2.98
 
 * ------------------------------------------------------------------------
 * First gain stage, g1 = +A1 (n - p), g2 = -A1 (n - p)
 * ------------------------------------------------------------------------
-* 30 uA a branch, 133 uS; 19.5 um2 inputs for matching, long L for gain
-xmn_1a_d   d1a  n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
-xmn_1a_o   g1   p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
-* load ratio puts g near the next stage's trip point; 61 um2 each, since
-* the loads' mismatch reaches the output at 14 times
-xmp_1a_d   d1a  d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5.22   as=5.22   pd=36.58 ps=36.58
-xmp_1a_o   g1   d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5.22   as=5.22   pd=36.58 ps=36.58
+* 45 uA a branch, 200 uS; 29 um2 inputs for matching, long L for gain.
+* The inputs are 1.5 times wider than the first cut. The larger gm1 lifts
+* Rm*f and the crossover, which the larger input nodes had pulled down.
+xmn_1a_d   d1a  n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=3.9   ad=2.175  as=2.175  pd=15.58 ps=15.58
+xmn_1a_o   g1   p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=3.9   ad=2.175  as=2.175  pd=15.58 ps=15.58
+* load ratio puts g near the next stage's trip point; 137 um2 each, since
+* the loads' mismatch reaches the output at 14 times. A larger area lowers
+* the mirror pole and the stopband rejection with it.
+xmp_1a_d   d1a  d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=33.0  l=4.15  ad=9.57   as=9.57   pd=66.58 ps=66.58
+xmp_1a_o   g1   d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=33.0  l=4.15  ad=9.57   as=9.57   pd=66.58 ps=66.58
 
-xmn_1b_d   d1b  p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
-xmn_1b_o   g2   n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=5.0   l=3.9   ad=1.45   as=1.45   pd=10.58 ps=10.58
-xmp_1b_d   d1b  d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5.22   as=5.22   pd=36.58 ps=36.58
-xmp_1b_o   g2   d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=18.0  l=3.4   ad=5.22   as=5.22   pd=36.58 ps=36.58
+xmn_1b_d   d1b  p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=3.9   ad=2.175  as=2.175  pd=15.58 ps=15.58
+xmn_1b_o   g2   n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=3.9   ad=2.175  as=2.175  pd=15.58 ps=15.58
+xmp_1b_d   d1b  d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=33.0  l=4.15  ad=9.57   as=9.57   pd=66.58 ps=66.58
+xmp_1b_o   g2   d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=33.0  l=4.15  ad=9.57   as=9.57   pd=66.58 ps=66.58
 
 * ------------------------------------------------------------------------
 * Second gain stage, Miller stage
