@@ -21,18 +21,23 @@ PORTS   = ["top", "vss", "n", "p", "voa", "vob", "g1", "g2", "h1", "h2"]
 # listed k times is drawn as k fingers of W/k, each repeated in place where
 # that would be wider than FINGER_MAX, and a dummy is added at each end of
 # the row. A row sits centred in its column or span of columns.
+#
+# Each gain stage is drawn as two halves side by side, each common centroid
+# on its own (ABBA), with a dummy between them, so both halves have the same
+# neighbours. Their nets then lie apart along the row and share track
+# levels, which wires g1 and g2, h1 and h2 and the mirror nodes alike.
 ROWS = [
     # name    line  columns  fingers
     ("ab_p",  0,    "0",     "dio0_n mir0_p mir0_n dio0_p dio1_p mir1_n mir1_p dio1_n "
                              "dio2_n mir2_p mir2_n dio2_p dio3_p mir3_n mir3_p dio3_n"),
     ("inv_p", 0,    "1",     "inv_n inv_p inv_p inv_n"),
-    ("st1_p", 0,    "2",     "1a_d 1a_o 1b_d 1b_o 1b_o 1b_d 1a_o 1a_d"),
-    ("st2_p", 0,    "3",     "2a_d 2a_o 2b_d 2b_o 2b_o 2b_d 2a_o 2a_d"),
-    ("st3_p", 0,    "4",     "3a_d 3a_o 3b_d 3b_o 3b_o 3b_d 3a_o 3a_d"),
+    ("st1_p", 0,    "2",     "1a_d 1a_o 1a_o 1a_d dummy 1b_d 1b_o 1b_o 1b_d"),
+    ("st2_p", 0,    "3",     "2a_d 2a_o 2a_o 2a_d dummy 2b_d 2b_o 2b_o 2b_d"),
+    ("st3_p", 0,    "4",     "3a_d 3a_o 3a_o 3a_d dummy 3b_d 3b_o 3b_o 3b_d"),
     ("inv_n", 1,    "1",     "inv_n inv_p inv_p inv_n"),
-    ("st1_n", 1,    "2",     "1a_d 1a_o 1b_d 1b_o 1b_o 1b_d 1a_o 1a_d"),
-    ("st2_n", 1,    "3",     "2a_d 2a_o 2b_d 2b_o 2b_o 2b_d 2a_o 2a_d"),
-    ("st3_n", 1,    "4",     "3a_d 3a_o 3b_d 3b_o 3b_o 3b_d 3a_o 3a_d"),
+    ("st1_n", 1,    "2",     "1a_d 1a_o 1a_o 1a_d dummy 1b_d 1b_o 1b_o 1b_d"),
+    ("st2_n", 1,    "3",     "2a_d 2a_o 2a_o 2a_d dummy 2b_d 2b_o 2b_o 2b_d"),
+    ("st3_n", 1,    "4",     "3a_d 3a_o 3a_o 3a_d dummy 3b_d 3b_o 3b_o 3b_d"),
     ("ab_n",  2,    "0-2",   "dio0_n mir0_p mir0_n dio0_p dio1_p mir1_n mir1_p dio1_n "
                              "dio2_n mir2_p mir2_n dio2_p dio3_p mir3_n mir3_p dio3_n"),
 ]
@@ -78,6 +83,7 @@ TRACK_PITCH = 0.42
 GATE_PITCH  = 0.84    # gate tracks are mostly differential pairs
 RAIL_Y      = -0.40
 GATE_TRACK0 = 0.535   # above the gate licon centre
+LEVEL_GAP   = 0.80    # between the contacts of two nets on one track level
 STUB_W      = 0.28    # met2, holds via1 and via2
 SLOT        = 0.48
 BUS_W       = 0.40
@@ -149,7 +155,7 @@ def orient(fingers):
         return (f["s"], f["d"]) if o == 0 else (f["d"], f["s"])
 
     def joined(a, p, b, o):
-        return sides(a, p)[1] == sides(b, o)[0] and a["w"] == b["w"]
+        return sides(a, p)[1] == sides(b, o)[0] and a["w"] == b["w"] and not (a.get("fence") or b.get("fence"))
 
     cost = [{0: 0, 1: 0}]
     back = [{}]
@@ -170,18 +176,25 @@ def orient(fingers):
 def build_row(name, line, columns, sequence, devices):
     row = Row(name, line, columns)
     prefix = "xm%s_" % row.kind
-    names = [prefix + token for token in sequence.split()]
-    widest = max(devices[n]["w"] / names.count(n) for n in names)
-    names = [n for n in names for _ in range(math.ceil(widest / FINGER_MAX - 1e-6))]
+    names = ["dummy" if token == "dummy" else prefix + token for token in sequence.split()]
+    widest = max(devices[n]["w"] / names.count(n) for n in names if n != "dummy")
+    repeat = math.ceil(widest / FINGER_MAX - 1e-6)
+    names = [n for n in names for _ in range(1 if n == "dummy" else repeat)]
     fingers = []
     for n in names:
+        if n == "dummy":
+            fingers.append(None)
+            continue
         w = snap(devices[n]["w"] / names.count(n))
         if w < MIN_WIDTH:
             sys.exit("%s: finger of %s is %.3f um wide, under %.2f" % (name, n, w, MIN_WIDTH))
         if not devices[n]["model"].endswith("_lvt"):
             sys.exit("%s: %s is not a low-threshold device, and every row is drawn with lvtn" % (name, n))
         fingers.append(dict(devices[n], name=n, w=w))
-    rail = row.rail = fingers[0]["b"]
+    rail = row.rail = next(f for f in fingers if f)["b"]
+    for i, f in enumerate(fingers):
+        if f is None:
+            fingers[i] = dict(fingers[i - 1], name="dummy", d=rail, g=rail, s=rail, fence=True)
     fingers = ([dict(fingers[0], name="dummy", d=rail, g=rail, s=rail)] + fingers
                + [dict(fingers[-1], name="dummy", d=rail, g=rail, s=rail)])
     row.fingers = fingers
@@ -193,18 +206,15 @@ def build_row(name, line, columns, sequence, devices):
     for f in fingers:
         if f["name"] != "dummy" and f["g"] not in gate_nets:
             gate_nets.append(f["g"])
-    drain_nets = []
-    for net in (n for pair in sides for n in pair):
-        if net != rail and net not in gate_nets + drain_nets:
-            drain_nets.append(net)
+    level = {}
 
     def gate_track(net):
-        return snap(head + CUT / 2 + GATE_TRACK0 + GATE_PITCH * gate_nets.index(net))
+        return snap(head + CUT / 2 + GATE_TRACK0 + GATE_PITCH * level[("gate", net)])
 
     def drain_track(net):
         if net == rail:
             return RAIL_Y
-        return snap(RAIL_Y - TRACK_PITCH * (1 + drain_nets.index(net)))
+        return snap(RAIL_Y - TRACK_PITCH * (1 + level[("drain", net)]))
 
     # diffusion islands, S/D regions and gates along x
     regions = []      # (centre x, net, w, gate lengths beside)
@@ -213,7 +223,8 @@ def build_row(name, line, columns, sequence, devices):
     x = start = 0.0
     for i, f in enumerate(fingers):
         left = sides[i][0]
-        if i == 0 or not (sides[i - 1][1] == left and fingers[i - 1]["w"] == f["w"]):
+        fence = f.get("fence") or fingers[i - 1].get("fence")
+        if i == 0 or fence or not (sides[i - 1][1] == left and fingers[i - 1]["w"] == f["w"]):
             if i > 0:
                 before = fingers[i - 1]
                 regions.append((snap(x + OUTER_SD - DIFF_ENC - CUT / 2), sides[i - 1][1], before["w"], [before["l"]]))
@@ -240,26 +251,55 @@ def build_row(name, line, columns, sequence, devices):
     row.add("nsdm" if row.kind == "n" else "psdm", -IMPLANT_ENC, -IMPLANT_ENC, x + IMPLANT_ENC, w_max + IMPLANT_ENC)
     row.add("lvtn", -LVTN_ENC, -LVTN_ENC, x + LVTN_ENC, w_max + LVTN_ENC)
 
+    # track levels, lowest first; nets whose contacts lie apart share a level
+    rises = [net in gate_nets and min(beside) >= RISER_L for _, net, _, beside in regions]
+    reach = {}
+    for (xc, net, _, _), up in zip(regions, rises):
+        if net != rail:
+            reach.setdefault(("gate" if up else "drain", net), []).append(xc)
+    for gx, f in gates:
+        if f["name"] != "dummy":
+            reach.setdefault(("gate", f["g"]), []).append(snap(gx + f["l"] / 2))
+    placed = []       # (side, net, level, first x, last x)
+    for (side, net), xs in reach.items():
+        lo, hi = min(xs), max(xs)
+        k = 0
+        while any(s == side and at == k and lo < end + LEVEL_GAP and hi > start - LEVEL_GAP
+                  for s, _, at, start, end in placed):
+            k += 1
+        placed.append((side, net, k, lo, hi))
+        level[(side, net)] = k
+
+    # a track that shares its level may reach out until it nears its neighbours
+    row.extent = {}
+    row.room = {}
+    for side, net, at, lo, hi in placed:
+        y = gate_track(net) if side == "gate" else drain_track(net)
+        row.extent[(net, y)] = (lo, hi)
+        others = [(start, end) for s, other, k, start, end in placed if s == side and k == at and other != net]
+        if others:
+            row.room[(net, y)] = (max([end + LEVEL_GAP for _, end in others if end < lo], default=-1e9),
+                                  min([start - LEVEL_GAP for start, _ in others if start > hi], default=1e9))
+
     # S/D contacts; a drain that is also a gate of the row rises to its gate
     # track where the gates beside it leave room for the li between the heads
-    for xc, net, w, beside in regions:
+    for (xc, net, w, beside), up in zip(regions, rises):
         count = int((w - 2 * DIFF_ENC - CUT) / CUT_PITCH + 1e-6) + 1
         y0 = snap((w - (count - 1) * CUT_PITCH - CUT) / 2)
         for k in range(count):
             row.add("licon", xc - CUT / 2, y0 + k * CUT_PITCH, xc + CUT / 2, y0 + k * CUT_PITCH + CUT)
         top = y0 + (count - 1) * CUT_PITCH + CUT + LI_ENC
-        if net in gate_nets and min(beside) >= RISER_L:
+        if up:
             ty = gate_track(net)
             row.add("li", xc - CUT / 2, y0 - LI_ENC, xc + CUT / 2, ty + CUT / 2)
         else:
-            if net in gate_nets and net not in drain_nets:
-                drain_nets.append(net)
             ty = drain_track(net)
             row.add("li", xc - CUT / 2, ty - CUT / 2, xc + CUT / 2, top)
         row.add("mcon", xc - CUT / 2, ty - CUT / 2, xc + CUT / 2, ty + CUT / 2)
         row.contact(net, ty, xc)
 
-    # gates, heads and gate contacts; a dummy's gate joins its outer S/D li
+    # gates, heads and gate contacts; a dummy's gate joins the S/D li on its
+    # outer side, or on its left inside a row, where it stands on its own island
     for gx, f in gates:
         gc = snap(gx + f["l"] / 2)
         hw = max(f["l"], HEAD_W)
@@ -272,7 +312,10 @@ def build_row(name, line, columns, sequence, devices):
             row.add("poly", gc - hw / 2, head - LI_ENC, gc + hw / 2, head + CUT + LI_ENC)
         row.add("licon", gc - CUT / 2, head, gc + CUT / 2, head + CUT)
         if f["name"] == "dummy":
-            outer = regions[0][0] if gx < x / 2 else regions[-1][0]
+            if f.get("fence"):
+                outer = max(xc for xc, *_ in regions if xc < gx)
+            else:
+                outer = regions[0][0] if gx < x / 2 else regions[-1][0]
             row.add("li", min(outer, gc) - CUT / 2, head - LI_ENC, max(outer, gc) + CUT / 2, head + CUT + LI_ENC)
             row.add("li", outer - CUT / 2, 0, outer + CUT / 2, head + CUT + LI_ENC)
             continue
@@ -334,6 +377,9 @@ def place_lines(rows, bus_count):
 # Every net of more than one row is joined on met2: by one trunk where all
 # its rows overlap, by trunks into a spine row that overlaps all the others,
 # or else by a stub from each row to a met3 bus in the channel.
+PADDED = [("g1", "g2")]    # bus pairs drawn to one length
+
+
 def overlap(a, b):
     return min(a[1], b[1]) - max(a[0], b[0])
 
@@ -344,7 +390,11 @@ def centre(rows, net):
 
 
 class Job:
-    """One met2 wire: the tracks it joins, its x range and the x it prefers."""
+    """One met2 wire: the tracks it joins, its x range and the x it prefers.
+
+    A track that shares its level with another net must stop short of that
+    net, and it is kept within its own contacts where the rows allow, so that
+    the two halves of a stage are wired alike."""
     def __init__(self, net, points, rows, prefer_rows=None, to_bus=False):
         self.net = net
         self.points = points
@@ -352,6 +402,20 @@ class Job:
         self.hi = min(r.span[1] for r in rows)
         self.prefer = centre(prefer_rows or rows, net)
         self.to_bus = to_bus
+        self.tight = False
+        inside = [self.lo, self.hi]
+        for row, y in points:
+            if (net, y) in row.room:
+                self.tight = True
+                self.lo = max(self.lo, row.x + row.room[(net, y)][0])
+                self.hi = min(self.hi, row.x + row.room[(net, y)][1])
+            if (net, y) in row.extent:
+                first, last = row.extent[(net, y)]
+                inside = [max(inside[0], row.x + first), min(inside[1], row.x + last)]
+        if self.lo > self.hi:
+            sys.exit("net %s: no room for its wire between its neighbours on shared track levels" % net)
+        if self.tight and inside[0] <= inside[1]:
+            self.prefer = min(max(self.prefer, inside[0]), inside[1])
 
 
 def plan(rows):
@@ -396,8 +460,10 @@ def allocate(jobs, bus_y):
         ys = [r.to_global(y) for r, y in job.points] + ([bus_y[job.net]] if job.to_bus else [])
         ylo, yhi = min(ys) - 0.2, max(ys) + 0.2
         prefer = min(max(job.prefer, job.lo), job.hi)
-        slots = sorted((k * SLOT for k in range(int(job.lo / SLOT) + 1, int(job.hi / SLOT) + 1)),
-                       key=lambda c: (abs(c - prefer), c))
+        slots = [k * SLOT for k in range(int(job.lo / SLOT) + 1, int(job.hi / SLOT) + 1)]
+        if job.tight:
+            slots = [c for c in slots if job.lo <= c <= job.hi] + [snap((job.lo + job.hi) / 2)]
+        slots = sorted(slots, key=lambda c: (abs(c - prefer), c))
         for x in slots:
             if all(abs(x - tx) > SLOT / 2 or net == job.net or high + 0.3 < ylo or yhi + 0.3 < low
                    for tx, low, high, net in taken):
@@ -496,8 +562,17 @@ def main():
         if to_bus:
             canvas.cut("via2", x, bus_y[net], 0.20)
             bus_x.setdefault(net, []).append(x)
-    for net, xs in bus_x.items():
-        canvas.box("met3", min(xs) - 0.3, bus_y[net] - BUS_W / 2, max(xs) + 0.3, bus_y[net] + BUS_W / 2)
+    # The halves of the first stage lie side by side in its long rows, so the
+    # bus of g1 runs half a row further than that of g2. The shorter bus of a
+    # padded pair is drawn out at its far end to the same length, to keep the
+    # pair's capacitance equal.
+    ends = {net: [min(xs) - 0.3, max(xs) + 0.3] for net, xs in bus_x.items()}
+    for pair in PADDED:
+        if all(net in ends for net in pair):
+            long, short = sorted(pair, key=lambda net: ends[net][1] - ends[net][0], reverse=True)
+            ends[short][0] = ends[short][1] - (ends[long][1] - ends[long][0])
+    for net, (x0, x1) in ends.items():
+        canvas.box("met3", x0, bus_y[net] - BUS_W / 2, x1, bus_y[net] + BUS_W / 2)
 
     # guard rings, with the rail tracks of each line run into them
     rings = {}
