@@ -71,21 +71,23 @@ xmp_mir3_p  n  p  top  top  sky130_fd_pr__pfet_01v8_lvt  w=1.2   l=2.85  ad=0.34
 * ------------------------------------------------------------------------
 * First gain stage, g1 = +A1 (n - p), g2 = -A1 (n - p)
 * ------------------------------------------------------------------------
-* 45 uA a branch, 200 uS; 29 um2 inputs for matching, long L for gain.
-* The inputs are 1.5 times wider than the first cut. The larger gm1 lifts
-* Rm*f and the crossover, which the larger input nodes had pulled down.
-xmn_1a_d   d1a  n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=3.9   ad=2.175  as=2.175  pd=15.58 ps=15.58
-xmn_1a_o   g1   p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=3.9   ad=2.175  as=2.175  pd=15.58 ps=15.58
-* load ratio puts g near the next stage's trip point; 137 um2 each, since
-* the loads' mismatch reaches the output at 14 times. A larger area lowers
-* the mirror pole and the stopband rejection with it.
-xmp_1a_d   d1a  d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=33.0  l=4.15  ad=9.57   as=9.57   pd=66.58 ps=66.58
-xmp_1a_o   g1   d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=33.0  l=4.15  ad=9.57   as=9.57   pd=66.58 ps=66.58
+* 49 uA a branch, 212 uS; 29 um2 inputs for matching, long L for gain.
+* W/L is 1.6 times the first, and the extra gm1 holds the crossover that
+* the larger input nodes and loads pull down.
+xmn_1a_d   d1a  n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.75  l=3.78  ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+xmn_1a_o   g1   p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.75  l=3.78  ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+* load ratio puts g near the next stage's trip point; 368 um2 each, six
+* times the first area at 1.6 times its W/L. The loads' mismatch reaches
+* the output at 14 times, and their 4.3 pF set the mirror pole near 8 MHz,
+* which halves the loop gain above it and holds the margin at the slow
+* corners.
+xmp_1a_d   d1a  d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=55.8  l=6.6   ad=16.182 as=16.182 pd=112.18 ps=112.18
+xmp_1a_o   g1   d1a  top  top  sky130_fd_pr__pfet_01v8_lvt  w=55.8  l=6.6   ad=16.182 as=16.182 pd=112.18 ps=112.18
 
-xmn_1b_d   d1b  p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=3.9   ad=2.175  as=2.175  pd=15.58 ps=15.58
-xmn_1b_o   g2   n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.5   l=3.9   ad=2.175  as=2.175  pd=15.58 ps=15.58
-xmp_1b_d   d1b  d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=33.0  l=4.15  ad=9.57   as=9.57   pd=66.58 ps=66.58
-xmp_1b_o   g2   d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=33.0  l=4.15  ad=9.57   as=9.57   pd=66.58 ps=66.58
+xmn_1b_d   d1b  p    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.75  l=3.78  ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+xmn_1b_o   g2   n    vss  vss  sky130_fd_pr__nfet_01v8_lvt  w=7.75  l=3.78  ad=2.2475 as=2.2475 pd=16.08 ps=16.08
+xmp_1b_d   d1b  d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=55.8  l=6.6   ad=16.182 as=16.182 pd=112.18 ps=112.18
+xmp_1b_o   g2   d1b  top  top  sky130_fd_pr__pfet_01v8_lvt  w=55.8  l=6.6   ad=16.182 as=16.182 pd=112.18 ps=112.18
 
 * ------------------------------------------------------------------------
 * Second gain stage, Miller stage
