@@ -85,6 +85,7 @@ RAIL_Y      = -0.40
 GATE_TRACK0 = 0.535   # above the gate licon centre
 LEVEL_GAP   = 0.80    # between the contacts of two nets on one track level
 STUB_W      = 0.28    # met2, holds via1 and via2
+STUB_SPACE  = 0.14
 SLOT        = 0.48
 BUS_W       = 0.40
 BUS_PITCH   = 0.70
@@ -93,7 +94,7 @@ RING_GAP    = 0.60
 ROW_GAP     = 1.00
 LINE_GAP    = 0.80
 MIN_WIDTH   = 0.42
-FINGER_MAX  = 5.0     # widest finger, keeps every diffusion near its ring
+FINGER_MAX  = 14.0    # widest finger, which keeps the first-stage loads' row short
 
 
 def snap(value):
@@ -465,7 +466,7 @@ def allocate(jobs, bus_y):
             slots = [c for c in slots if job.lo <= c <= job.hi] + [snap((job.lo + job.hi) / 2)]
         slots = sorted(slots, key=lambda c: (abs(c - prefer), c))
         for x in slots:
-            if all(abs(x - tx) > SLOT / 2 or net == job.net or high + 0.3 < ylo or yhi + 0.3 < low
+            if all(abs(x - tx) >= STUB_W + STUB_SPACE or net == job.net or high + 0.3 < ylo or yhi + 0.3 < low
                    for tx, low, high, net in taken):
                 taken.append((x, ylo, yhi, job.net))
                 stubs.append((job.net, x, job.points, ys, job.to_bus))
