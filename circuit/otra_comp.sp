@@ -5,9 +5,10 @@
 
 * Each capacitor runs from a second-stage output to the first-stage output
 * of the other half, which is the inverting input of that output.
-* 1.35 pF sets Rm*f near 3.4e12 Ohm*Hz; the top plate faces g.
-* 5.0 kOhm against 1/gm2 of 1.6 kOhm puts the Miller zero in the left half
-* plane near 34 MHz, whose lead holds the margin at the slow corners.
+* 1.35 pF sets Rm*f near 5.4e12 Ohm*Hz at tt; the top plate faces g.
+* 5.0 kOhm, above 1/gm2 of the second stage, puts the Miller zero in the
+* left half plane, whose lead holds the margin at the slow corners. At
+* half this area the margin at ss_cold falls below 45 deg.
 xcc1  g2  z1  sky130_fd_pr__cap_mim_m3_1  w=26  l=26
 xrz1  z1  h1  vss  sky130_fd_pr__res_high_po  w=1  l=14
 xcc2  g1  z2  sky130_fd_pr__cap_mim_m3_1  w=26  l=26
