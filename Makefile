@@ -121,12 +121,12 @@ CODE_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 code-table: layout
 	@rm -rf $(CODE_DIR) && mkdir -p $(CODE_DIR)
 	@commit=$$(git describe --always --dirty); status=0; \
-	$(SIGNOFF) sim signoff/rodotra.toml trim -j 3 --out $(CODE_DIR) > $(CODE_DIR)/trim.log 2>&1 || status=1; \
+	$(SIGNOFF) sim signoff/rodotra.toml trim -j 3 --out $(CODE_DIR)/sim > $(CODE_DIR)/trim.log 2>&1 || status=1; \
 	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, OTRA core extracted, other blocks schematics"; \
 	  echo "signoff sim signoff/rodotra.toml trim at the five corners"; \
 	  for corner in $(CODE_CORNERS); do \
 	    echo; echo "---- $$corner"; \
-	    cat $(CODE_DIR)/spec/trim/$$corner/command.log 2>/dev/null || echo "no table: the run failed"; \
+	    cat $(CODE_DIR)/sim/spec/trim/$$corner/command.log 2>/dev/null || echo "no table: the run failed"; \
 	  done; \
 	  echo; grep '^row ' $(CODE_DIR)/trim.log; } > runs/code_table.txt; \
 	cat runs/code_table.txt; exit $$status
