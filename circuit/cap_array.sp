@@ -72,10 +72,10 @@ xsp2  b2  seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  
 xsn3  b3  seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58
 xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64  as=4.64  pd=32.58 ps=32.58
 
-* The OTRA's own shift lowers the low-pass cutoff by 4 to 5% but leaves
-* the band-pass centre at the network's natural frequency. One more unit in
-* band-pass mode lowers that centre by the same share, so a code sets the
-* same frequency in both modes.
+* The low-pass -3 dB point lies 4 to 5% below the network's natural
+* frequency, through Q below 0.707 and the OTRA's own shift, while the
+* band-pass centre lies at it. One more unit in band-pass mode lowers that
+* centre by the same share, so a code sets the same frequency in both modes.
 xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
