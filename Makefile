@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function packages layout mode-logic picture curves test pending crossings tester model hd3-check code-table
+.PHONY: function packages layout mode-logic picture curves test pending crossings tester model hd3-check code-table offset-seeds
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
@@ -130,6 +130,32 @@ code-table: layout
 	  done; \
 	  echo; grep '^row ' $(CODE_DIR)/trim.log; } > runs/code_table.txt; \
 	cat runs/code_table.txt; exit $$status
+
+# ----------------------------------------------------------------------------
+# OTRA offset with two seeds at typical, recorded outside CI
+# ----------------------------------------------------------------------------
+# The offset bench's 40 mismatch samples at tt with two seeds, and the
+# extracted wiring of the core's paired nets from the same run, land in
+# runs/otra_offset.txt, which is committed.
+OFFSET_DIR   := build/offset_seeds
+OFFSET_SEEDS := 0 2
+
+offset-seeds: layout
+	@rm -rf $(OFFSET_DIR) && mkdir -p $(OFFSET_DIR)
+	@commit=$$(git describe --always --dirty); status=0; \
+	for seed in $(OFFSET_SEEDS); do \
+	  $(SIGNOFF) sim signoff/rodotra.toml offset --corner tt --seed $$seed -j 3 --out $(OFFSET_DIR)/seed$$seed \
+	    > $(OFFSET_DIR)/seed$$seed.log 2>&1 || status=1; \
+	done; \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, OTRA core extracted, other blocks schematics"; \
+	  echo "signoff sim signoff/rodotra.toml offset --corner tt --seed N, 40 mismatch samples"; \
+	  for seed in $(OFFSET_SEEDS); do \
+	    echo; echo "---- seed $$seed"; grep -v '^Not a sign-off' $(OFFSET_DIR)/seed$$seed.log; \
+	  done; \
+	  echo; echo "---- extracted wiring of the paired nets (layout/paired_nets.py)"; \
+	  $(PYTHON) layout/paired_nets.py $(OFFSET_DIR)/seed$(firstword $(OFFSET_SEEDS))/netlists/otra_core.spice 2>&1 || status=1; \
+	} > runs/otra_offset.txt; \
+	cat runs/otra_offset.txt; exit $$status
 
 # ----------------------------------------------------------------------------
 # Crossings of the specification's ranges, recorded outside CI

@@ -156,12 +156,193 @@ every enabled mode.
      - inject
 
 In band-pass mode the outputs carry VOA and VOB, whose transfer from the
-input is −C1·G2·s/(C1·C2·s² + G1·(C1 + C2)·s + G1·G2), with its centre within
-3% of the low-pass cutoff of the same code and a centre gain of about 0 dB. Their
-differential DC level is the OTRA's output offset (row otra_offset, tens of
-mV), so the band-pass outputs must be AC coupled.
+input is −C1·G2·s/(C1·C2·s² + G1·(C1 + C2)·s + G1·G2). Over the 16 codes
+and five corners its centre lies from 0.9% below to 3.5% above the
+low-pass cutoff of the same code, with a centre gain of −0.07 to −0.59 dB
+(runs/code_table.txt, section 5). Their differential DC level is the OTRA's
+output offset (row otra_offset, 23.1 mV sigma over 40 samples at tt), so the
+band-pass outputs must be AC coupled.
 
-5 Electrical characteristics
+5 Cutoff code
+-------------
+
+FC3 to FC0 set the cutoff in 16 steps that rise with the code. Each of C1
+and C2 is an array of 15 fixed units and four binary segments of 1, 2, 4
+and 8 units, and a segment is connected while its FC bit is 0. The default
+code 8 (FC = 1000) gives the cutoff of the untrimmed filter, 1.91 MHz at
+tt. The code scales C1 and C2 together, so Q holds over the codes, at
+0.670 or more, and the band-pass centre follows the same code.
+
+The table gives the low-pass cutoff in MHz per code at the five corners
+from the trim bench (runs/code_table.txt, ``make code-table`` on commit
+a4a4071, OTRA core extracted, other blocks schematics). At every corner the
+codes reach 0.757 times or less and 1.389 times or more the default code's
+cutoff, and each step is 3.10 to 5.84%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 0
+     - 1.440
+     - 1.145
+     - 1.077
+     - 1.986
+     - 1.847
+   * - 1
+     - 1.486
+     - 1.183
+     - 1.112
+     - 2.048
+     - 1.905
+   * - 2
+     - 1.534
+     - 1.221
+     - 1.148
+     - 2.116
+     - 1.966
+   * - 3
+     - 1.587
+     - 1.264
+     - 1.189
+     - 2.186
+     - 2.032
+   * - 4
+     - 1.642
+     - 1.307
+     - 1.229
+     - 2.263
+     - 2.103
+   * - 5
+     - 1.702
+     - 1.355
+     - 1.275
+     - 2.345
+     - 2.177
+   * - 6
+     - 1.767
+     - 1.408
+     - 1.323
+     - 2.432
+     - 2.259
+   * - 7
+     - 1.835
+     - 1.463
+     - 1.375
+     - 2.528
+     - 2.346
+   * - 8 (default)
+     - 1.911
+     - 1.522
+     - 1.432
+     - 2.630
+     - 2.439
+   * - 9
+     - 1.993
+     - 1.589
+     - 1.494
+     - 2.740
+     - 2.541
+   * - 10
+     - 2.080
+     - 1.659
+     - 1.560
+     - 2.861
+     - 2.653
+   * - 11
+     - 2.177
+     - 1.737
+     - 1.633
+     - 2.994
+     - 2.772
+   * - 12
+     - 2.283
+     - 1.821
+     - 1.713
+     - 3.138
+     - 2.904
+   * - 13
+     - 2.400
+     - 1.917
+     - 1.803
+     - 3.295
+     - 3.049
+   * - 14
+     - 2.530
+     - 2.022
+     - 1.901
+     - 3.470
+     - 3.210
+   * - 15
+     - 2.675
+     - 2.140
+     - 2.012
+     - 3.664
+     - 3.389
+
+One-tone search at 27 C
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The code is found once, at 27 C, with a 2.00 MHz tone. Hold EN high, TM =
+00 and BP = 0, apply a differential tone of 100 mVpp at 200 kHz and read
+the output amplitude as the reference, then apply the same tone at
+2.00 MHz. Since the gain at 2.00 MHz rises with the code, set the code by
+successive approximation from FC3 down to FC0: set the bit, read the
+gain at 2.00 MHz against the reference, and clear the bit again if the gain
+is above -3 dB. The result is the highest code whose cutoff is at or below
+2.00 MHz; read the gain at it and at the next code up, and keep the one
+whose gain is nearer -3 dB. The search takes six readings.
+
+The trim bench runs the same choice on the simulated responses: it keeps
+the code whose cutoff is nearest 2.00 MHz, both at the corner and at 27 C
+with the corner's process and supply, and then reads the cutoff of the 27 C
+code at the corner's temperature. A code kept by gain nearest -3 dB and a
+code kept by cutoff nearest 2.00 MHz differ only where two codes lie
+almost equally far from 2.00 MHz. The table gives the code found and the
+error against 2.00 MHz (same run), against the rows of 3% for a search at
+the corner and 8% for a code found at 27 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code found at the corner
+     - Error
+     - Code found at 27 C
+     - Error at the corner
+   * - tt
+     - 9
+     - -0.34%
+     - 9
+     - -0.34%
+   * - ss_cold
+     - 14
+     - +1.09%
+     - 14
+     - +1.09%
+   * - ss_hot
+     - 15
+     - +0.58%
+     - 14
+     - -4.93%
+   * - ff_cold
+     - 0
+     - -0.68%
+     - 1
+     - +2.39%
+   * - ff_hot
+     - 3
+     - +1.59%
+     - 1
+     - -4.75%
+
+
+6 Electrical characteristics
 ----------------------------
 
 The table below gives the specification's rows over the five corners of the
@@ -301,7 +482,7 @@ or less). The output offset sigma is of OUTP - OUTN in normal mode over 40
 mismatch samples at tt, and the OTRA's own offset (TM = 01 reading) is
 32.8 mV sigma over the same samples.
 
-6 Typical curves
+7 Typical curves
 ----------------
 
 The curves were drawn by doc/plot_curves.py (``make curves``) from runs of
@@ -327,11 +508,11 @@ whole filter, 1 kHz to 2 MHz).
 
 HD3 against the differential output amplitude at 200 kHz comes from the
 model with the parameters that its bench fitted at tt in those runs
-(section 8). It is -103.9 dBc at 400 mVpp, as in the CI run.
+(section 9). It is -103.9 dBc at 400 mVpp, as in the CI run.
 
 .. image:: hd3.png
 
-7 Test procedure
+8 Test procedure
 ----------------
 
 A production tester screens a part with the DC readings below, taken with
@@ -374,7 +555,7 @@ sigma, since those rows limit a spread over parts. ``make tester`` simulates
 one part at tt (schematics with the extracted OTRA core) and screens it as
 bin 1.
 
-8 Model
+9 Model
 -------
 
 The model (model/rodotra_model.py) describes one half of the filter for a
@@ -461,8 +642,8 @@ with the FFT over the last 10). The table below gives both.
      - -83.5 dBc
      - -85.5 dBc
 
-9 Layout
---------
+10 Layout
+---------
 
 The OTRA core is drawn by layout/otra_core.py with klayout.db. The cell is
 182.9 by 28.1 um. Each matched group is common centroid with dummies at both

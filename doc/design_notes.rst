@@ -99,6 +99,34 @@ project.
    capacitors of 2.15 pF gave 16.7 dB. None reaches 20 dB, and the design is
    unchanged. The miss stays listed with its best figure.
 
+1.11 OTRA offset at a second seed
+   In band-pass mode the OTRA's output offset is the DC level of OUTP -
+   OUTN. The otra_offset row (40 mV sigma at VOA - VOB, 40 samples at tt)
+   read 32.8 mV with the CI seed but 39.9 mV with a second seed, so the row
+   was met by the draw. The sizing followed the split of entry 1.7, in
+   which the inverter pair led. The inverter pair now has about
+   three (NMOS) and four (PMOS) times its area at the same W/L, the
+   class-AB PMOS twice theirs, the first-stage inputs 1.5 times and the
+   first-stage loads six times, and the layout draws each gain stage as two
+   common-centroid halves. The OTRA offset is SEED0_SIGMA mV sigma with seed 0
+   and SEED2_SIGMA mV with seed 2 (runs/otra_offset.txt, commit 2af7a43).
+
+1.12 Loop margin lost to the larger first stage
+   The larger inverter pair and first stage put more capacitance on the
+   input nodes and the first-stage outputs. With the first-stage loads at
+   2.2 times their area, the margin at ss_cold fell from 67.2 to 52.8 deg,
+   51.3 deg at code 0 (loop, side run). The loads are now six times their
+   first area at 1.6 times their W/L, and the first stage 1.6 times wider.
+   The loads' 4.3 pF put the mirror pole near 8 MHz, where it halves the
+   loop gain of the signal path through that side, and the margin at
+   ss_cold is 59.4 deg, 57.9 deg at code 0 (loop, commit 2af7a43).
+
+1.13 Cutoff moved with the larger OTRA
+   The larger OTRA shifts the cutoff by -2.3% from the passive value at tt,
+   against -4.3% before, and the default code's cutoff rose to 1.943 MHz
+   (ac, side run). The resistor unit is 84.6 um long (27.9 kOhm), which
+   brings it back to 1.912 MHz.
+
 2 Output buffer
 ---------------
 
@@ -383,6 +411,15 @@ project.
    its phase at +117 deg. The bench now brings the phase into (-360, 0]
    before it takes the margin, and the same loop reads -68 deg at tt.
 
+5.3 Half-size Miller fault inside the crossover window
+   The planted fault that draws both Miller capacitors at half their area
+   was aimed at the crossover row, and with the first OTRA it crossed at
+   85.4 MHz against the 80 MHz top of the window. With the larger OTRA of
+   entries 1.11 and 1.12 the filter loop crosses at 53.8 MHz at tt and the
+   fault at 65.3 MHz, inside the window, so the crossover row no longer sees
+   it. The fault takes the margin at ss_cold from 59.4 to 42.1 deg (loop,
+   on a patched copy), and it is now aimed at the loop margin row.
+
 6 Model
 -------
 
@@ -476,11 +513,14 @@ layout and the other blocks as schematics.
    carry in low-pass mode, which holds 0.684 to 0.709 over the codes and
    corners.
 
-7.4 Narrower segment switches
-   Halving the switch widths of segments 1 to 3 was tried to take load off
-   x. At ff_hot the low end of the range moved only from 0.760 to 0.759,
-   while the largest step at ss_cold rose from 5.93% to 6.12% against the
-   6% row (trim, side run). The widths stay as drawn in the schematic.
+7.4 Segment switches too narrow for the larger OTRA
+   The switches were first drawn at half their present widths, from
+   0.5/1.0 um for one unit to 4/8 um for eight, to take load off x. With
+   the larger OTRA of entry 1.11 the largest step at ss_cold read 6.07%
+   against the 6% row (trim, side run), because the switches' resistance
+   at code 15 is what narrows the top step. The switches are now twice as
+   wide, 1/2 um to 8/16 um, and the largest step is 5.84% at ss_cold
+   (runs/code_table.txt, commit a4a4071).
 
 7.5 Run time of the trim search
    The trim bench runs 48 AC sweeps in one ngspice session: every code in

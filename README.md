@@ -179,6 +179,7 @@ the pending list.
 | `make tester` | one part simulated at typical through its production readings, screened by tester/rodotra_test.py, with its bin |
 | `make model` | the model's bench at typical: block runs, fitted parameters (model_parameters.json in its run folder) and the model's cutoff, gain, noise, offset and HD3 beside the transistors' |
 | `make hd3-check` | the model's HD3 against a transient of the whole filter at tt and ss_cold, at 400 and 200 mVpp, recorded in runs/hd3_check.txt |
+| `make offset-seeds` | the offset bench's 40 mismatch samples at typical with seeds 0 and 2, and the extracted wiring of the OTRA core's paired nets, recorded in runs/otra_offset.txt |
 | `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
 | `bash bench/logic.sh` | the mode decoder testbench and reset test in Icarus, printing failures and reset_unknowns |
 | `python3 flow/run_flow.py` | the mode decoder through the stock OpenROAD flow in build/flow, printing both corners' slack and the route violations, and writing build/flow/mode_logic.sp |
@@ -193,7 +194,7 @@ the pending list.
 | circuit/ | one hand-written SPICE subcircuit a block |
 | bench/ | ngspice decks, one a bench, and loop.py, which writes the loop bench's probed OTRA from circuit/otra.sp |
 | rtl/ | mode_ctrl.sv, the mode decoder that mode_logic.sp implements |
-| layout/ | otra_core.py, the klayout.db script that draws the OTRA core, and the script of its picture |
+| layout/ | otra_core.py, the klayout.db script that draws the OTRA core, the script of its picture, and paired_nets.py, which sums the extracted wiring of each net and its mirror |
 | signoff/ | the locked limits, the filter's configuration, the drawn core's configuration and the pending list |
 | doc/ | the datasheet (datasheet.rst) with its curves and their script, the OTRA record, the design review, the design notes and the layout picture |
 | runs/ | the crossing and tester configurations and recorded results of runs outside CI |
