@@ -174,7 +174,7 @@ CROSSING_JOBS    ?= 3
 CROSSING_DIR     := build/crossings
 CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),\
                       $(foreach bench,$(CROSSING_BENCHES),$(CROSSING_DIR)/$(bench)@$(corner).log))
-FIGURE_LINE      := ^[^ :]+ [^ :]+( [^ :]+)?: [A-Za-z0-9_]+=[^ ,]+(, [A-Za-z0-9_]+=[^ ,]+)*$$
+FIGURE_LINE      := ^[^ :]+ [^ :]+( [^ :]+)?: [A-Za-z0-9_]+=[^ ,]+(, [A-Za-z0-9_]+=[^ ,]+)*( and [0-9]+ more)?$$
 
 crossings: layout
 	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)

@@ -52,8 +52,9 @@ xcs3_5 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcs3_6 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcs3_7 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
-* band-pass unit, connected in band-pass mode only
-xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+* band-pass unit, connected in band-pass mode only; 7.7 um square, about
+* 1.38 units
+xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
 
 * ------------------------------------------------------------------------
 * Segment switches
@@ -74,8 +75,10 @@ xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64  
 
 * The low-pass -3 dB point lies 4 to 5% below the network's natural
 * frequency, through Q below 0.707 and the OTRA's own shift, while the
-* band-pass centre lies at it. One more unit in band-pass mode lowers that
-* centre by the same share, so a code sets the same frequency in both modes.
+* band-pass centre lies at it. The band-pass unit lowers that centre by
+* about 6%, to about 1% below the low-pass cutoff at tt, which sets the
+* centre's spread over the corners and crossings (1.41 to 2.67 MHz) in the
+* middle of its 1.4 to 2.7 MHz window.
 xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
