@@ -127,6 +127,18 @@ project.
    (ac, side run). The resistor unit is 84.6 um long (27.9 kOhm), which
    brings it back to 1.912 MHz.
 
+1.14 Loop margin at the slow, low-RC crossing
+   After entries 1.11 to 1.13, make crossings (commit 27ac5a6) gave a loop
+   margin of 46.6 deg at the default code at ss, 27 C and 1.62 V with low
+   resistors and capacitors, 44.2 deg at code 0 and 42.9 deg in band-pass
+   mode at code 0, against 51.2 deg before the OTRA was enlarged. Side runs
+   of the loop bench at that crossing with the Miller resistor at 6.0, 6.5
+   and 7.0 kOhm gave 50.2, 52.9 and 55.4 deg at code 0, and the crossover
+   at tt moved to 63.4, 68.9 and 74.7 MHz. The resistor is 6.5 kOhm, which
+   keeps the crossover at tt inside its 40 to 80 MHz window with room for
+   the wiring that the remaining layouts will add. The worst rejection from
+   10 to 100 MHz at that crossing rose from 14.4 to 16.6 dB with it.
+
 2 Output buffer
 ---------------
 
@@ -411,14 +423,16 @@ project.
    its phase at +117 deg. The bench now brings the phase into (-360, 0]
    before it takes the margin, and the same loop reads -68 deg at tt.
 
-5.3 Half-size Miller fault inside the crossover window
+5.3 Half-size Miller fault no longer caught
    The planted fault that draws both Miller capacitors at half their area
    was aimed at the crossover row, and with the first OTRA it crossed at
    85.4 MHz against the 80 MHz top of the window. With the larger OTRA of
-   entries 1.11 and 1.12 the filter loop crosses at 53.8 MHz at tt and the
-   fault at 65.3 MHz, inside the window, so the crossover row no longer sees
-   it. The fault takes the margin at ss_cold from 59.4 to 42.1 deg (loop,
-   on a patched copy), and it is now aimed at the loop margin row.
+   entries 1.11 and 1.12 and the 6.5 kOhm Miller resistor of entry 1.14,
+   the fault crosses at 77.6 MHz at tt and keeps 51.4 deg at ss_cold (loop,
+   on a patched copy), so no row catches it. It stays in signoff/rodotra.toml
+   and stands in signoff/pending as a missed case. A slipped decimal point
+   in the Miller resistors (1.82 um for 18.2 um) takes the margin at tt to
+   22.3 deg and is caught by the loop margin row.
 
 6 Model
 -------
@@ -527,3 +541,28 @@ layout and the other blocks as schematics.
    low-pass and band-pass mode at the corner, then every code in low-pass
    mode at 27 C, and a second short deck for the load on x. It takes about
    85 s a corner on one core with nothing else running.
+
+7.6 Band-pass centre at the crossings
+   With a band-pass unit of one unit, make crossings (commit 27ac5a6) put
+   the band-pass centre at the default code at 2.735 MHz at ss, 27 C and
+   1.62 V with low RC, over the 2.7 MHz top, while the low end sat at
+   1.436 MHz at ff, 27 C with high RC. The spread of 1.90 fits the window's
+   1.93 only if it is centred. The band-pass unit is now 7.7 um square,
+   about 1.38 units, and side runs of the bandpass bench give 1.413 MHz at
+   ff with high RC, 1.419 MHz at ss_hot and 2.675 MHz at ss with low RC.
+
+7.7 Q at the top codes of the slow, low-RC crossing
+   The trim bench at ss, 27 C and 1.62 V with low RC (make crossings,
+   commit 27ac5a6) read Q = 0.622 at code 15, where the cutoff is 3.63 MHz
+   and the slow OTRA's shift is largest, against the 0.65 row; codes 12 to
+   15 were below it. The code that trims that crossing to 2.00 MHz is 1,
+   where Q is 0.69. Three side runs of the trim bench at that crossing
+   tried to lift it. The 6.5 kOhm Miller resistor of entry 1.14 gave
+   0.636. Segment switches at half width gave 0.643, with the largest step
+   at that crossing at 5.98%, which entry 7.4 shows passing 6% at ss_cold.
+   A piece of 8.46 um of the resistor strip added to R1, and to the test
+   source's replica, raised R1/R2 to 2.11 and gave 0.661, with Q = 0.711 at
+   the default code at tt. It departs from G2 = 2·G1, which the
+   specification sets, and lowers the test current to 9.54 uA at the same
+   VREF, so it was not kept. The miss is listed in signoff/pending.
+
