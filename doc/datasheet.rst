@@ -157,8 +157,8 @@ every enabled mode.
 
 In band-pass mode the outputs carry VOA and VOB, whose transfer from the
 input is −C1·G2·s/(C1·C2·s² + G1·(C1 + C2)·s + G1·G2). Over the 16 codes
-and five corners its centre lies from 0.9% below to 3.5% above the
-low-pass cutoff of the same code, with a centre gain of −0.07 to −0.59 dB
+and five corners its centre lies from 2.2% below to 0.9% above the
+low-pass cutoff of the same code, with a centre gain of −0.07 to −0.62 dB
 (runs/code_table.txt, section 5). Their differential DC level is the OTRA's
 output offset (row otra_offset, 23.1 mV sigma over 40 samples at tt), so the
 band-pass outputs must be AC coupled.
@@ -171,13 +171,13 @@ and C2 is an array of 15 fixed units and four binary segments of 1, 2, 4
 and 8 units, and a segment is connected while its FC bit is 0. The default
 code 8 (FC = 1000) gives the cutoff of the untrimmed filter, 1.91 MHz at
 tt. The code scales C1 and C2 together, so Q holds over the codes, at
-0.670 or more, and the band-pass centre follows the same code.
+0.674 or more, and the band-pass centre follows the same code.
 
 The table gives the low-pass cutoff in MHz per code at the five corners
 from the trim bench (runs/code_table.txt, ``make code-table`` on commit
-a4a4071, OTRA core extracted, other blocks schematics). At every corner the
+5c59698, OTRA core extracted, other blocks schematics). At every corner the
 codes reach 0.757 times or less and 1.389 times or more the default code's
-cutoff, and each step is 3.10 to 5.84%.
+cutoff, and each step is 3.10 to 5.83%.
 
 .. list-table::
    :header-rows: 1
@@ -189,101 +189,101 @@ cutoff, and each step is 3.10 to 5.84%.
      - ff_cold
      - ff_hot
    * - 0
-     - 1.440
+     - 1.439
      - 1.145
      - 1.077
      - 1.986
-     - 1.847
+     - 1.846
    * - 1
      - 1.486
-     - 1.183
+     - 1.182
      - 1.112
-     - 2.048
+     - 2.047
      - 1.905
    * - 2
      - 1.534
-     - 1.221
+     - 1.220
      - 1.148
      - 2.116
      - 1.966
    * - 3
      - 1.587
-     - 1.264
-     - 1.189
+     - 1.263
+     - 1.188
      - 2.186
-     - 2.032
+     - 2.031
    * - 4
-     - 1.642
+     - 1.641
      - 1.307
      - 1.229
      - 2.263
-     - 2.103
+     - 2.102
    * - 5
      - 1.702
      - 1.355
-     - 1.275
-     - 2.345
-     - 2.177
+     - 1.274
+     - 2.344
+     - 2.176
    * - 6
-     - 1.767
-     - 1.408
+     - 1.766
+     - 1.407
      - 1.323
      - 2.432
-     - 2.259
+     - 2.258
    * - 7
      - 1.835
-     - 1.463
+     - 1.462
      - 1.375
-     - 2.528
-     - 2.346
+     - 2.527
+     - 2.345
    * - 8 (default)
-     - 1.911
-     - 1.522
-     - 1.432
-     - 2.630
-     - 2.439
+     - 1.910
+     - 1.521
+     - 1.431
+     - 2.629
+     - 2.438
    * - 9
-     - 1.993
-     - 1.589
-     - 1.494
-     - 2.740
-     - 2.541
+     - 1.992
+     - 1.588
+     - 1.493
+     - 2.739
+     - 2.540
    * - 10
      - 2.080
-     - 1.659
-     - 1.560
-     - 2.861
-     - 2.653
+     - 1.658
+     - 1.559
+     - 2.860
+     - 2.652
    * - 11
-     - 2.177
-     - 1.737
-     - 1.633
-     - 2.994
-     - 2.772
+     - 2.176
+     - 1.736
+     - 1.632
+     - 2.993
+     - 2.771
    * - 12
-     - 2.283
-     - 1.821
-     - 1.713
-     - 3.138
-     - 2.904
+     - 2.282
+     - 1.820
+     - 1.712
+     - 3.136
+     - 2.902
    * - 13
-     - 2.400
-     - 1.917
-     - 1.803
-     - 3.295
-     - 3.049
+     - 2.399
+     - 1.915
+     - 1.801
+     - 3.294
+     - 3.047
    * - 14
-     - 2.530
-     - 2.022
-     - 1.901
-     - 3.470
-     - 3.210
+     - 2.529
+     - 2.020
+     - 1.900
+     - 3.469
+     - 3.208
    * - 15
-     - 2.675
-     - 2.140
-     - 2.012
-     - 3.664
-     - 3.389
+     - 2.673
+     - 2.138
+     - 2.010
+     - 3.663
+     - 3.386
 
 One-tone search at 27 C
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -317,29 +317,29 @@ the corner and 8% for a code found at 27 C.
      - Error at the corner
    * - tt
      - 9
-     - -0.34%
+     - -0.38%
      - 9
-     - -0.34%
+     - -0.38%
    * - ss_cold
      - 14
-     - +1.09%
+     - +0.99%
      - 14
-     - +1.09%
+     - +0.99%
    * - ss_hot
      - 15
-     - +0.58%
+     - +0.50%
      - 14
-     - -4.93%
+     - -5.01%
    * - ff_cold
      - 0
-     - -0.68%
+     - -0.70%
      - 1
-     - +2.39%
+     - +2.38%
    * - ff_hot
      - 3
-     - +1.59%
+     - +1.56%
      - 1
-     - -4.75%
+     - -4.77%
 
 
 6 Electrical characteristics

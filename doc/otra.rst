@@ -220,61 +220,49 @@ every switch of the capacitor array.
 
 The switches sit at the bottom plates, on the low-impedance nodes n, p, VOA
 and VOB. Each is a low-threshold transmission gate whose width follows its
-segment, from 0.5/1.0 um for one unit to 4/8 um for eight, which gives the
-eight-unit segment about 3.8 kOhm at ss_cold. The loop's high-frequency
+segment, from 1/2 um for one unit to 8/16 um for eight, which gives the
+eight-unit segment about 1.9 kOhm at ss_cold. The loop's high-frequency
 path runs through the 15 fixed units, which have no switch, so the
 switches' resistance does not reach the crossover. An open segment leaves
 its bottom node floating and loads x through that node alone: the
 switch's junctions and overlaps and an estimated 2 fF a unit of
-bottom-plate wiring, about 2.75 fF for each open unit of each array.
+bottom-plate wiring, about 3.5 fF for each open unit of each array.
 
-The load on x, besides C1 and C2, is the sum below at tt. The trim bench
-prints it at code 0 and at the default code from an AC run with every
-low-impedance node held at AC ground (trim, commit af7adcd, OTRA core
-extracted, other blocks schematics).
+The trim bench prints the load on x, besides C1 and C2, at code 0 and at
+the default code from an AC run with every low-impedance node held at AC
+ground. At tt it is 59.6 fF at code 0 and 115.6 fF at code 8
+(runs/code_table.txt, commit 5c59698, OTRA core extracted, other blocks
+schematics). By part, from the schematics' estimates, it is the 20 fF wire
+estimate, about 36 fF of closed buffer select and buffer input, about
+4 fF of open band-pass units, and at code 8 the 16 open units of the two
+arrays, about 56 fF.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Code 0
-     - Code 8
-   * - Wire estimate
-     - 20 fF
-     - 20 fF
-   * - Buffer select, closed, and buffer input
-     - 36 fF
-     - 36 fF
-   * - Open segments of both arrays
-     - 0 (band-pass units only, 6 fF)
-     - 44 fF (eight units each)
-   * - Total, trim bench
-     - 62 fF
-     - 106 fF
-
-At the default code the load is 5.3% of C, which puts Q at about
-√2/(2 + 0.053) = 0.689 with an ideal OTRA. At code 15 the open units grow
-the load to about 145 fF against 1.36 pF, and Q falls to about 0.670. The
+At the default code the load is 5.8% of C, which puts Q at about
+√2/(2 + 0.058) = 0.687 with an ideal OTRA. At code 15 the open units grow
+the load to about 170 fF against 1.36 pF, and Q falls to about 0.67. The
 lowest Q that the trim bench reads from the response over the codes is
-0.684 (ff_cold), against the 0.65 row.
+0.674 (ff_cold), against the 0.65 row. At the slow, low-RC crossing it is
+0.636 at code 15 (design notes, entry 7.7).
 
 Fifteen fixed units give an ideal span of 30:15. The load on x and the
-OTRA's own shift, which grows with frequency (-3.3% at code 0, -5.9% at
-code 15 at tt), compress it at the top and stretch it at the bottom. Both
-ends then sit just inside their rows at ff_hot, where the range is 0.760
-and 1.386 times the default code's cutoff, while the largest step is 5.93%
-at ss_cold against the 6% row. Sixteen fixed units missed both range rows
-at tt (design notes, entry 5.1). Fourteen would push the top step over
-6%, because the same compression that narrows the range is what keeps
-that step under the row.
+OTRA's own shift, which grows with frequency (-1.7% at code 0, -3.3% at
+code 15 at tt, ac), compress it at the top and stretch it at the bottom.
+Both ends then sit just inside their rows at ff_hot, where the range is
+0.757 and 1.389 times the default code's cutoff, while the largest step is
+5.83% at ss_cold against the 6% row (same run). Sixteen fixed units missed
+both range rows at tt (design notes, entry 7.1). Fourteen would push the
+top step over 6%, because the same compression that narrows the range is
+what keeps that step under the row.
 
-The OTRA's shift lowers the low-pass −3 dB point by 4 to 5% but leaves the
-band-pass centre at the network's natural frequency, and the two share one
-window. Each array therefore holds one more unit, connected in band-pass
-mode only by sel, which lowers the centre by 1/23 at the default code. The
-centre then lies between 0.8% below and 2.7% above the low-pass cutoff at
-every code and corner (trim), and from 1.439 to 2.631 MHz at the default
-code (bandpass). Without that unit it reached 2.744 MHz at ff_cold.
+The low-pass −3 dB point lies 4 to 5% below the network's natural
+frequency, through Q below 0.707 and the OTRA's shift, while the
+band-pass centre lies at it. Each array therefore holds a band-pass unit of
+about 1.38 units (7.7 um square), connected in band-pass mode only by sel,
+which lowers the centre by about 6%. The centre then lies between 2.2%
+below and 0.9% above the low-pass cutoff at every code and corner (same
+run). At the default code it runs from 1.419 MHz (ss_hot) to 2.675 MHz
+(ss with low RC, a crossing), which centres its spread in the 1.4 to
+2.7 MHz window (design notes, entry 7.6).
 
 8 Open items
 ------------
