@@ -112,7 +112,7 @@ project.
    and 24.5 mV with seed 2 (runs/otra_offset.txt, commit 1c3aad1). In the
    same record the extracted wiring of each net and its mirror differs by
    0.4% on the inputs, 1.7% on g1 and g2, 3.1% on h1 and h2 and 2.6% on
-   the first-stage mirror nodes, against 26 to 32% on g, h and d1 in the
+   the first-stage mirror nodes, against 24 to 27% on g, h and d1 in the
    first drawn core; the third stage's d3a and d3b differ by 5.9%.
 
 1.12 Loop margin lost to the larger first stage
