@@ -287,7 +287,8 @@ and floating BP and FC pins behind EN-gated gates.
        loop crossover on a floor that holds no C.
      - serious
      - No claim that the code lifts it. The crossing stays listed, and the
-       rejection is printed at codes 0 and 15.
+       rejection is printed at codes 0 and 15. It is 17.0, 16.6 and
+       16.0 dB at codes 0, 8 and 15 (runs/crossings.txt, commit 1c3aad1).
      - make crossings, ac at codes 0, 8 and 15 (runs/crossings.txt)
      - yes
    * - 22
@@ -307,9 +308,10 @@ and floating BP and FC pins behind EN-gated gates.
        ideal ones.
      - minor
      - Rows of their own for the band-pass centre, centre gain and gain at
-       1 kHz at every corner. The OTRA's shift turned out to be the larger
-       part of the gap (4 to 5%), so each array connects one more unit in
-       band-pass mode.
+       1 kHz at every corner. Q below 0.707 and the OTRA's shift together
+       put the gap at 4 to 5%, so each array connects a band-pass unit of
+       about 1.38 units in band-pass mode, sized to centre the band-pass
+       spread over the corners and crossings in its window.
      - bandpass at the five corners (rows bandpass_centre, bandpass_gain,
        bandpass_low_frequency); loop in band-pass mode (row
        bandpass_loop_margin); trim prints the centre at every code
