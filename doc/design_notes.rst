@@ -519,7 +519,8 @@ layout and the other blocks as schematics.
    natural frequency, so the two outputs cannot share the 1.4 to 2.7 MHz
    window from one placement. Each array now holds one more unit that sel
    connects in band-pass mode only. The centre is 2.631 MHz at ff_cold and
-   1.439 MHz at ss_hot (bandpass, commit af7adcd).
+   1.439 MHz at ss_hot (bandpass, commit af7adcd). Entry 7.6 resized that
+   unit for the crossings.
 
 7.3 Q read from the phase at x
    The trim bench first took Q as the gain of x at the −90 deg point of its

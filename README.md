@@ -105,8 +105,9 @@ The cutoff code switches units of C1 and C2 in both halves. Each of the
 four capacitors holds 15 fixed units and segments of 1, 2, 4 and 8 units,
 and a segment is connected while its FC bit is 0, so the cutoff rises with
 the code. The default code 1000 keeps the placement of 1.91 MHz at typical.
-In band-pass mode each capacitor connects one more unit, so the band-pass
-centre follows the low-pass cutoff of the same code. The band-pass outputs
+In band-pass mode each capacitor connects a band-pass unit of about 1.38
+units, so the band-pass centre follows the low-pass cutoff of the same code,
+within 2.2% below to 0.9% above it. The band-pass outputs
 carry the OTRA's output offset as their differential DC level, so they are
 meant to be AC coupled.
 
@@ -156,9 +157,9 @@ otra_offset may have an OTRA output clipped during the injection reading.
 
 `make tester` simulates one part at typical with bench/tester_readings.sp
 (configuration runs/tester.toml, which adds no rows), writes
-build/tester/readings_tt.txt and screens it. On commit 4982aed the part is
-bin 1, with 0.00093 uA in power-down, 1.54 mA enabled and an injection
-error of −0.34%. It carries no mismatch, so both offset readings are below
+build/tester/readings_tt.txt and screens it. On commit e36b77f the part is
+bin 1, with 0.00113 uA in power-down, 1.59 mA enabled and an injection
+error of −0.33%. It carries no mismatch, so both offset readings are below
 1 nV.
 
 ## 6 Running
