@@ -9,19 +9,20 @@ the baseband of a narrowband receiver on SKY130. It reaches a 2.0 MHz
 nominal cutoff at Q = 0.707 with one differential operational
 transresistance amplifier (OTRA), two kit resistors and two MIM capacitors a
 side, and two unity-gain output buffers. It runs from 1.62 to 1.98 V over
--40 to 85 C and draws 1.54 mA at typical. EN powers it down, and two test
-modes let a production tester read the OTRA's offset and a known injected
-current with DC readings alone.
+-40 to 85 C and draws 1.59 mA at typical. A four-bit code sets the cutoff
+in 16 steps of 3 to 6%, and BP selects a band-pass output from the same
+network. EN powers it down, and two test modes let a production tester read
+the OTRA's offset and a known injected current with DC readings alone.
 
 The OTRA's input stage is a self-biased class-AB current-mode cell with no
 tail current. Each input carries a wide diode-connected inverter pair and
 four cross-connected cells, which hold the input near mid supply at an input
-resistance of about 4.3 kOhm. Three self-biased gain stages with Miller RC
+resistance of about 4.2 kOhm. Three self-biased gain stages with Miller RC
 compensation follow.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematics or the extracted layout. Unless a figure says
-otherwise, it comes from the CI run of commit 4982aed, which simulates the
+otherwise, it comes from the CI run of commit 3c3273e, which simulates the
 filter with the OTRA core extracted from its layout (capacitance only) and
 every other block as a schematic with junction areas and estimated wire
 loads.
@@ -47,8 +48,10 @@ in the test modes.
     mode_logic (EN, TM1, TM0, BP, FC3..0) ──► header, switches, enables, arrays
 
 The low-pass transfer of each half is G2²/(G2² + 2·C1·G2·s + 2·C1²·s²) with
-C1 = C2 = 2 pF and G2 = 2·G1. R2 is one res_high_po unit of 27.1 kOhm and R1
-is two of them in series, so the ratio holds at every corner.
+C1 = C2 = 2 pF at the default code and G2 = 2·G1. R2 is one res_high_po
+unit of 27.9 kOhm and R1 is two of them in series, so the ratio holds at
+every corner. C1 and C2 are switched arrays set by the cutoff code
+(section 5).
 
 3 Ports
 -------
@@ -361,10 +364,10 @@ Rows given at typical only have one value.
      - Max
      - Limit
      - Bench
-   * - -3 dB cutoff (MHz)
-     - 1.468
-     - 1.923
-     - 2.596
+   * - -3 dB cutoff, default code (MHz)
+     - 1.432
+     - 1.911
+     - 2.631
      - 1.4 to 2.7
      - ac
    * - DC differential gain (dB)
@@ -380,63 +383,63 @@ Rows given at typical only have one value.
      - 1 or less
      - ac
    * - Step overshoot, 100 mV step (%)
-     - 4.12
-     - 4.23
-     - 4.55
+     - 3.64
+     - 3.75
+     - 3.97
      - 10 or less
      - step
    * - Output offset sigma, 40 samples at tt (mV)
      -
-     - 2.78
+     - 2.12
      -
      - 4 or less
      - offset
    * - Test-injection error (%)
-     - -0.35
      - -0.34
      - -0.33
+     - -0.31
      - -15 to 15
      - inject
    * - Supply current, EN high (mA)
-     - 0.55
-     - 1.54
-     - 2.79
+     - 0.57
+     - 1.59
+     - 2.87
      - 2.5 or less at tt
      - supply
    * - Power-down current, EN low (uA)
-     - 0.0004
-     - 0.0009
-     - 0.0999
+     - 0.0005
+     - 0.0011
+     - 0.1017
      - 2 or less
      - powerdown
    * - Output noise, 1 kHz to 2 MHz (uVrms)
-     - 149
-     - 189
-     - 218
+     - 134
+     - 172
+     - 201
      - 150 or less (stretch)
      - noise
    * - HD3, 400 mVpp differential, 200 kHz (dBc), model
-     - -118.5
-     - -103.9
+     - -118.7
+     - -104.0
      - -68.6
      - -50 or less (stretch)
      - model
    * - 10 MHz tone against 200 kHz tone (dB)
-     - 26.8
-     - 43.2
-     - 43.2
+     - 25.5
+     - 36.8
+     - 36.8
      - 20 or more
      - function
    * - Worst rejection, 10 to 100 MHz (dB)
-     - 24.3
-     - 30.6
-     - 30.6
+     - 24.7
+     - 30.3
+     - 30.3
      - 20 or more (project)
      - ac
    * - Filter loop phase margin (deg)
-     - 67.2
-     - 69.7
-     - 73.9
+     - 68.5
+     - 74.9
+     - 78.2
      - 45 or more
      - loop
    * - Buffer phase margin (deg)
@@ -446,9 +449,9 @@ Rows given at typical only have one value.
      - 45 or more
      - buffer_loop
    * - Test-source loop phase margin (deg)
-     - 58.5
-     - 66.2
-     - 70.8
+     - 57.8
+     - 65.6
+     - 70.3
      - 45 or more
      - source_loop
    * - Bias start-up from a 10 us ramp (us)
@@ -458,9 +461,9 @@ Rows given at typical only have one value.
      - 15 or less
      - startup
    * - Enable settling to 5 mV (us)
-     - 0.39
-     - 2.26
-     - 3.50
+     - 0.46
+     - 2.22
+     - 2.38
      - 10 or less
      - enable
    * - Output leakage, EN low (nA)
@@ -470,31 +473,118 @@ Rows given at typical only have one value.
      - 1000 or less (project)
      - output_off
    * - Model cutoff against transistors (%)
-     - -0.29
-     - -0.08
-     - 0.01
+     - -0.15
+     - -0.01
+     - +0.24
      - -5 to 5
      - model
+   * - Band-pass centre, default code (MHz)
+     - 1.419
+     - 1.885
+     - 2.590
+     - 1.4 to 2.7 (project)
+     - bandpass
+   * - Band-pass centre gain (dB)
+     - -0.35
+     - -0.26
+     - -0.18
+     - -1 to 1 (project)
+     - bandpass
+   * - Band-pass gain at 1 kHz (dB)
+     - -65.5
+     - -62.7
+     - -60.2
+     - -40 or less (project)
+     - bandpass
+   * - Filter loop margin, band-pass mode (deg)
+     - 67.9
+     - 75.0
+     - 77.2
+     - 45 or more (project)
+     - loop
+   * - Best code's cutoff against 2.00 MHz (%)
+     - -0.70
+     - -0.38
+     - +1.56
+     - -3 to 3 (project)
+     - trim
+   * - Code found at 27 C, cutoff at the corner against 2.00 MHz (%)
+     - -5.01
+     - -0.38
+     - +2.38
+     - -8 to 8 (project)
+     - trim
+   * - Code 0 cutoff against the default code's
+     - 0.753
+     - 0.754
+     - 0.757
+     - 0.76 or less (project)
+     - trim
+   * - Code 15 cutoff against the default code's
+     - 1.389
+     - 1.399
+     - 1.405
+     - 1.38 or more (project)
+     - trim
+   * - Cutoff step between codes (%)
+     - 3.10
+     -
+     - 5.83
+     - 6 or less, rising (project)
+     - trim
+   * - Q, lowest over the codes
+     - 0.674
+     - 0.675
+     - 0.676
+     - 0.65 or more (project)
+     - trim
+   * - Step overshoot at codes 0 and 15 (%)
+     - 3.04
+     -
+     - 4.25
+     - 10 or less (project)
+     - step
+   * - Filter loop margin at codes 0 and 15 (deg)
+     - 67.1
+     -
+     - 83.3
+     - 45 or more (project)
+     - loop
 
 The filter draws more at the fast corners because its OTRA is self-biased.
 The supply current at ff_hot is the datasheet maximum (row supply_max, 3.0 mA
-or less). The output offset sigma is of OUTP - OUTN in normal mode over 40
-mismatch samples at tt, and the OTRA's own offset (TM = 01 reading) is
-32.8 mV sigma over the same samples.
+or less). The output offset sigma is of OUTP - OUTN in low-pass mode over 40
+mismatch samples at tt, and the OTRA's own offset (TM = 01 reading, and the
+band-pass outputs' DC level) is 23.1 mV sigma over the same samples, 24.5 mV
+with a second seed (runs/otra_offset.txt). The code rows hold at the five
+corners; the range rows compare code 0 and code 15 with the default code at
+the same corner, and the step rows take every pair of neighbouring codes.
+Their typical values are at tt, and the rows at codes 0 and 15 give the
+range over both codes and all corners.
 
 7 Typical curves
 ----------------
 
 The curves were drawn by doc/plot_curves.py (``make curves``) from runs of
-the benches on commit 2db3b46, with the OTRA core extracted and the other
-blocks as schematics. Its circuits differ from those of the CI run only in
-the test source's output mirror, which is off in normal mode. The response at
-the five corners comes from the ac bench. It has a notch between 7
-and 17 MHz and rises above it towards the floor that Rin, Ro and R2 set at X
-once the OTRA's loop gain has faded. The row stopband_rejection holds the
-worst rejection from 10 to 100 MHz at 20 dB or more.
+the benches on commit e36b77f, whose circuits are those of the CI run, with
+the OTRA core extracted and the other blocks as schematics. The response at
+the five corners comes from the ac bench at the default code. It has a
+notch between 7 and 19 MHz and rises above it towards the floor that Rin,
+Ro and R2 set at X once the OTRA's loop gain has faded. The row
+stopband_rejection holds the worst rejection from 10 to 100 MHz at 20 dB or
+more.
 
 .. image:: response.png
+
+The response at every code at tt comes from the trim bench (section 5).
+
+.. image:: codes.png
+
+The band-pass response (BP = 1, default code) at the five corners comes
+from the bandpass bench. Its DC level, the OTRA's offset, is not part of
+this small-signal response.
+
+.. image:: bandpass.png
 
 The step response to a 100 mV differential input step with 1 ns edges comes
 from the step bench at the five corners.
@@ -508,7 +598,7 @@ whole filter, 1 kHz to 2 MHz).
 
 HD3 against the differential output amplitude at 200 kHz comes from the
 model with the parameters that its bench fitted at tt in those runs
-(section 9). It is -103.9 dBc at 400 mVpp, as in the CI run.
+(section 9). It is -104.0 dBc at 400 mVpp, as in the CI run.
 
 .. image:: hd3.png
 
@@ -516,7 +606,7 @@ model with the parameters that its bench fitted at tt in those runs
 ----------------
 
 A production tester screens a part with the DC readings below, taken with
-the inputs at VDD/2 and VREF at 0.563 V. ``python3 tester/rodotra_test.py
+the inputs at VDD/2, VREF at 0.563 V, BP low and FC at its default 1000. ``python3 tester/rodotra_test.py
 READINGS`` reads them from a file, one reading a line as ``name = value
 unit``, and returns a pass or fail for each screen and a bin.
 
@@ -553,25 +643,30 @@ the bin; a part that passes all five is bin 1. The offset limits are four
 times the output offset row's sigma and three times the OTRA offset row's
 sigma, since those rows limit a spread over parts. ``make tester`` simulates
 one part at tt (schematics with the extracted OTRA core) and screens it as
-bin 1.
+bin 1 on commit e36b77f, with 0.00113 uA in power-down, 1.59 mA enabled and
+an injection error of -0.33%.
 
 9 Model
 -------
 
 The model (model/rodotra_model.py) describes one half of the filter for a
 differential signal: the passive network with the values of the top cell's
-netlist, the OTRA as Rm(s) behind Ro with Rin and its input capacitance,
-the capacitance on X, the 100 Ohm source and the buffers as a fitted
-transfer. It gives the transfer and cutoff, the OTRA offset at VOA - VOB as
-the input offset current times the DC resistance to the output, the output
-noise from 1 kHz to 2 MHz, and HD3 by harmonic balance from the
-nonlinearity of the OTRA, the buffers and the resistor unit.
+netlist at each code, the OTRA as Rm(s) behind Ro with Rin and its input
+capacitance, the capacitance on X, the 100 Ohm source and the buffers as a
+fitted transfer. It gives the transfer and cutoff at any code, the OTRA
+offset at VOA - VOB as the input offset current times the DC resistance to
+the output, the output noise from 1 kHz to 2 MHz, and HD3 by harmonic
+balance from the nonlinearity of the OTRA, the buffers and the resistor
+unit.
 
 Its bench (model/model_bench.py) runs the block simulations at each corner,
 fits the parameters, and runs the whole filter's ac and noise in the same
-command. The table below compares the model with the transistors at the
-five corners of the CI run, with the OTRA core extracted. Both offsets are
-below 1 uV without mismatch, so they are left out.
+command, at the default code and at every code for the code search. The
+table below compares the model with the transistors at the five corners of
+the CI run, with the OTRA core extracted. Both offsets are below 1 uV
+without mismatch, so they are left out. The model's best code, the one
+whose cutoff is nearest 2.00 MHz, is the transistors' best code at every
+corner (row model_best_code).
 
 .. list-table::
    :header-rows: 1
@@ -583,45 +678,52 @@ below 1 uV without mismatch, so they are left out.
      - Noise, model
      - Noise, transistors
      - HD3, model
+     - Best code, model and transistors
    * - tt
-     - 1.921 MHz
-     - 1.923 MHz
-     - -0.08%
-     - 188.2 uVrms
-     - 188.7 uVrms
-     - -103.9 dBc
+     - 1.911 MHz
+     - 1.911 MHz
+     - -0.01%
+     - 171.6 uVrms
+     - 172.0 uVrms
+     - -104.0 dBc
+     - 9, 9
    * - ss_cold
-     - 1.555 MHz
-     - 1.555 MHz
-     - +0.01%
-     - 160.5 uVrms
-     - 161.3 uVrms
+     - 1.525 MHz
+     - 1.522 MHz
+     - +0.24%
+     - 151.3 uVrms
+     - 151.7 uVrms
      - -68.6 dBc
+     - 14, 14
    * - ss_hot
-     - 1.467 MHz
-     - 1.468 MHz
-     - -0.05%
-     - 217.6 uVrms
-     - 218.5 uVrms
+     - 1.434 MHz
+     - 1.431 MHz
+     - +0.16%
+     - 200.8 uVrms
+     - 201.3 uVrms
      - -78.6 dBc
+     - 15, 15
    * - ff_cold
-     - 2.594 MHz
-     - 2.596 MHz
+     - 2.629 MHz
+     - 2.631 MHz
      - -0.06%
-     - 149.1 uVrms
-     - 149.5 uVrms
-     - -118.5 dBc
+     - 133.7 uVrms
+     - 134.0 uVrms
+     - -118.7 dBc
+     - 0, 0
    * - ff_hot
-     - 2.380 MHz
-     - 2.387 MHz
-     - -0.29%
-     - 186.5 uVrms
-     - 186.5 uVrms
+     - 2.435 MHz
+     - 2.439 MHz
+     - -0.15%
+     - 164.0 uVrms
+     - 163.8 uVrms
      - -115.3 dBc
+     - 3, 3
 
 The model's HD3 was checked once, outside CI, against a transient of the
-whole filter at 200 kHz (runs/hd3_check.txt, commit 5b8c860, 14 periods
-with the FFT over the last 10). The table below gives both.
+whole filter at 200 kHz (runs/hd3_check.txt, ``make hd3-check`` on commit
+3c3273e, 14 periods with the FFT over the last 10). The table below gives
+both.
 
 .. list-table::
    :header-rows: 1
@@ -630,11 +732,11 @@ with the FFT over the last 10). The table below gives both.
      - Model
      - Transistor transient
    * - tt, 400 mVpp
-     - -103.9 dBc
-     - -101.5 dBc
+     - -104.0 dBc
+     - -101.4 dBc
    * - tt, 200 mVpp
      - -119.8 dBc
-     - -115.7 dBc
+     - -115.6 dBc
    * - ss_cold, 400 mVpp
      - -68.6 dBc
      - -69.3 dBc
@@ -646,10 +748,14 @@ with the FFT over the last 10). The table below gives both.
 ---------
 
 The OTRA core is drawn by layout/otra_core.py with klayout.db. The cell is
-182.9 by 28.1 um. Each matched group is common centroid with dummies at both
-ends of its row, inside guard rings, and every port is labelled on metal. It
-has zero DRC errors in KLayout and Magic and matches its schematic in
-netgen (signoff/otra_core.toml, SIGNOFF PASS in the CI run of commit 4982aed).
-The other blocks are not drawn yet.
+258.9 by 36.5 um. Each gain stage is drawn as two common-centroid halves
+with a dummy between them, the other matched groups are common centroid
+with dummies at both ends of their rows, inside guard rings, and every port
+is labelled on metal. It has zero DRC errors in KLayout and Magic and
+matches its schematic in netgen (signoff/otra_core.toml, SIGNOFF PASS in the
+CI run of commit 3c3273e). The extracted wiring of each net and its mirror
+in the other half differs by 3.1% or less on the inputs, the first-stage
+mirror nodes, g and h (runs/otra_offset.txt). The other blocks are not
+drawn yet.
 
 .. image:: otra_core_layout.png

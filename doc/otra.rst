@@ -25,41 +25,43 @@ have source and body on vss, so the core has no footer.
 -----------------------
 
 Every stack of the core is self-biased, so the core current follows the
-supply less the threshold sum of its stacks. It is 0.25 mA at ss_cold and
-2.0 mA at ff_hot against 1.0 mA at tt (otra_bias, CI run of commit 475eedd,
-OTRA core extracted). The first cut lost its loop margin at
-the slow corners (11.0 deg at ss_cold), and side runs that scaled one stage
-at a time showed that the split pole of the Miller stage, which follows gm2,
-fell below the crossover at low current.
+supply less the threshold sum of its stacks. It is 0.27 mA at ss_cold and
+2.05 mA at ff_hot against 1.07 mA at tt (otra_bias, CI run of commit
+3c3273e, OTRA core extracted). The first cut lost its loop margin at the
+slow corners (11.0 deg at ss_cold), and side runs that scaled one stage at
+a time showed that the split pole of the Miller stage, which follows gm2,
+fell below the crossover at low current (design notes, entry 1.6).
 
 The design holds the loop at the lowest current rather than setting the
-current. Stage 2 runs 110 uA a branch (gm2 620 uS at tt), stage 3 87 uA a
-branch, and the Miller resistor of 5.0 kOhm puts the zero in the left half
-plane near 34 MHz, whose phase lead holds the margin at the slow corners.
-The core's current band is a project row (otra_core_current, 0.15 to
-2.2 mA).
+current. Stage 2 was made three times wider and stage 3 twice as wide
+(about 110 and 87 uA a branch at tt at that sizing), and the Miller
+resistor, now 6.5 kOhm (design notes, entry 1.14), puts the zero in the
+left half plane, whose phase lead holds the margin at the slow corners and
+at the slow, low-RC crossing. The core's current band is a project row
+(otra_core_current, 0.15 to 2.2 mA).
 
 A header set by a bias_ref replica, the other remedy of the plan, was not
-used for two reasons. At ss_cold the core draws 0.25 mA with the header
+used for two reasons. At ss_cold the core draws 0.27 mA with the header
 fully on, so a set current could only cap the other corners, and a cap
 would cost the slow corners the header's drop. The reference current is
 also 1.5 times its typical value at ff_hot (bias_level), so a cap that
 leaves tt alone would barely act there. The price is the supply current at
-the fast corners, 2.79 mA at ff_hot in the same run, which the row
+the fast corners, 2.87 mA at ff_hot in the same run, which the row
 supply_max holds at 3.0 mA or less.
 
 3 Pole placement
 ----------------
 
-R1 and R2 are one filter unit (circuit/res_unit.sp, 27.1 kOhm at typical)
-and two units in series. The unit length was set so that the cutoff is
-1.91 MHz at typical with the OTRA of section 2. The OTRA lowers the cutoff
-by 4.3% from the passive-only value of 2.010 MHz.
+R2 is one filter unit (circuit/res_unit.sp, 27.9 kOhm at typical) and R1
+two units in series. The unit length was set so that the cutoff is
+1.91 MHz at typical at the default code with the OTRA of this record
+(design notes, entry 1.13). The OTRA lowers the cutoff by 2.3% from the
+passive-only value of 1.957 MHz.
 
 The table below gives the OTRA at typical against its budget. The figures
-come from the CI run of commit 475eedd with the OTRA core extracted from its
+come from the CI run of commit 3c3273e with the OTRA core extracted from its
 layout (capacitance only) and the other blocks as schematics (benches
-otra_bias, otra_block, loop and ac at tt).
+otra_bias, otra_block, loop, ac and offset at tt).
 
 .. list-table::
    :header-rows: 1
@@ -69,44 +71,44 @@ otra_bias, otra_block, loop and ac at tt).
      - tt
    * - Rin, each input
      - 3.5 to 4.5 kOhm
-     - 4.29 kOhm
+     - 4.21 kOhm
    * - Rm at DC
      - 3 MOhm or more
-     - 1116 MOhm
+     - 1469 MOhm
    * - Rm·f(-3 dB)
      - 2e12 Ohm·Hz or more
-     - 3.49e12 Ohm·Hz
+     - 5.41e12 Ohm·Hz
    * - Ro, third stage
      - 20 to 35 kOhm
-     - 27.7 kOhm
+     - 26.8 kOhm
    * - Cancellation by the cross-connected cells
      - 35% or less
-     - 24.5%
+     - 24.1%
    * - Input node bias
      - VDD/2 within 15%
-     - 0.884 V
+     - 0.878 V
    * - Loop crossover
      - 40 to 80 MHz
-     - 74.7 MHz
+     - 68.9 MHz
    * - Differential phase margin
      - 45 deg or more, 60 aimed
-     - 69.7 deg
+     - 74.9 deg
    * - Common-mode loop gain, peak
      - below 0 dB
-     - -23.1 dB
+     - -12.8 dB
    * - OTRA offset at VOA - VOB, 40 samples
      - 40 mV sigma or less
-     - 31.3 mV
+     - 23.1 mV
    * - Core current
      - 1.1 mA
-     - 1.02 mA
+     - 1.07 mA
 
 4 Corners
 ---------
 
-The same CI run gives the OTRA and the filter loop at the five corners. The
-cutoff's OTRA shift stays within -3.9% to -6.1%, inside 3.5% of its typical
-value, and the margin is 67.2 deg or more.
+The same CI run gives the OTRA and the filter loop at the five corners, at
+the default code. The cutoff's OTRA shift stays within -2.1% (ff_cold) to
+-3.4% (ff_hot), and the margin is 68.5 deg or more.
 
 .. list-table::
    :header-rows: 1
@@ -119,48 +121,48 @@ value, and the margin is 67.2 deg or more.
      - Crossover
      - Worst rejection, 10 to 100 MHz
    * - tt
-     - 1.02 mA
-     - 1.923 MHz
-     - 2.010 MHz
-     - 69.7 deg
-     - 74.7 MHz
-     - 30.6 dB
+     - 1.07 mA
+     - 1.911 MHz
+     - 1.957 MHz
+     - 74.9 deg
+     - 68.9 MHz
+     - 30.3 dB
    * - ss_cold
-     - 0.25 mA
-     - 1.555 MHz
-     - 1.642 MHz
-     - 67.2 deg
-     - 31.8 MHz
-     - 24.3 dB
+     - 0.27 mA
+     - 1.522 MHz
+     - 1.559 MHz
+     - 68.5 deg
+     - 30.6 MHz
+     - 24.7 dB
    * - ss_hot
-     - 0.54 mA
-     - 1.468 MHz
-     - 1.544 MHz
-     - 67.8 deg
-     - 38.8 MHz
-     - 25.9 dB
+     - 0.57 mA
+     - 1.432 MHz
+     - 1.471 MHz
+     - 71.2 deg
+     - 34.5 MHz
+     - 25.8 dB
    * - ff_cold
-     - 1.78 mA
-     - 2.596 MHz
-     - 2.702 MHz
-     - 67.6 deg
-     - 150.3 MHz
-     - 26.8 dB
+     - 1.88 mA
+     - 2.631 MHz
+     - 2.686 MHz
+     - 73.3 deg
+     - 141.8 MHz
+     - 25.4 dB
    * - ff_hot
-     - 1.97 mA
-     - 2.387 MHz
-     - 2.542 MHz
-     - 73.9 deg
-     - 81.5 MHz
-     - 28.7 dB
+     - 2.05 mA
+     - 2.439 MHz
+     - 2.526 MHz
+     - 78.2 deg
+     - 73.0 MHz
+     - 28.3 dB
 
-Rin, Ro and Rm·f follow the current. Rin runs from 2.65 kOhm (ff_cold) to
-6.59 kOhm (ss_cold), Ro from 14.0 to 92.9 kOhm and Rm·f from 1.9e12 to
-6.4e12 Ohm·Hz (otra_block). The plan's windows for them and for the
+Rin, Ro and Rm·f follow the current. Rin runs from 2.62 kOhm (ff_cold) to
+6.37 kOhm (ss_hot), Ro from 13.6 to 84.7 kOhm and Rm·f from 3.1e12 to
+9.4e12 Ohm·Hz (otra_block). The plan's windows for them and for the
 crossover stand at typical only, as rows, since the quantities that they
 guarded, the OTRA's share of the cutoff and the loop margin, are judged at
-every corner directly. The overdrive sum of the input stack is 0.39 V at
-ss_cold against 0.2 V, and the input nodes sit at 0.74 V and 1.03 V at
+every corner directly. The overdrive sum of the input stack is 0.42 V at
+ss_cold against 0.2 V, and the input nodes sit at 0.73 V and 1.02 V at
 ss_cold and ff_hot, inside 0.6 V to VDD - 0.6 V.
 
 5 Crossings
@@ -168,42 +170,50 @@ ss_cold and ff_hot, inside 0.6 V to VDD - 0.6 V.
 
 ``make crossings`` runs each block's shortest bench and the loop and ac
 benches at ss_cold and at three crossings of the specification's ranges
-(runs/crossings.toml). The record of commit 12f8bd0 (runs/crossings.txt,
-OTRA core extracted) gives the loop margin as 64.8 deg at ff, 85 C and
-1.62 V, 51.2 deg at ss, 27 C with low resistors and capacitors, and 66.6 deg
+(runs/crossings.toml), with the loop and ac benches also at codes 0 and 15,
+and the bandpass and trim benches. The record of commit 1c3aad1
+(runs/crossings.txt, OTRA core extracted) gives the loop margin as 70.0 deg
+at ff, 85 C and 1.62 V, 55.1 deg at ss, 27 C with low resistors and
+capacitors (52.9 deg at code 0, 53.1 deg in band-pass mode), and 70.5 deg
 at ff, 27 C with high ones. The first of these is kept as the rows
 filter_loop_margin_low_supply, stopband_rejection_low_supply and
 source_accuracy_low_supply; the test source needed a wider output mirror
 there (design notes, entry 3.7). The worst rejection from 10 to 100 MHz is
-15.6 dB at ss with low RC, where the cutoff is 2.54 MHz, R2 is low, Rin is
-6.5 kOhm and the buffers roll off least. Three attempts did not reach
-20 dB (design notes, entry 1.10), and the miss is listed in
-signoff/pending.
+16.6 dB at ss with low RC, 17.0 dB at code 0 and 16.0 dB at code 15, where
+the cutoff is 2.59 MHz, R2 is low, Rin is 6.3 kOhm and the buffers roll off
+least. The attempts recorded in the design notes (entries 1.10 and 1.14)
+did not reach 20 dB, and the miss is listed in signoff/pending, as is Q at
+codes 12 to 15 at the same crossing (0.636 at code 15, entry 7.7).
 
 6 Layout
 --------
 
 layout/otra_core.py draws the core with klayout.db and takes every device's
-W and L from circuit/otra_core.sp by name. The cell is 182.9 by 28.1 um
-(5131 um2). The PMOS line holds the class-AB PMOS, the inverter-pair PMOS
+W and L from circuit/otra_core.sp by name. The cell is 258.9 by 36.5 um
+(9450 um2). The PMOS line holds the class-AB PMOS, the inverter-pair PMOS
 and the three stages' mirrors, and the NMOS lines below hold the inverter
-pair, the stages' input pairs and the class-AB NMOS. Each matched group is
-common centroid: the inverter pairs of n and p as ABBA, the four cells of
-each input interleaved in one row per device type, and each stage's pair
-and mirror as ABCDDCBA. Every row ends in dummies tied to its rail, and a
-p+ ring on vss and an n+ ring on top enclose the NMOS and PMOS lines. The
-picture is doc/otra_core_layout.png.
+pair, the stages' input pairs and the class-AB NMOS. Each gain stage is
+drawn as two common-centroid halves with a dummy between them, the halves
+share track levels, and the g2 bus is padded to the length of g1. The
+inverter pairs of n and p are drawn as ABBA and the four cells of each
+input are interleaved in one row per device type. Every row ends in
+dummies tied to its rail, and a p+ ring on vss and an n+ ring on top
+enclose the NMOS and PMOS lines. The picture is doc/otra_core_layout.png.
 
 signoff/otra_core.toml signs the core off as an analog block. In the CI
-run of commit 475eedd it gave zero DRC errors in KLayout and Magic, an
-LVS match in netgen, a capacitance-only extraction of 470 fF of wiring,
-and the row otra_core_rm (Rm at DC, 3 MOhm or more, 248 MOhm at ff_hot). The extracted input nodes carry 48 fF
-each, against the 15 fF that the schematic estimated, and the stage
-outputs 14 to 29 fF against 5 fF. Every filter bench simulates the extracted
-core. The otra_block bench reads the input stack's thresholds from replica
-devices in the bench and the cancellation from the input resistances, so
-it needs no device parameters of the core. The startup bench reads the
-reference current from a device of bias_ref, which is still a schematic.
+run of commit 3c3273e it gave zero DRC errors in KLayout and Magic, an LVS
+match in netgen, a capacitance-only extraction of 858 fF of wiring, and the
+row otra_core_rm (Rm at DC, 3 MOhm or more, 403 MOhm at ff_hot). The
+extracted input nodes carry 71.7 and 71.4 fF of wiring, against the 15 fF
+that the schematic estimated, and the stage outputs 4.9 to 31 fF against
+5 fF. The wiring of each net and its mirror differs by 3.1% or less on the
+inputs, the first-stage mirror nodes, g and h, and by 5.9% on the third
+stage's d3 (runs/otra_offset.txt). Every filter bench simulates the
+extracted core. The otra_block bench reads the input stack's thresholds from
+replica devices in the bench and the cancellation from the input
+resistances, so it needs no device parameters of the core. The startup
+bench reads the reference current from a device of bias_ref, which is still
+a schematic.
 
 7 Cutoff code and band-pass output
 ----------------------------------
@@ -267,8 +277,13 @@ run). At the default code it runs from 1.419 MHz (ss_hot) to 2.675 MHz
 8 Open items
 ------------
 
-The output noise is 189 uVrms at tt against the 150 uVrms stretch row (noise,
-CI run of commit 475eedd, OTRA core extracted). The
-first stage's gm1·Rin is 0.55 against the 3 that the noise budget needs.
-Its gate sits at the input node's trip point, so gm1/I1 is about 4 per volt,
-and gm1·Rin = 3 would cost about 0.7 mA more.
+The output noise is 172 uVrms at tt against the 150 uVrms stretch row, and
+134 to 201 uVrms over the five corners (noise, CI run of commit 3c3273e,
+OTRA core extracted). The larger first stage of design notes entry 1.11
+took it down from 189 uVrms at tt. The first stage's gm1·Rin is still well
+below the 3 that the noise budget needs: its gate sits at the input node's
+trip point, so gm1/I1 is about 4 per volt, and gm1·Rin = 3 would cost about
+0.7 mA more.
+
+The planted fault that draws both Miller capacitors at half their area is
+no longer caught (design notes, entry 5.3) and stands in signoff/pending.

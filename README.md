@@ -28,48 +28,75 @@ to the same input. The buffers follow X to the pins.
 
 ## 2 Results
 
-The table below is the specification part of the spec table of the CI run
-of commit 4982aed (`.ci/run` in a clean clone, 2026-12-25), which ended in
-SIGNOFF PASS for both configurations. Every figure comes from the filter
-with the OTRA core extracted from its layout (capacitance only) and the
-other blocks as schematics with junction areas and estimated wire loads, at
-the five corners, except HD3, which comes from the model fitted at each
-corner in the same run. The project's own rows on the blocks are in
-signoff/rodotra.toml and in the same run's table, and the datasheet
-(doc/datasheet.rst) gives minimum, typical and maximum values.
+The tables below are from the CI run of commit 3c3273e (`.ci/run` in a
+clean clone with an empty HOME, 2026-12-25, 14 min 55 s). The drawn OTRA
+core ended in SIGNOFF PASS. The filter ended in SIGNOFF OPEN: all 71 spec
+rows were met, and the one open item is a planted fault that no row catches
+any more (miller_half_size, listed in signoff/pending with its reason). All
+255 Python tests passed. Every figure comes from the filter with the OTRA
+core extracted from its layout (capacitance only) and the other blocks as
+schematics with junction areas and estimated wire loads, at the five
+corners, except HD3, which comes from the model fitted at each corner in the
+same run. The datasheet (doc/datasheet.rst) gives minimum, typical and
+maximum values.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB cutoff | 1.4 to 2.7 MHz | 1.468 MHz (2.596 MHz at ff_cold) | ss_hot | met |
+| -3 dB cutoff, default code | 1.4 to 2.7 MHz | 1.432 MHz (2.631 MHz at ff_cold) | ss_hot | met |
 | DC differential gain | -0.5 to 0.5 dB | -0.0008 dB | ss_cold | met |
 | passband peaking | 1 dB or less | 0 dB | every corner | met |
-| step overshoot | 10% or less | 4.6% | ss_cold | met |
-| output offset sigma, 40 samples | 4 mV or less | 2.78 mV | tt | met |
-| test-injection error | -15 to 15% | -0.35% | ff_hot | met |
-| supply current | 2.5 mA or less | 1.54 mA | tt | met |
-| power-down current | 2 uA or less | 0.100 uA | ff_hot | met |
-| output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 218 uVrms (189 at tt) | ss_hot | missed |
-| HD3 from the model (stretch) | -50 dBc or better | -68.6 dBc (-103.9 at tt) | ss_cold | met |
-| 10 MHz rejection, whole circuit, typical | 20 dB or more | 43.2 dB | tt | met |
-| 10 MHz rejection, whole circuit | 20 dB or more | 26.8 dB | ff_cold | met |
-| filter loop phase margin | 45 deg or more | 67.2 deg | ss_cold | met |
+| step overshoot | 10% or less | 3.97% | ss_cold | met |
+| output offset sigma, 40 samples | 4 mV or less | 2.12 mV | tt | met |
+| test-injection error | -15 to 15% | -0.34% | ss_cold | met |
+| supply current | 2.5 mA or less | 1.59 mA | tt | met |
+| power-down current | 2 uA or less | 0.102 uA | ff_hot | met |
+| output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 201 uVrms (172 at tt) | ss_hot | missed |
+| HD3 from the model (stretch) | -50 dBc or better | -68.6 dBc (-104.0 at tt) | ss_cold | met |
+| 10 MHz rejection, whole circuit, typical | 20 dB or more | 36.8 dB | tt | met |
+| 10 MHz rejection, whole circuit | 20 dB or more | 25.5 dB | ff_cold | met |
+| filter loop phase margin | 45 deg or more | 68.5 deg | ss_cold | met |
 | buffer phase margin | 45 deg or more | 70.9 deg | ff_hot | met |
-| test-source loop phase margin | 45 deg or more | 58.5 deg | ff_cold | met |
+| test-source loop phase margin | 45 deg or more | 57.8 deg | ff_cold | met |
 | bias start-up | 15 us or less | 9.03 us | ss_cold | met |
-| enable settling | 10 us or less | 3.50 us | ss_hot | met |
-| model cutoff error | -5 to 5% | -0.29% | ff_hot | met |
+| enable settling | 10 us or less | 2.38 us | ss_hot | met |
+| model cutoff error | -5 to 5% | +0.24% | ss_cold | met |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | met |
-| flow slack, slow and fast, 5% derate | 0 ns or more | 3.35 ns, 4.30 ns | | met |
+| flow slack, slow and fast, 5% derate | 0 ns or more | 3.35 ns, 4.17 ns | | met |
 | flow routing violations | 0 | 0 | | met |
 
+The band-pass output and the cutoff code are judged by the project's own
+rows, at the five corners of the same run.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| band-pass centre, default code | 1.4 to 2.7 MHz | 1.419 MHz (2.590 MHz at ff_cold) | ss_hot | met |
+| band-pass centre gain | -1 to 1 dB | -0.35 dB | ff_hot | met |
+| band-pass gain at 1 kHz | -40 dB or less | -60.2 dB | ss_hot | met |
+| filter loop margin in band-pass mode | 45 deg or more | 67.9 deg | ss_cold | met |
+| best code's cutoff against 2.00 MHz | -3 to 3% | +1.56% | ff_hot | met |
+| code found at 27 C, at the corner's temperature | -8 to 8% | -5.01% | ss_hot | met |
+| code 0 against the default code | 0.76 or less | 0.757 | ff_hot | met |
+| code 15 against the default code | 1.38 or more | 1.389 | ff_hot | met |
+| largest step | 6% or less | 5.83% | ss_cold | met |
+| smallest step, every step rising | 1% or more | 3.10% | ff_cold | met |
+| Q at every code | 0.65 or more | 0.674 | ff_cold | met |
+| peaking at codes 0 and 15 | 1 dB or less | 0 dB | every corner | met |
+| overshoot at codes 0 and 15 | 10% or less | 4.25% | ss_cold, code 0 | met |
+| loop margin at codes 0 and 15 | 45 deg or more | 67.1 deg | ss_cold, code 0 | met |
+| model's best code against the transistors' | 1 code or less | 0 | every corner | met |
+| OTRA offset at VOA - VOB, 40 samples | 40 mV sigma or less | 23.1 mV | tt | met |
+
 The supply current is limited at typical only. The self-biased OTRA core
-draws more at the fast corners, and the whole filter draws 2.79 mA at
+draws more at the fast corners, and the whole filter draws 2.87 mA at
 ff_hot (row supply_max, 3.0 mA or less). The input common-mode range of
 VDD/2 ± 0.2 V is run at both ends at every corner by the ac and function
-benches (rows cutoff_cm_range, dc_gain_cm_range, function_cm_range).
+benches (rows cutoff_cm_range, dc_gain_cm_range, function_cm_range). The
+OTRA offset, which is the band-pass outputs' DC level, is 23.1 mV sigma
+with the CI seed (seed 0) and 24.5 mV with seed 2 (runs/otra_offset.txt).
 
-Every row not met, and every figure missed at the crossings outside CI, is
-listed in signoff/pending, which CI prints.
+Every row not met, every figure missed at the crossings outside CI
+(runs/crossings.txt) and every planted fault that is not caught is listed
+in signoff/pending, which CI prints.
 
 ## 3 Ports
 
@@ -175,10 +202,10 @@ the pending list.
 | `make test` | the tests that CI runs: the core's layout, the mode logic through the flow, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
 | `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
 | `make picture` | doc/otra_core_layout.png from the built layout |
-| `make curves` | the datasheet's curves in doc/ (response and step at the five corners, noise density at tt, HD3 against amplitude from the model), by doc/plot_curves.py |
+| `make curves` | the datasheet's curves in doc/ (response, band-pass response and step at the five corners, the response at every code at tt, noise density at tt, HD3 against amplitude from the model), by doc/plot_curves.py |
 | `make code-table` | the trim bench at the five corners: cutoff, band-pass centre and Q at every code, the best code and the range, recorded in runs/code_table.txt |
 | `make tester` | one part simulated at typical through its production readings, screened by tester/rodotra_test.py, with its bin |
-| `make model` | the model's bench at typical: block runs, fitted parameters (model_parameters.json in its run folder) and the model's cutoff, gain, noise, offset and HD3 beside the transistors' |
+| `make model` | the model's bench at typical: block runs, fitted parameters (model_parameters.json in its run folder) and the model's cutoff, gain, noise, offset, HD3 and best code beside the transistors' |
 | `make hd3-check` | the model's HD3 against a transient of the whole filter at tt and ss_cold, at 400 and 200 mVpp, recorded in runs/hd3_check.txt |
 | `make offset-seeds` | the offset bench's 40 mismatch samples at typical with seeds 0 and 2, and the extracted wiring of the OTRA core's paired nets, recorded in runs/otra_offset.txt |
 | `make crossings` | each block's shortest bench and the filter's loop and ac benches at ss_cold and at the three crossings of runs/crossings.toml, three runs at a time (`CROSSING_JOBS`), recorded in runs/crossings.txt |
