@@ -547,7 +547,7 @@ layout and the other blocks as schematics.
    mode at 27 C, and a second short deck for the load on x. It took about
    85 s a corner on one core with nothing else running in side runs, and 46
    to 62 s a corner in the CI run of commit 3c3273e (from the first to the
-   last file of its run folder), the longest bench of that run.
+   last file of its run folder).
 
 7.6 Band-pass centre at the crossings
    With a band-pass unit of one unit, make crossings (commit 27ac5a6) put
