@@ -152,8 +152,8 @@ offset-seeds: layout
 	  for seed in $(OFFSET_SEEDS); do \
 	    echo; echo "---- seed $$seed"; grep -v '^Not a sign-off' $(OFFSET_DIR)/seed$$seed.log; \
 	  done; \
-	  echo; echo "---- extracted wiring of the paired nets (layout/paired_nets.py)"; \
-	  $(PYTHON) layout/paired_nets.py $(OFFSET_DIR)/seed$(firstword $(OFFSET_SEEDS))/netlists/otra_core.spice 2>&1 || status=1; \
+	  echo; echo "---- extracted wiring of the paired nets (runs/paired_wiring.py)"; \
+	  $(PYTHON) runs/paired_wiring.py $(OFFSET_DIR)/seed$(firstword $(OFFSET_SEEDS))/netlists/otra_core.spice 2>&1 || status=1; \
 	} > runs/otra_offset.txt; \
 	cat runs/otra_offset.txt; exit $$status
 

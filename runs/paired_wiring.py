@@ -1,13 +1,13 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# paired_nets.py   extracted wiring capacitance of the OTRA core's paired nets
+# paired_wiring.py   extracted wiring of the OTRA core's paired nets
 # ----------------------------------------------------------------------------
 # Reads the core's extracted netlist (capacitance only, Magic) and prints,
 # for each net and its mirror in the other half, the sum of every wiring
 # capacitor that touches it and the difference of the pair. A capacitor
 # between the two nets of a pair counts for both.
 #
-#   python3 layout/paired_nets.py FOLDER/netlists/otra_core.spice
+#   python3 runs/paired_wiring.py FOLDER/netlists/otra_core.spice
 import sys
 from collections import defaultdict
 
@@ -67,8 +67,8 @@ def main(path):
 
 if __name__ == "__main__":
     if len(sys.argv) != 2:
-        sys.exit("usage: paired_nets.py NETLIST")
+        sys.exit("usage: paired_wiring.py NETLIST")
     try:
         main(sys.argv[1])
     except (OSError, NetlistError) as error:
-        sys.exit("paired_nets: %s" % error)
+        sys.exit("paired_wiring: %s" % error)

@@ -222,9 +222,9 @@ the pending list.
 | circuit/ | one hand-written SPICE subcircuit a block |
 | bench/ | ngspice decks, one a bench, and loop.py, which writes the loop bench's probed OTRA from circuit/otra.sp |
 | rtl/ | mode_ctrl.sv, the mode decoder that mode_logic.sp implements |
-| layout/ | otra_core.py, the klayout.db script that draws the OTRA core, the script of its picture, and paired_nets.py, which sums the extracted wiring of each net and its mirror |
+| layout/ | otra_core.py, the klayout.db script that draws the OTRA core, and the script of its picture |
 | signoff/ | the locked limits, the filter's configuration, the drawn core's configuration and the pending list |
 | doc/ | the datasheet (datasheet.rst) with its curves and their script, the OTRA record, the design review, the design notes and the layout picture |
-| runs/ | the crossing and tester configurations and recorded results of runs outside CI |
+| runs/ | the crossing and tester configurations, recorded results of runs outside CI, and paired_wiring.py, which sums the extracted wiring of each OTRA core net and its mirror for runs/otra_offset.txt |
 | tester/ | rodotra_test.py, the production test procedure, and bench_readings.py, which writes a readings file from the tester_readings bench |
 | tests/ | pytest tests of the Python benches and the test procedure, with their cases in tests/cases/, and the planted faults in tests/faults/ |
