@@ -161,16 +161,12 @@ def otra_in_top(rodotra_text, otra_ports, source="circuit/rodotra.sp"):
 # ----------------------------------------------------------------------------
 # Deck
 # ----------------------------------------------------------------------------
-FIXTURE = """\
-.include {root}/circuit/mode_logic.sp
-.include {root}/circuit/rodotra.sp
-
-* ------------------------------------------------------------------------
-* Fixture
-* ------------------------------------------------------------------------
+# The filter's pins as the filter benches drive them: supply, inputs through
+# 100 Ohm, EN high, TM = 00, BP and FC through mode_pins.sp, 2 pF loads.
+# SOURCES puts the input sources on sp and sn.
+PINS = """\
 vdd    vdd   0  {{vdd}}
-vsp    sp    0  {{vdd/2}}
-vsn    sn    0  {{vdd/2}}
+{sources}
 rsp    sp    inp   100
 rsn    sn    inn   100
 ven    en_s  0  {{vdd}}
@@ -185,6 +181,25 @@ xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
 clp    outp  0  2p
 cln    outn  0  2p
 """
+
+DC_SOURCES = """\
+vsp    sp    0  {vdd/2}
+vsn    sn    0  {vdd/2}"""
+
+
+def pins(root, sources, fc_code, bp_level=0):
+    """The filter's pin drive, with SOURCES on sp and sn."""
+    return PINS.format(root=root, sources=sources, fc_code=fc_code, bp_level=bp_level)
+
+
+FIXTURE = """\
+.include {root}/circuit/mode_logic.sp
+.include {root}/circuit/rodotra.sp
+
+* ------------------------------------------------------------------------
+* Fixture
+* ------------------------------------------------------------------------
+{pins}"""
 
 # Middlebrook's two injections with both outputs driven, in antiphase (180)
 # for the differential loop and in phase (0) for the common mode
@@ -294,7 +309,7 @@ def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=DEFAULT_CO
         "* OTRA with loop probes, written from circuit/otra.sp",
         "* ------------------------------------------------------------------------",
         wrapper,
-        FIXTURE.format(root=root, fc_code=fc_code, bp_level=bp_level),
+        FIXTURE.format(root=root, pins=pins(root, DC_SOURCES, fc_code, bp_level)),
         analysis(names),
     ])
 

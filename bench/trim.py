@@ -4,7 +4,6 @@
 # ----------------------------------------------------------------------------
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,44 +11,18 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
+import model_bench as bench  # noqa: E402
 import rodotra_model as model  # noqa: E402
 
 ROOM_C = 27.0
-ERROR_WORDS = ("error", "fatal")
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-FIXTURE = """\
-.include {header}
-.include {netlist}
-.include {root}/circuit/otra.sp
-.include {root}/circuit/mode_logic.sp
-.include {root}/circuit/rodotra.sp
-vdd    vdd   0  {{vdd}}
-vsp    sp    0  dc {{vdd/2}} {ac_p}
-vsn    sn    0  dc {{vdd/2}} {ac_n}
-rsp    sp    inp   100
-rsn    sn    inn   100
-ven    en_s  0  {{vdd}}
-ren    en_s  en    100
-vtm1   tm1   0  0
-vtm0   tm0   0  0
-vref   vref  0  0.563
-.param bp_level = 0
-.param fc_code = {default}
-.include {root}/bench/mode_pins.sp
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
-clp    outp  0  2p
-cln    outn  0  2p
-"""
-
-CONTROL_START = """\
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-"""
+# The filter in the model bench's fixture, with AC on both inputs for the
+# sweep and DC alone for the load deck
+SWEEP_SOURCES = bench.FILTER_SOURCES
+LOAD_SOURCES = bench.loop_bench.DC_SOURCES
 
 SWEEP_DECK = """\
 * rodotra low-pass and band-pass response at every FC code
@@ -112,8 +85,6 @@ def code_lines(code, vdd):
 
 
 def sweep_deck(header, netlist, vdd, root=ROOT):
-    fixture = FIXTURE.format(header=header, netlist=netlist, root=root, ac_p="ac 0.5", ac_n="ac 0.5 180",
-                             default=model.DEFAULT_CODE)
     runs = []
     for code in model.CODES:
         runs.append(LOW_PASS_RUN.format(code_lines=code_lines(code, vdd), name="lowpass", code=code))
@@ -121,30 +92,20 @@ def sweep_deck(header, netlist, vdd, root=ROOT):
     runs.append(f"\noption temp={ROOM_C:g}\n")
     for code in model.CODES:
         runs.append(LOW_PASS_RUN.format(code_lines=code_lines(code, vdd), name="room", code=code))
-    return SWEEP_DECK.format(fixture=fixture, control=CONTROL_START, runs="".join(runs))
+    return SWEEP_DECK.format(fixture=bench.filter_fixture(header, netlist, root, SWEEP_SOURCES),
+                             control=bench.CONTROL_START, runs="".join(runs))
 
 
 def load_deck(header, netlist, vdd, root=ROOT):
-    fixture = FIXTURE.format(header=header, netlist=netlist, root=root, ac_p="", ac_n="",
-                             default=model.DEFAULT_CODE)
     runs = "".join(LOAD_RUN.format(code_lines=code_lines(code, vdd), code=code)
                    for code in (0, model.DEFAULT_CODE))
-    return LOAD_DECK.format(fixture=fixture, control=CONTROL_START, runs=runs)
+    return LOAD_DECK.format(fixture=bench.filter_fixture(header, netlist, root, LOAD_SOURCES),
+                            control=bench.CONTROL_START, runs=runs)
 
 
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def table(folder, name, columns):
-    path = Path(folder) / name
-    if not path.exists():
-        raise TrimError(f"ngspice wrote no {name}")
-    try:
-        return model.read_table(path, columns)
-    except model.ModelError as error:
-        raise TrimError(f"{name}: {error}") from None
-
-
 def x_load_ff(load):
     """Capacitance on x besides C1 and C2, from one row of the load deck."""
     omega = 2 * math.pi * float(load["scale"][0])
@@ -216,23 +177,6 @@ def code_table(rows):
     return "\n".join(lines)
 
 
-# ----------------------------------------------------------------------------
-# Runs
-# ----------------------------------------------------------------------------
-def run_deck(folder, name, text):
-    path = Path(folder) / f"{name}.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (Path(folder) / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise TrimError(f"ngspice exited with {result.returncode} on {name}.sp, see {folder}/{name}.log")
-    for line in log.splitlines():
-        if line.strip().lower().startswith(ERROR_WORDS):
-            raise TrimError(f"ngspice on {name}.sp: {line.strip()}")
-    return log
-
-
 def main(environ=os.environ):
     try:
         header = environ["SIGNOFF_HEADER"]
@@ -244,17 +188,17 @@ def main(environ=os.environ):
         return 1
 
     try:
-        run_deck(folder, "sweep", sweep_deck(header, netlist, vdd))
-        run_deck(folder, "load", load_deck(header, netlist, vdd))
+        bench.run_deck(folder, "sweep", sweep_deck(header, netlist, vdd))
+        bench.run_deck(folder, "load", load_deck(header, netlist, vdd))
         columns = ("lowpass", "otra")
-        lowpass = {code: table(folder, f"lowpass_{code}.dat", columns) for code in model.CODES}
-        room = {code: table(folder, f"room_{code}.dat", columns) for code in model.CODES}
-        bandpass = {code: table(folder, f"bandpass_{code}.dat", ("bandpass",)) for code in model.CODES}
+        lowpass = {code: bench.table(folder, f"lowpass_{code}.dat", columns) for code in model.CODES}
+        room = {code: bench.table(folder, f"room_{code}.dat", columns) for code in model.CODES}
+        bandpass = {code: bench.table(folder, f"bandpass_{code}.dat", ("bandpass",)) for code in model.CODES}
         rows = code_figures(lowpass, bandpass, room)
         figures = summary(rows)
-        loads = {code: x_load_ff(table(folder, f"load_{code}.dat", ("vx", "into_n", "into_o")))
+        loads = {code: x_load_ff(bench.table(folder, f"load_{code}.dat", ("vx", "into_n", "into_o")))
                  for code in (0, model.DEFAULT_CODE)}
-    except (OSError, TrimError, model.ModelError) as error:
+    except (OSError, TrimError, bench.BenchError, model.ModelError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1
 

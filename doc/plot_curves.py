@@ -57,18 +57,24 @@ def read_columns(path):
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
-def response(folders):
+def corner_responses(folders, bench, name, xlim, ylim, ylabel, picture):
+    """One bench's response in dB at the five corners, on one plot."""
     fig, ax = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        f, h = read_columns(os.path.join(folders["ac", corner], "ac_response.txt"))
+        f, h = read_columns(os.path.join(folders[bench, corner], name))
         ax.semilogx(f, h, STYLE[corner], lw=1, label=corner)
-    ax.set_xlim(1e4, 1e8)
-    ax.set_ylim(-60, 5)
+    ax.set_xlim(*xlim)
+    ax.set_ylim(*ylim)
     ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("(OUTP - OUTN)/(INP - INN) (dB)")
+    ax.set_ylabel(ylabel)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=7)
-    save(fig, "response.png")
+    save(fig, picture)
+
+
+def response(folders):
+    corner_responses(folders, "ac", "ac_response.txt", (1e4, 1e8), (-60, 5),
+                     "(OUTP - OUTN)/(INP - INN) (dB)", "response.png")
 
 
 def codes(folders):
@@ -93,17 +99,8 @@ def codes(folders):
 
 
 def bandpass(folders):
-    fig, ax = plt.subplots(figsize=SIZE)
-    for corner in CORNERS:
-        f, h = read_columns(os.path.join(folders["bandpass", corner], "bandpass_response.txt"))
-        ax.semilogx(f, h, STYLE[corner], lw=1, label=corner)
-    ax.set_xlim(1e3, 1e8)
-    ax.set_ylim(-70, 5)
-    ax.set_xlabel("frequency (Hz)")
-    ax.set_ylabel("band-pass gain, BP = 1 (dB)")
-    ax.grid(True, which="both", lw=0.3)
-    ax.legend(fontsize=7)
-    save(fig, "bandpass.png")
+    corner_responses(folders, "bandpass", "bandpass_response.txt", (1e3, 1e8), (-70, 5),
+                     "band-pass gain, BP = 1 (dB)", "bandpass.png")
 
 
 def step(folders):

@@ -49,8 +49,7 @@ def transient_hd3(folder, header, netlist, amplitude_vpp, root=ROOT):
     name = f"transient_{round(amplitude_vpp * 1000)}mvpp"
     period = 1 / FREQUENCY_HZ
     sources = SOURCES.format(peak=f"{amplitude_vpp / 4:g}", frequency=f"{FREQUENCY_HZ:g}")
-    fixture = bench.FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=sources,
-                                          fc_code=model.DEFAULT_CODE)
+    fixture = bench.filter_fixture(header, netlist, root, sources)
     text = TRANSIENT_DECK.format(fixture=fixture, name=name,
                                  step=f"{period / POINTS_PER_PERIOD:.6g}",
                                  stop=f"{period * (SETTLE_PERIODS + FFT_PERIODS):.6g}")

@@ -238,30 +238,22 @@ wrdata network_{code}_{node}.dat i(vpin) i(vx) i(vn) i(vo)
 alter {source} acmag=0
 """
 
-# The whole filter in the fixture of the filter benches. Its input sources
-# come in as {sources}, on nodes sp and sn.
-FILTER_FIXTURE = """\
+# The whole filter with the pins of the filter benches (loop.py). Its input
+# sources come in as SOURCES, on nodes sp and sn.
+FILTER_INCLUDES = """\
 .include {header}
 .include {netlist}
 .include {root}/circuit/otra.sp
 .include {root}/circuit/mode_logic.sp
 .include {root}/circuit/rodotra.sp
-vdd    vdd   0  {{vdd}}
-{sources}
-rsp    sp    inp   100
-rsn    sn    inn   100
-ven    en_s  0  {{vdd}}
-ren    en_s  en    100
-vtm1   tm1   0  0
-vtm0   tm0   0  0
-vref   vref  0  0.563
-.param bp_level = 0
-.param fc_code = {fc_code}
-.include {root}/bench/mode_pins.sp
-xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
-clp    outp  0  2p
-cln    outn  0  2p
 """
+
+
+def filter_fixture(header, netlist, root, sources, fc_code=model.DEFAULT_CODE):
+    """The whole filter in low-pass mode at FC_CODE, with SOURCES on its inputs."""
+    return (FILTER_INCLUDES.format(header=header, netlist=netlist, root=root)
+            + loop_bench.pins(root, sources, fc_code))
+
 
 FILTER_SOURCES = """\
 vsp    sp    0  dc {vdd/2} ac 0.5
@@ -476,16 +468,14 @@ def simulate(folder, header, netlist, vdd, root=ROOT):
     run_deck(folder, "otra", OTRA_DECK.format(feedback=f"{FEEDBACK_OHM:g}", shunt=f"{SHUNT_OHM:g}", **common))
     run_deck(folder, "buffer", BUFFER_DECK.format(hd3_frequency=f"{HD3_FREQUENCY_HZ:g}", **common))
     run_deck(folder, "network", network_deck(header, netlist, vdd, root))
-    fixture = FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=FILTER_SOURCES,
-                                    fc_code=model.DEFAULT_CODE)
+    fixture = filter_fixture(header, netlist, root, FILTER_SOURCES)
     filter_log = run_deck(folder, "filter", FILTER_DECK.format(fixture=fixture, control=common["control"]))
     return filter_log
 
 
 def transistor_cutoff(folder, header, netlist, code, root=ROOT):
     """Cutoff of the filter on transistors at one FC code."""
-    fixture = FILTER_FIXTURE.format(header=header, netlist=netlist, root=root, sources=FILTER_SOURCES,
-                                    fc_code=code)
+    fixture = filter_fixture(header, netlist, root, FILTER_SOURCES, code)
     run_deck(folder, f"filter_{code}", CODE_DECK.format(fixture=fixture, control=CONTROL_START, code=code))
     ac = table(folder, f"filter_ac_{code}.dat", ("gain",))
     return model.cutoff(ac["scale"], ac["gain"])
