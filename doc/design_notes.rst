@@ -112,7 +112,7 @@ project.
    class-AB PMOS twice theirs, the first-stage inputs 1.5 times and the
    first-stage loads six times, and the layout draws each gain stage as two
    common-centroid halves. The OTRA offset is 23.1 mV sigma with seed 0
-   and 24.5 mV with seed 2 (runs/otra_offset.txt, commit 1c3aad1). In the
+   and 24.5 mV with seed 2 (runs/otra_offset.txt, commit 45147b1). In the
    same record the extracted wiring of each net and its mirror differs by
    0.4% on the inputs, 1.7% on g1 and g2, 3.1% on h1 and h2 and 2.6% on
    the first-stage mirror nodes, against 24 to 27% on g, h and d1 in the
