@@ -31,8 +31,7 @@ to the same input. The buffers follow X to the pins.
 The tables below are from the CI run of commit f1e7a43 (`.ci/run` in a
 clean clone with an empty HOME, 2026-12-25, 15 min 5 s), which gave the same
 figures as the earlier run of commit 3c3273e that the datasheet cites. The
-drawn OTRA
-core ended in SIGNOFF PASS. The filter ended in SIGNOFF OPEN: all 71 spec
+drawn OTRA core ended in SIGNOFF PASS. The filter ended in SIGNOFF OPEN: all 71 spec
 rows were met, and the one open item is a planted fault that no row catches
 any more (miller_half_size, listed in signoff/pending with its reason). All
 255 Python tests passed. Every figure comes from the filter with the OTRA
