@@ -61,16 +61,20 @@ hd3-check: layout
 # ----------------------------------------------------------------------------
 # Layout
 # ----------------------------------------------------------------------------
+# One klayout.db script a drawn block, each writing build/gds/BLOCK.gds
+LAYOUTS := otra_core
+
 layout: packages
-	$(PYTHON) layout/otra_core.py
+	@for block in $(LAYOUTS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 # the mode logic through the OpenROAD flow; signoff compares its netlist,
 # build/flow/mode_logic.sp, with the committed circuit/mode_logic.sp
 mode-logic: packages
 	$(PYTHON) flow/run_flow.py
 
+# doc/BLOCK_layout.png of each drawn block
 picture: layout
-	$(PYTHON) layout/otra_core_picture.py
+	$(PYTHON) layout/picture.py $(LAYOUTS)
 
 # datasheet curves, from ac, step and noise runs at the corners
 curves: layout
