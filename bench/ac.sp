@@ -26,10 +26,10 @@ cln    outn  0  2p
 * ------------------------------------------------------------------------
 * Passives alone
 * ------------------------------------------------------------------------
-* The kit's units and capacitor arrays of the same corner and code, the
-* 100 Ohm source and 100 fF on x, around an ideal OTRA: its inputs are held
-* at mid supply by a high-gain amplifier, so only the network sets the
-* cutoff. A segment is connected while its FC bit is 0.
+* The filter network of the same corner and code, the 100 Ohm source and
+* 100 fF on x, around an ideal OTRA: its inputs are held at mid supply by a
+* high-gain amplifier, so only the network sets the cutoff. A segment is
+* connected while its FC bit is 0.
 vqs3   qs3   0  {vdd*(1 - floor(fc_code/8))}
 vqs2   qs2   0  {vdd*(1 - floor(fc_code/4) + 2*floor(fc_code/8))}
 vqs1   qs1   0  {vdd*(1 - floor(fc_code/2) + 2*floor(fc_code/4))}
@@ -42,19 +42,11 @@ vqp    qsp   0  dc {vdd/2 + vcm_offset} ac 0.5
 vqn    qsn   0  dc {vdd/2 + vcm_offset} ac 0.5 180
 rqp    qsp   qip   100
 rqn    qsn   qin   100
-xq2p   qip   qxp   0  res_unit
-xq1pa  qoa   qmp   0  res_unit
-xq1pb  qmp   qn    0  res_unit
-xqc1p  qxp   qn    qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b 0 vdd vdd 0  cap_array
-xqc2p  qxp   qoa   qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b 0 vdd vdd 0  cap_array
+xqnet  qip qin qxp qxn qn qp qoa qob qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b
++      0 vdd vdd 0  rc_network
 cqxp   qxp   0  100f
-eqa    qoa   0  qcm  qn  1e6
-xq2n   qin   qxn   0  res_unit
-xq1na  qob   qmn   0  res_unit
-xq1nb  qmn   qp    0  res_unit
-xqc1n  qxn   qp    qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b 0 vdd vdd 0  cap_array
-xqc2n  qxn   qob   qs3 qs3b qs2 qs2b qs1 qs1b qs0 qs0b 0 vdd vdd 0  cap_array
 cqxn   qxn   0  100f
+eqa    qoa   0  qcm  qn  1e6
 eqb    qob   0  qcm  qp  1e6
 vqcm   qcm   0  {vdd/2}
 

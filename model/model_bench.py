@@ -24,10 +24,12 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 
-# nets of the half fed by INP, in the order of the model's nodes
+# nets of the half fed by INP, in the order of the model's nodes, the deck's
+# nodes for them, and the other half's nets, held at mid supply
 HALF_NETS = ("inp", "xp", "n", "voa")
-PASSIVE_CELLS = ("res_unit", "sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po")
-SWITCHED_CELLS = ("cap_array",)
+HALF_NODES = ("pin", "x", "n", "o")
+HELD_NETS = ("inn", "xn", "p", "vob")
+NETWORK_CELL = "rc_network"
 SEGMENT_NET = re.compile(r"^seg(\d+)(b?)$")
 # The arrays' band-pass units follow sel, which is low in low-pass mode, so
 # the network runs with those units open.
@@ -194,16 +196,21 @@ NETWORK_DECK = """\
 vdd    vdd   0  {{vdd}}
 
 * ------------------------------------------------------------------------
-* Half network, its elements copied from circuit/rodotra.sp
+* Network
 * ------------------------------------------------------------------------
-* The arrays' segment selects are static sources, set to each code in turn.
+* The half fed by inp is driven node by node; the other half's nodes are
+* held. The segment selects are static sources, set to each code in turn.
 {network}
-xhalf  pin  x  n  o  0  {controls}  half_network
+{loads}
 {selects}
 vpin   pin  0  dc {{vdd/2}} ac 0
 vx     x    0  dc {{vdd/2}} ac 0
 vn     n    0  dc {{vdd/2}} ac 0
 vo     o    0  dc {{vdd/2}} ac 0
+vhin   hin  0  dc {{vdd/2}}
+vhx    hx   0  dc {{vdd/2}}
+vhn    hn   0  dc {{vdd/2}}
+vho    ho   0  dc {{vdd/2}}
 
 * ------------------------------------------------------------------------
 * Resistor unit
@@ -300,75 +307,44 @@ class BenchError(Exception):
 
 
 # ----------------------------------------------------------------------------
-# Half network from the top cell
+# Network of the top cell
 # ----------------------------------------------------------------------------
-def element_nodes(line):
-    """Terminal and control nets of a passive element line, or None.
+def network_instance(network_text, source="circuit/rc_network.sp"):
+    """The network's instance line and its select nets.
 
-    A switched cell's first two ports are its terminals and the rest are
-    its selects and supplies.
+    The half on HALF_NETS lands on the deck's HALF_NODES, the other half on
+    held nodes, vss on ground; every other port is a select.
     """
-    tokens = line.split()
-    name = tokens[0].lower()
-    if name[0] in "rc":
-        if len(tokens) < 4:
-            raise BenchError(f"element {tokens[0]} has fewer than two nodes and a value")
-        return [token.lower() for token in tokens[1:3]], []
-    if name[0] == "x":
-        positional = [token.lower() for token in tokens[1:] if "=" not in token]
-        if positional and positional[-1] in PASSIVE_CELLS:
-            return positional[:-1], []
-        if positional and positional[-1] in SWITCHED_CELLS:
-            if len(positional) < 4:
-                raise BenchError(f"switched element {tokens[0]} has fewer than two terminals and a select")
-            return positional[:2], positional[2:-1]
-    return None
+    ports, _ = loop_bench.subcircuit(network_text, NETWORK_CELL, source)
+    ports = [port.lower() for port in ports]
+    nodes = dict(zip(HALF_NETS, HALF_NODES))
+    nodes.update(zip(HELD_NETS, ("hin", "hx", "hn", "ho")))
+    nodes.update(vss="0", vdd="vdd")
+    missing = [net for net in nodes if net not in ports]
+    if missing:
+        raise BenchError(f"{source}: {NETWORK_CELL} has no port " + ", ".join(missing))
+    controls = [port for port in ports if port not in nodes]
+    line = "xnet   " + " ".join(nodes.get(port, port) for port in ports) + "  " + NETWORK_CELL
+    return line, controls
 
 
-def half_network(rodotra_text, source="circuit/rodotra.sp"):
-    """The passive elements of the half on HALF_NETS, as a subcircuit.
+def wire_loads(rodotra_text, source="circuit/rodotra.sp"):
+    """The top cell's plain R and C elements on the half's nets and vss.
 
-    Returns the subcircuit and the control nets that follow vss in its
-    ports, in the order that the elements name them.
+    These are the estimated loads between blocks, which the model's network
+    takes in with the drawn block.
     """
-    ports, body = loop_bench.subcircuit(rodotra_text, "rodotra", source)
-    ports = {port.lower() for port in ports}
-    passive, other_nets = [], set()
+    _, body = loop_bench.subcircuit(rodotra_text, "rodotra", source)
+    nodes = dict(zip(HALF_NETS, HALF_NODES), vss="0")
+    loads = []
     for line in body:
-        if line.startswith("."):
+        tokens = line.split()
+        if tokens[0][0].lower() not in "rc" or len(tokens) < 4:
             continue
-        nodes = element_nodes(line)
-        if nodes:
-            passive.append((line, *nodes))
-        else:
-            tokens = line.split()
-            other_nets.update(token.lower() for token in tokens[1:] if "=" not in token)
-
-    half = set(HALF_NETS)
-    ground = {"vss"}
-    controlled = {net for _, _, controls in passive for net in controls}
-    inner = ({net for _, nodes, _ in passive for net in nodes}
-             - other_nets - controlled - ports - half - ground)
-    chosen = [element for element in passive
-              if set(element[1]) <= half | ground | inner and set(element[1]) & half]
-    used = {net for _, nodes, _ in chosen for net in nodes}
-    for net in HALF_NETS:
-        if net not in used:
-            raise BenchError(f"{source}: no passive element of the half reaches net {net}")
-    for element in passive:
-        if element not in chosen and set(element[1]) & (used & inner):
-            raise BenchError(f"{source}: inner net of the half also reaches {element[0].split()[0]}")
-
-    controls = []
-    for line, _, names in chosen:
-        for net in names:
-            if net in half | inner:
-                raise BenchError(f"{source}: {line.split()[0]} takes signal net {net} as a control")
-            if net not in ground and net not in controls:
-                controls.append(net)
-    text = "\n".join([".subckt half_network " + " ".join([*HALF_NETS, "vss", *controls]),
-                      *(line for line, _, _ in chosen), ".ends half_network"])
-    return text, controls
+        ends = [token.lower() for token in tokens[1:3]]
+        if set(ends) <= set(nodes) and set(ends) & set(HALF_NETS):
+            loads.append(" ".join([tokens[0], nodes[ends[0]], nodes[ends[1]], *tokens[3:]]))
+    return loads
 
 
 def segment_levels(controls, code, vdd):
@@ -396,7 +372,8 @@ def segment_levels(controls, code, vdd):
 
 def network_deck(header, netlist, vdd, root=ROOT, codes=NETWORK_CODES):
     """The network deck, with the admittance runs at each of CODES."""
-    network, controls = half_network((root / "circuit/rodotra.sp").read_text())
+    network, controls = network_instance((root / "circuit/rc_network.sp").read_text())
+    loads = wire_loads((root / "circuit/rodotra.sp").read_text())
     selects = "\n".join(f"v{net:<6} {net:<6} 0  dc {level:g}"
                         for net, level in segment_levels(controls, codes[0], vdd).items())
     runs = []
@@ -406,7 +383,7 @@ def network_deck(header, netlist, vdd, root=ROOT, codes=NETWORK_CODES):
         runs.extend(ADMITTANCE_RUN.format(source="v" + node, node=node, code=code)
                     for node in ("pin", "x", "n", "o"))
     return NETWORK_DECK.format(header=header, netlist=netlist, root=root, control=CONTROL_START,
-                               network=network, controls=" ".join(controls), selects=selects,
+                               network=network, loads="\n".join(loads), selects=selects,
                                admittance="".join(runs))
 
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model_bench.py   half network, printed levels and figures of the bench
+# test_model_bench.py   network, printed levels and figures of the bench
 # ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -12,53 +12,42 @@ sys.path.insert(0, str(ROOT / "model"))
 import model_bench as bench  # noqa: E402
 
 TOP = (ROOT / "circuit/rodotra.sp").read_text()
+NETWORK = (ROOT / "circuit/rc_network.sp").read_text()
 SELECTS = ["seg3", "seg3b", "seg2", "seg2b", "seg1", "seg1b", "seg0", "seg0b", "sel", "selb"]
 
 
 # ----------------------------------------------------------------------------
-# Half network
+# Network of the top cell
 # ----------------------------------------------------------------------------
-def test_half_network_of_the_top_cell():
-    text, controls = bench.half_network(TOP)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt half_network inp xp n voa vss " + " ".join(SELECTS) + " vdd"
-    assert lines[-1] == ".ends half_network"
-    assert controls == SELECTS + ["vdd"]
-    names = sorted(line.split()[0] for line in lines[1:-1])
-    assert names == sorted(["xr2p", "xr1pa", "xr1pb", "xc1p", "xc2p", "cw_xp", "cw_n", "cw_voa"])
-    arrays = [line.split() for line in lines if line.endswith("cap_array")]
-    assert [tokens[1:3] for tokens in arrays] == [["xp", "n"], ["xp", "voa"]]
+def test_network_instance_of_the_block():
+    line, controls = bench.network_instance(NETWORK)
+    assert line.split() == ["xnet", "pin", "hin", "x", "hx", "n", "hn", "o", "ho",
+                            *SELECTS, "vdd", "0", "rc_network"]
+    assert controls == SELECTS
 
 
-def test_half_network_follows_a_redrawn_r1():
-    text = TOP.replace("xr1pa   voa   r1pm  vss  res_unit\n", "").replace(
-        "xr1pb   r1pm  n     vss  res_unit", "xr1pb   voa   n     vss  res_unit")
-    names = [line.split()[0] for line in bench.half_network(text)[0].splitlines()[1:-1]]
-    assert "xr1pa" not in names
-    assert "xr1pb" in names
+def test_network_instance_follows_the_port_order():
+    text = NETWORK.replace(".subckt rc_network inp inn xp xn n p voa vob",
+                           ".subckt rc_network voa vob inp inn xp xn n p")
+    line, _ = bench.network_instance(text)
+    assert line.split()[1:9] == ["o", "ho", "pin", "hin", "x", "hx", "n", "hn"]
 
 
-def test_half_network_with_a_select_on_a_signal_net_fails():
-    text = TOP.replace("xc1p    xp  n    seg3 ", "xc1p    xp  n    voa ")
-    with pytest.raises(bench.BenchError, match="xc1p takes signal net voa as a control"):
-        bench.half_network(text)
+def test_network_without_x_fails():
+    text = NETWORK.replace(" xp xn ", " xq xn ")
+    with pytest.raises(bench.BenchError, match="has no port xp"):
+        bench.network_instance(text)
 
 
-def test_switched_element_without_select_fails():
-    with pytest.raises(bench.BenchError, match="fewer than two terminals and a select"):
-        bench.element_nodes("xc1p  xp  n  cap_array")
+def test_wire_loads_of_the_half():
+    loads = bench.wire_loads(TOP)
+    nets = {tuple(load.split()[1:3]) for load in loads}
+    assert nets and nets <= {("x", "0"), ("n", "0"), ("o", "0")}
 
 
-def test_half_network_without_x_fails():
-    text = TOP.replace(" xp ", " xq ").replace(" xp\n", " xq\n")
-    with pytest.raises(bench.BenchError, match="no passive element of the half reaches net"):
-        bench.half_network(text)
-
-
-def test_half_network_with_shared_inner_net_fails():
-    text = TOP.replace("cw_vob  vob   vss  40f", "cw_vob  vob   r1pm  40f")
-    with pytest.raises(bench.BenchError, match="inner net"):
-        bench.half_network(text)
+def test_wire_load_between_halves_is_left_out():
+    text = TOP.replace("cw_vob  vob   vss", "cw_vob  vob   voa")
+    assert not any(load.startswith("cw_vob") for load in bench.wire_loads(text))
 
 
 # ----------------------------------------------------------------------------
@@ -98,7 +87,7 @@ def test_select_levels_at_no_code_fail():
 
 def test_network_deck_runs_each_code():
     deck = bench.network_deck("header.spice", "cells.spice", 1.8)
-    assert "xhalf  pin  x  n  o  0  " + " ".join(SELECTS) + " vdd  half_network" in deck
+    assert "xnet   pin hin x hx n hn o ho " + " ".join(SELECTS) + " vdd 0  rc_network" in deck
     assert "vseg3   seg3   0  dc 1.8" in deck
     assert "vseg3b  seg3b  0  dc 0" in deck
     for code in (0, 8, 15):
