@@ -13,8 +13,4 @@ xcc1  g2  z1  sky130_fd_pr__cap_mim_m3_1  w=26  l=26
 xrz1  z1  h1  vss  sky130_fd_pr__res_high_po  w=1  l=18.2
 xcc2  g1  z2  sky130_fd_pr__cap_mim_m3_1  w=26  l=26
 xrz2  z2  h2  vss  sky130_fd_pr__res_high_po  w=1  l=18.2
-
-* estimated wire load, bottom plates
-cw_z1  z1  vss  30f
-cw_z2  z2  vss  30f
 .ends otra_comp
