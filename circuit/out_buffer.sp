@@ -81,13 +81,6 @@ xmp_in_p     br    inp   tp    inn   sky130_fd_pr__pfet_01v8_lvt  w=100  l=0.5  
 * 20 uA tail, 0.13 V Vdsat
 xmp_tail     tp    pt    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=120  l=2    ad=34.8  as=34.8  pd=240.58 ps=240.58
 
-* estimated wire load
-* cw_tn also holds the junction of the NMOS pair's isolated well, and
-* cw_well the PMOS pair's n-well on inn.
-cw_tn        tn    vdd   100f
-cw_tp        tp    vss   40f
-cw_well      inn   vss   80f
-
 * ------------------------------------------------------------------------
 * Summing stage
 * ------------------------------------------------------------------------
