@@ -28,6 +28,10 @@ set num_threads=1
 * follower error, 0.35 V to vdd - 0.35 V
 op
 let vtop = v(vdd) - 0.35
+let vmid = v(vdd)/2
+let vlow = v(vdd)/2 - 0.3
+set mid = "$&vmid"
+set level = "$&vlow"
 dc vsrc 0.35 $&vtop 0.005
 let error = v(out) - v(inp)
 let err_mv = 1e3*vecmax(abs(error))
@@ -44,10 +48,6 @@ echo "bw_mhz = $&bw_mhz"
 * worst input capacitance at 2 MHz, vdd/2 - 0.3 V to vdd/2 + 0.3 V
 * Plots change with each analysis, so the running worst is kept in
 * shell variables, and ngspice's control language needs gt, not >.
-let vmid = v(vdd)/2
-let vlow = v(vdd)/2 - 0.3
-set mid = "$&vmid"
-set level = "$&vlow"
 set cin_worst = 0
 repeat 25
   alter vsrc dc = $level

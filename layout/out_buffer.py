@@ -132,8 +132,9 @@ DNW_SPACE   = 4.60    # deep n-well to any other n-well, 4.5 at least
 # Miller capacitors
 CAP_ENC     = 0.14    # met3 around capm
 CAP_CLEAR   = 2.20    # capm to the nearest bus, 1.34 at least to other met3
-CAP_GAP     = 1.50    # bottom plate to the first island
+CAP_GAP     = 1.00    # between the islands, the gn strap and the bottom plate
 CAP_VIA     = 2.00    # via3 pitch on the top plate
+CAP_SPACE   = 1.20    # capm to capm
 STRAP_W     = 0.60    # met4 from a gate bus to its top plate
 
 
@@ -718,14 +719,10 @@ def draw_island(canvas, island):
         canvas.ring(*nwell_ring(island), "n")
 
 
-def draw_capacitor(canvas, x0, y0, x1, y1, toward):
-    """MIM capacitor; the bottom plate reaches out by 0.8 um toward the channel
-    (toward = -1 below, +1 above) to hold the vias of its strap."""
+def draw_capacitor(canvas, x0, y0, x1, y1):
+    """MIM capacitor: capm, the top plate on met4 and its via3 array."""
     canvas.box("capm", x0, y0, x1, y1)
     canvas.box("met4", x0, y0, x1, y1)
-    reach = CAP_ENC + 0.8
-    canvas.box("met3", x0 - CAP_ENC, y0 - (reach if toward < 0 else CAP_ENC),
-               x1 + CAP_ENC, y1 + (reach if toward > 0 else CAP_ENC))
     count_x = int((x1 - x0 - 2 * 0.3) / CAP_VIA) + 1
     count_y = int((y1 - y0 - 2 * 0.3) / CAP_VIA) + 1
     fx = (x0 + x1) / 2 - (count_x - 1) * CAP_VIA / 2
@@ -733,7 +730,6 @@ def draw_capacitor(canvas, x0, y0, x1, y1, toward):
     for i in range(count_x):
         for j in range(count_y):
             canvas.cut("via3", fx + i * CAP_VIA, fy + j * CAP_VIA, 0.20)
-    return (y0 - 0.55) if toward < 0 else (y1 + 0.55)
 
 
 # ----------------------------------------------------------------------------
@@ -754,7 +750,7 @@ def main():
     # channel height from the bus count, and clear of the deep n-well
     place_islands(islands, 0.0)
     jobs, buses = plan(rows + ring_taps(islands))
-    height = BUS_PITCH * (len(buses) - 1) + 0.6
+    height = BUS_PITCH * len([net for net in buses if net != "inp"]) + 0.6
     if any(islands[n].deep for n in UPPER[0] + LOWER[0]):
         height = max(height, DNW_SPACE + DNW_OUTSIDE)
     place_islands(islands, snap(height))
@@ -798,35 +794,33 @@ def main():
     for island in islands.values():
         draw_island(canvas, island)
 
-    # Miller capacitors right of the islands, gp above the channel and gn below
-    side = max(c["w"] for c in capacitors.values())
-    cap_x0 = snap(max(i.outer[2] for i in islands.values()) + CAP_GAP + CAP_ENC)
-    cap_x1 = snap(cap_x0 + side)
-    bus_lo = min(bus_y[net] for net in channel) - BUS_W / 2
+    # Miller capacitors right of the islands and above the channel, gp's
+    # first, on one met3 bottom plate. gn's strap runs up beside gp's
+    # capacitor and turns onto its top plate.
+    gate_x = snap(max(i.outer[2] for i in islands.values()) + CAP_GAP + STRAP_W / 2)
+    cap_x0 = snap(gate_x + STRAP_W / 2 + CAP_GAP)
     bus_hi = max(bus_y[net] for net in channel) + BUS_W / 2
-    centre_x = (cap_x0 + cap_x1) / 2
-    strap_x = {"gp": snap(centre_x - 4), "gn": snap(centre_x - 2), "out": snap(centre_x + 3)}
-    ends = []
-    for name, c in capacitors.items():
-        up = c["top"] == "gp"
-        if up:
-            y0 = snap(bus_hi + CAP_CLEAR)
-            y1 = snap(y0 + c["l"])
-        else:
-            y1 = snap(bus_lo - CAP_CLEAR)
-            y0 = snap(y1 - c["l"])
-        end = draw_capacitor(canvas, cap_x0, y0, snap(cap_x0 + c["w"]), y1, -1 if up else 1)
-        ends.append(end)
+    order = sorted(capacitors.values(), key=lambda c: c["top"] != "gp")
+    y0 = snap(bus_hi + CAP_CLEAR)
+    plate_y0 = snap(y0 - CAP_ENC - 0.8)
+    strap_x = {"gp": snap(cap_x0 + 1.0), "gn": gate_x, "out": snap(cap_x0 + 3.0)}
+    for k, c in enumerate(order):
+        y1 = snap(y0 + c["l"])
+        draw_capacitor(canvas, cap_x0, y0, snap(cap_x0 + c["w"]), y1)
         gate = c["top"]
         canvas.cut("via3", strap_x[gate], bus_y[gate], 0.20)
-        canvas.box("met4", strap_x[gate] - STRAP_W / 2, bus_y[gate] + (-1 if up else 1) * STRAP_W / 2,
-                   strap_x[gate] + STRAP_W / 2, y0 + 1.0 if up else y1 - 1.0)
-        canvas.cut("via2", strap_x["out"], end, 0.20)
-    canvas.box("met2", strap_x["out"] - STUB_W / 2, min(ends) - 0.2, strap_x["out"] + STUB_W / 2, max(ends) + 0.2)
+        canvas.box("met4", strap_x[gate] - STRAP_W / 2, bus_y[gate] - STRAP_W / 2,
+                   strap_x[gate] + STRAP_W / 2, y0 + 1.0)
+        if k:
+            canvas.box("met4", strap_x[gate] - STRAP_W / 2, y0 + 0.4, cap_x0 + 1.0, y0 + 1.0)
+        y0 = snap(y1 + CAP_SPACE)
+    cap_x1 = snap(cap_x0 + max(c["w"] for c in order))
+    canvas.box("met3", cap_x0 - CAP_ENC, plate_y0, cap_x1 + CAP_ENC, snap(y1 + CAP_ENC))
+    canvas.cut("via2", strap_x["out"], plate_y0 + 0.4, 0.20)
+    canvas.box("met2", strap_x["out"] - STUB_W / 2, bus_y["out"] - 0.2, strap_x["out"] + STUB_W / 2, plate_y0 + 0.6)
     canvas.cut("via2", strap_x["out"], bus_y["out"], 0.20)
-    bus_x["out"].append(strap_x["out"])
-    bus_x["gp"].append(strap_x["gp"])
-    bus_x["gn"].append(strap_x["gn"])
+    for net in ("out", "gp", "gn"):
+        bus_x[net].append(strap_x[net])
 
     # buses; the port buses run out to their edge of the cell
     left = min(i.outer[0] for i in islands.values())
