@@ -28,9 +28,7 @@ set num_threads=1
 * follower error, 0.35 V to vdd - 0.35 V
 op
 let vtop = v(vdd) - 0.35
-let vmid = v(vdd)/2
 let vlow = v(vdd)/2 - 0.3
-set mid = "$&vmid"
 set level = "$&vlow"
 dc vsrc 0.35 $&vtop 0.005
 let error = v(out) - v(inp)
@@ -59,7 +57,6 @@ repeat 25
   let next = $level + 0.025
   set level = "$&next"
 end
-alter vsrc dc = $mid
 let cin_worst_ff = 1e15*$cin_worst
 echo "cin_worst_ff = $&cin_worst_ff"
 .endc
