@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 ROOT    = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COLOURS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-WIDTH   = 1600
+LONG_SIDE = 900    # pixels
 
 
 def picture(block):
@@ -25,7 +25,8 @@ def picture(block):
     view.max_hier()
     box = view.cellview(0).layout().top_cell().dbbox().enlarged(db.DVector(1.0, 1.0))
     view.zoom_box(box)
-    view.save_image(png, WIDTH, int(WIDTH * box.height() / box.width()))
+    scale = LONG_SIDE / max(box.width(), box.height())
+    view.save_image(png, int(box.width() * scale), int(box.height() * scale))
     print("%s: %d kB" % (os.path.relpath(png, ROOT), os.path.getsize(png) // 1024))
 
 
