@@ -67,11 +67,4 @@ xmen2 ng   enb  vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as
 xmen3 nd   enb  vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmen4 vcn  enb  vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xmen5 sense enb vss  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
-
-* estimated wire load
-cw1   pg   vdd  10f
-* estimated wire load
-cw2   ng   vss  10f
-* estimated wire load
-cw3   nd   vss  10f
 .ends bias_ref
