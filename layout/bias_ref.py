@@ -402,7 +402,7 @@ def place_lines(rows, bus_count):
 # Every net of more than one row is joined on met2: by one trunk where all
 # its rows overlap, by trunks into a spine row that overlaps all the others,
 # or else by a stub from each row to a met3 bus in the channel. A net that
-# leaves for the divider always gets its bus. A port is labelled on its bus,
+# leaves for the resistor always gets its bus. A port is labelled on its bus,
 # or else on its met2 wire, which a port of a single track gets as well.
 def overlap(a, b):
     return min(a[1], b[1]) - max(a[0], b[0])
@@ -531,14 +531,11 @@ class Canvas:
     def label(self, layer, text, x, y):
         self.top.shapes(self.index[layer + "_label"]).insert(db.DText(text, snap(x), snap(y)))
 
-    def ring(self, x0, y0, x1, y1, kind, open_bottom=False):
-        """A guard ring; an open bottom leaves that side to a wider ring below."""
+    def ring(self, x0, y0, x1, y1, kind):
         w = RING_W
         sides = ((x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1))
         cuts = ((True, y0 + w / 2, x0 + w, x1 - w), (True, y1 - w / 2, x0 + w, x1 - w),
                 (False, x0 + w / 2, y0 + w, y1 - w), (False, x1 - w / 2, y0 + w, y1 - w))
-        if open_bottom:
-            sides, cuts = sides[1:], cuts[1:]
         for sx0, sy0, sx1, sy1 in sides:
             self.box("tap", sx0, sy0, sx1, sy1)
             self.box("met1", sx0, sy0, sx1, sy1)
@@ -558,7 +555,7 @@ class Canvas:
 
 
 # ----------------------------------------------------------------------------
-# Divider
+# Resistor
 # ----------------------------------------------------------------------------
 def fold(resistors):
     """Order each strip's ends (left net, right net) so that the chain folds."""
@@ -566,12 +563,12 @@ def fold(resistors):
         return []
     bodies = {r["nets"][2] for r in resistors}
     if len(bodies) != 1:
-        sys.exit("the divider's resistors must share one body net")
+        sys.exit("the resistors must share one body net")
     strips = []
     for k, res in enumerate(resistors):
         a, b = res["nets"][:2]
         if res["w"] != resistors[0]["w"] or res["l"] != resistors[0]["l"]:
-            sys.exit("%s: the divider's strips must share one size" % res["name"])
+            sys.exit("%s: the strips must share one size" % res["name"])
         if k == 0:
             shared = set(res["nets"][:2]) & set(resistors[1]["nets"][:2]) if len(resistors) > 1 else {a}
             side = 0
@@ -599,7 +596,7 @@ def strip(canvas, y, w, l):
     return heads
 
 
-def divider(canvas, chain, centre, top, outside, rail):
+def draw_chain(canvas, chain, centre, top, outside, rail):
     """Draw the chain below y = top; returns its ring and each leaving net's lane."""
     w, l = chain[0]["w"], chain[0]["l"]
     pitch = w + STRIP_SPACE
@@ -727,7 +724,7 @@ def main():
         box = rings["n"]
         reach = chain[0]["l"] / 2 + HEAD
         top = box[1] - RING_SPLIT
-        rings["resistor"], lanes = divider(canvas, chain, snap(box[0] + reach), top, leaving, rails["n"])
+        rings["resistor"], lanes = draw_chain(canvas, chain, snap(box[0] + reach), top, leaving, rails["n"])
         low = rings["resistor"]
         canvas.box("met1", max(box[0], low[0]), top - RING_W, min(box[2], low[2]), box[1] + RING_W)
         for net, (x, y) in lanes.items():
