@@ -20,6 +20,13 @@ CELL    = "otra_gate"
 # device listed k times is drawn as k fingers of W/k, and a dummy is added at
 # each end of the row. The header row sits above the decoupling row, both
 # with their gates towards the channel between the wells.
+#
+# The header carries the core's 1 mA, so its S/D regions are strapped on
+# met1 over their whole width and joined by two met2 plates across the row,
+# the drains' half towards the gates. The source plate runs out over the ring
+# on both sides. The drain plate is covered on met3, which drops as one wide
+# strap to the decoupling gates' track and carries the top label.
+POWER = "header"
 ROWS = [
     # name     line  columns  fingers
     ("header", 0,    "0",     "mp_hdr0 mp_hdr0 mp_hdr1 mp_hdr1 mp_hdr2 mp_hdr2 "
@@ -68,7 +75,15 @@ GATE_PITCH  = 0.84
 RAIL_Y      = -0.40
 GATE_TRACK0 = 0.535   # above the gate licon centre
 LEVEL_GAP   = 0.80    # between the contacts of two nets on one track level
+MCON_PITCH  = 0.36
 STUB_W      = 0.28    # met2, holds via1 and via2
+VIA1        = 0.15
+VIA1_PITCH  = 0.32
+VIA2        = 0.20
+VIA2_PITCH  = 0.40
+COLUMN_W    = 0.26    # met1 over a power S/D region
+PLATE_GAP   = 0.30    # between the two met2 plates, wide-metal spacing
+DROP_W      = 2.00    # met3 strap from the drain plate
 STUB_SPACE  = 0.14
 SLOT        = 0.48
 BUS_W       = 0.40
@@ -85,6 +100,13 @@ THRESHOLD   = {"_lvt": "lvtn", "_hvt": "hvtp"}
 
 def snap(value):
     return round(value / GRID) * GRID
+
+
+def vias(lo, hi, size, pitch):
+    """Centres of a row of cuts between lo and hi."""
+    count = int((hi - lo - size) / pitch + 1e-6) + 1
+    first = snap((lo + hi) / 2 - (count - 1) * pitch / 2)
+    return [snap(first + k * pitch) for k in range(max(count, 0))]
 
 
 # ----------------------------------------------------------------------------
@@ -277,12 +299,23 @@ def build_row(name, line, columns, sequence, devices):
 
     # S/D contacts; a drain that is also a gate of the row rises to its gate
     # track where the gates beside it leave room for the li between the heads
+    row.strips = []
     for (xc, net, w, beside), up in zip(regions, rises):
         count = int((w - 2 * DIFF_ENC - CUT) / CUT_PITCH + 1e-6) + 1
         y0 = snap((w - (count - 1) * CUT_PITCH - CUT) / 2)
         for k in range(count):
             row.add("licon", xc - CUT / 2, y0 + k * CUT_PITCH, xc + CUT / 2, y0 + k * CUT_PITCH + CUT)
         top = y0 + (count - 1) * CUT_PITCH + CUT + LI_ENC
+        if name == POWER:
+            row.add("li", xc - CUT / 2, y0 - LI_ENC, xc + CUT / 2, top)
+            cuts = int((w - 2 * DIFF_ENC - CUT) / MCON_PITCH + 1e-6) + 1
+            m0 = snap((w - (cuts - 1) * MCON_PITCH - CUT) / 2)
+            for k in range(cuts):
+                row.add("mcon", xc - CUT / 2, m0 + k * MCON_PITCH, xc + CUT / 2, m0 + k * MCON_PITCH + CUT)
+            lo, hi = snap(m0 - 0.06), snap(m0 + (cuts - 1) * MCON_PITCH + CUT + 0.06)
+            row.add("met1", xc - COLUMN_W / 2, lo, xc + COLUMN_W / 2, hi)
+            row.strips.append((xc, net, lo, hi))
+            continue
         if up:
             ty = gate_track(net)
             row.add("li", xc - CUT / 2, y0 - LI_ENC, xc + CUT / 2, ty + CUT / 2)
@@ -370,8 +403,8 @@ def place_lines(rows, bus_count):
 # ----------------------------------------------------------------------------
 # Every net of more than one row is joined on met2: by one trunk where all
 # its rows overlap, by trunks into a spine row that overlaps all the others,
-# or else by a stub from each row to a met3 bus in the channel. A port always
-# gets its bus, which runs out to the left edge to carry the label.
+# or else by a stub from each row to a met3 bus in the channel. A port is
+# labelled on its met2 wire, which a port of a single track gets as well.
 def overlap(a, b):
     return min(a[1], b[1]) - max(a[0], b[0])
 
@@ -409,11 +442,11 @@ class Job:
             self.prefer = min(max(self.prefer, inside[0]), inside[1])
 
 
-def plan(rows, ports):
+def plan(rows, ports, skip):
     nets = {}
     for row in rows:
         for net in row.tracks:
-            if net != row.rail:
+            if net != row.rail and net not in skip:
                 nets.setdefault(net, []).append(row)
     jobs = []
     buses = []
@@ -422,12 +455,8 @@ def plan(rows, ports):
             return [(row, y) for y in row.tracks[net]]
 
         spines = [r for r in members if all(overlap(r.span, o.span) >= 2 * SLOT for o in members)]
-        if net in ports:
-            buses.append(net)
-            for row in members:
-                jobs.append(Job(net, tracks(row), [row], to_bus=True))
-        elif len(members) == 1:
-            if len(members[0].tracks[net]) > 1:
+        if len(members) == 1:
+            if len(members[0].tracks[net]) > 1 or net in ports:
                 jobs.append(Job(net, tracks(members[0]), members))
         elif max(r.span[0] for r in members) + 2 * SLOT <= min(r.span[1] for r in members):
             jobs.append(Job(net, [p for r in members for p in tracks(r)], members))
@@ -522,10 +551,15 @@ def main():
     missing = sorted(set(devices) - {f["name"] for r in rows for f in r.fingers})
     if missing:
         sys.exit("devices not placed: " + " ".join(missing))
+    power = next(r for r in rows if r.name == POWER)
+    drains = sorted({net for _, net, _, _ in power.strips} - {power.rail})
+    if len(drains) != 1:
+        sys.exit("%s: one drain net expected beside its rail, found %s" % (POWER, " ".join(drains)))
+    drain = drains[0]
 
     place_columns(rows)
     place_lines(rows, 0)
-    jobs, buses = plan(rows, ports)
+    jobs, buses = plan(rows, ports, {drain})
     channel = place_lines(rows, len(buses))
     bus_y = {net: snap(channel + 0.3 + BUS_W / 2 + BUS_PITCH * k) for k, net in enumerate(buses)}
     stubs = allocate(jobs, bus_y)
@@ -559,36 +593,75 @@ def main():
         box = rings[kind] = (min(xs) - RING_GAP - RING_W, min(ys) - RING_GAP - RING_W,
                              max(xs) + RING_GAP + RING_W, max(ys) + RING_GAP + RING_W)
         canvas.ring(*box, kind)
-        for row in {r.line: r for r in members}.values():
+        for row in {r.line: r for r in members if r.name != POWER}.values():
             y = row.to_global(RAIL_Y)
             canvas.box("met1", box[0] + 0.1, y - TRACK_W / 2, box[2] - 0.1, y + TRACK_W / 2)
-    left = min(box[0] for box in rings.values())
 
-    # stubs, vias and buses; a port's bus runs out to the left edge
-    bus_x = {}
-    for net, x, points, ys, to_bus in stubs:
-        canvas.box("met2", x - STUB_W / 2, min(ys) - 0.2, x + STUB_W / 2, max(ys) + 0.2)
+    # header plates: the drains' half lies towards the gates
+    lo = max(strip[2] for strip in power.strips)
+    hi = min(strip[3] for strip in power.strips)
+    middle = snap((lo + hi) / 2)
+    halves = {power.rail: (lo, middle - PLATE_GAP / 2), drain: (middle + PLATE_GAP / 2, hi)}
+    for xc, net, _, _ in power.strips:
+        y0, y1 = halves[net]
+        for y in vias(y0 + 0.085, y1 - 0.085, VIA1, VIA1_PITCH):
+            canvas.cut("via1", power.x + xc, power.to_global(y), VIA1)
+    xs = [power.x + strip[0] for strip in power.strips]
+    box = rings["p" if power.kind == "p" else "n"]
+    y0, y1 = sorted(power.to_global(y) for y in halves[power.rail])
+    canvas.box("met2", box[0], y0, box[2], y1)
+    for x in (box[0] + RING_W / 2, box[2] - RING_W / 2):
+        for y in vias(y0 + 0.085, y1 - 0.085, VIA1, VIA1_PITCH):
+            canvas.cut("via1", x, y, VIA1)
+    plate = (min(xs) - 0.2, *sorted(power.to_global(y) for y in halves[drain]), max(xs) + 0.2)
+    plate = (plate[0], plate[1], plate[3], plate[2])
+    canvas.box("met2", *plate)
+    canvas.box("met3", *plate)
+    for x in vias(plate[0] + 0.085, plate[2] - 0.085, VIA2, VIA2_PITCH):
+        for y in vias(plate[1] + 0.085, plate[3] - 0.085, VIA2, VIA2_PITCH):
+            canvas.cut("via2", x, y, VIA2)
+
+    # drain strap down to the decoupling gates' track
+    targets = [(row, y, xs) for row in rows for (net, y), xs in row.contacts.items() if net == drain and row is not power]
+    if len(targets) != 1:
+        sys.exit("%s must reach exactly one gate track beside the header" % drain)
+    row, y, gates = targets[0]
+    x = snap((plate[0] + plate[2]) / 2)
+    track = row.to_global(y)
+    if not row.x + min(gates) + DROP_W / 2 < x < row.x + max(gates) - DROP_W / 2:
+        sys.exit("the strap of %s misses its gate track" % drain)
+    canvas.box("met3", x - DROP_W / 2, track - 0.3, x + DROP_W / 2, plate[1])
+    canvas.box("met2", x - DROP_W / 2, track - 0.3, x + DROP_W / 2, track + 0.3)
+    for cx in vias(x - DROP_W / 2 + 0.1, x + DROP_W / 2 - 0.1, VIA1, VIA1_PITCH):
+        canvas.cut("via1", cx, track, VIA1)
+    for cx in vias(x - DROP_W / 2 + 0.1, x + DROP_W / 2 - 0.1, VIA2, VIA2_PITCH):
+        canvas.cut("via2", cx, track, VIA2)
+
+    # stubs and vias
+    for net, x0, points, ys, to_bus in stubs:
+        canvas.box("met2", x0 - STUB_W / 2, min(ys) - 0.2, x0 + STUB_W / 2, max(ys) + 0.2)
         for row, y in points:
-            canvas.cut("via1", x, row.to_global(y), 0.15)
-        if to_bus:
-            canvas.cut("via2", x, bus_y[net], 0.20)
-            bus_x.setdefault(net, []).append(x)
-    for net, xs in bus_x.items():
-        x0 = left if net in ports else min(xs) - 0.3
-        canvas.box("met3", x0, bus_y[net] - BUS_W / 2, max(xs) + 0.3, bus_y[net] + BUS_W / 2)
+            canvas.cut("via1", x0, row.to_global(y), 0.15)
 
-    # port labels, the rails on their rings
+    # port labels, the header's rail on its plate at the left edge, the other
+    # rail on its ring
     for net in ports:
-        if net == rails["p"]:
+        if net == power.rail:
+            canvas.label("met2", net, rings[power.kind][0] + RING_W / 2, (y0 + y1) / 2)
+        elif net == rails["p"]:
             box = rings["p"]
             canvas.label("met1", net, (box[0] + box[2]) / 2, box[3] - RING_W / 2)
         elif net == rails["n"]:
             box = rings["n"]
             canvas.label("met1", net, (box[0] + box[2]) / 2, box[1] + RING_W / 2)
-        elif net in bus_x:
-            canvas.label("met3", net, left + BUS_W / 2, bus_y[net])
+        elif net == drain:
+            canvas.label("met3", net, x, (track + plate[1]) / 2)
         else:
-            sys.exit("port %s reaches no device" % net)
+            wires = [stub for stub in stubs if stub[0] == net]
+            if not wires:
+                sys.exit("port %s reaches no device" % net)
+            _, x0, _, ys, _ = wires[0]
+            canvas.label("met2", net, x0, (min(ys) + max(ys)) / 2)
 
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     canvas.layout.write(OUTPUT)
