@@ -3,7 +3,10 @@
 * Fixture
 * ------------------------------------------------------------------------
 * EN is tied to the ramping supply, so the reference must start without an
-* EN edge. The reference current is the drain current of the core diode.
+* EN edge. The reference current is read as the voltage on the degeneration
+* resistor over the resistance of a copy of it, because the drawn reference
+* has no device names to probe. The copy must keep the size of xrs in
+* bias_ref.
 .include circuit/otra.sp
 .include circuit/mode_logic.sp
 .include circuit/rodotra.sp
@@ -21,12 +24,14 @@ vref   vref  0  0.563
 xdut   vdd 0 inp inn outp outn en tm1 tm0 vref bp fc3 fc2 fc1 fc0  rodotra
 clp    outp  0  2p
 cln    outn  0  2p
-.save @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+vrs    rs    0  0.1
+xrs    rs    0  0  sky130_fd_pr__res_high_po  w=1  l=28.5
+.save v(xdut.xbias.sr) i(vrs)
 
 .control
 set num_threads=1
 tran 10n 40u 0 10n
-let iref = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = v(xdut.xbias.sr)*abs(i(vrs))/0.1
 meas tran iref_final avg iref from=36u to=40u
 let iref_ua = 1e6*iref_final
 
