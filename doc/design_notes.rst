@@ -576,3 +576,88 @@ layout and the other blocks as schematics.
    specification sets, and lowers the test current to 9.54 uA at the same
    VREF, so it was not kept. The miss is listed in signoff/pending.
 
+
+8 Layout
+--------
+
+Entries 8.1 to 8.12 were met while the blocks around the OTRA core were
+drawn. Their figures come from the blocks' own configurations
+(``signoff run signoff/BLOCK.toml``) and from filter benches at tt run with
+``signoff sim`` on the extracted blocks, in side runs of each block's first
+drawing.
+
+8.1 Contact pitch on the resistor heads
+   The Miller resistors' heads first carried their mcon row at the licon
+   pitch of 0.34 um, which failed ct.2 in KLayout and mcon.2 in Magic
+   (0.19 um spacing). The mcon row now runs at 0.36 um.
+
+8.2 Strap short of a smaller plate
+   With the half-size Miller fault applied, an 18.4 um capacitor ended
+   below its resistor's upper head, so the straight met3 strap missed the
+   bottom plate and LVS found z1 and z2 unmatched. The strap now turns down
+   into the plate, so the layout script draws the patched schematic.
+
+8.3 Miller capacitance over-counted in the extraction
+   Magic adds the met4-to-met3 overlap inside each MIM capacitor
+   (84 aF/um2, 58.5 fF on each 26 um Miller capacitor, 4.3%, and about
+   90 fF on each 31 um buffer capacitor, 4.7%), although the capm plate,
+   tied to met4, shields met4 from met3 there. With the drawn otra_comp the
+   Miller zero is 17.5 MHz at tt against 18.5 MHz on the schematic and the
+   loop crosses 1.1 MHz lower (loop, 67.8 MHz). The full met4 top plate
+   was kept, and the filter figures carry this over-count.
+
+8.4 Buffer input pair's well left unwired
+   The PMOS pair's n-well is its own net, inn, which is also a gate net of
+   its row. The dummies' contacts on inn rose to the gate track, so the
+   rail track had no contact and the well came out as a separate net in
+   LVS. Every ring is now joined through its side facing the channel.
+
+8.5 Buffer input capacitance
+   The first buffer layout missed the filter's input-capacitance row at
+   52.4 fF at tt and 44.0 fF at ss_cold (buffer_follow), against 40 fF.
+   The inp bus ran about 95 um along the channel beside nets that do not
+   follow the input, at about 0.05 fF/um. Both input pairs now sit in the
+   top band with their gates toward the top edge, inp enters at the PMOS
+   pair's gate track and runs on met3 to the NMOS pair with a free slot on
+   each side of its stubs, and the PMOS pair's contacts sit 0.8 um further
+   from its gates. The row now reads 30.6 fF at tt and 38.8 fF at ss_cold
+   (out_buffer_follow).
+
+8.6 Buffer gate plate open
+   The met4 strap to the gn capacitor's top plate started on the wrong side
+   of its via3 and left the plate open in LVS. The offset's sign is fixed.
+
+8.7 X load of the test switches
+   The first test_switch layout put 52.9 fF on xp against its 40 fF row
+   (test_switch's own bench), from port buses run to the left edge and
+   source and drain tracks facing away from the channel. Buses are now
+   drawn only where they are needed, the ports are labelled on their own
+   wires and the tracks face the channel: 37.0 fF at tt.
+
+8.8 Shared ring sides
+   Sharing one ring side between the test switches' NMOS ring and the
+   divider's ring laid two contact grids over each other (ct.1, ct.2,
+   mcon.2). The NMOS ring is drawn without its lower side and the divider
+   ring's top side serves both. In bias_ref two stacked rings left their
+   implants 0.25 um apart (psdm.1); the gap is now 0.7 um, joined on met1.
+
+8.9 Reference current read from a device name
+   The start-up bench read the reference current as @m.xdut.xbias.xmn1[id],
+   which an extracted netlist does not have, since Magic renumbers the
+   devices. It now reads the current through the degeneration resistor.
+
+8.10 Header straps
+   The first otra_gate layout passed its 50 mV header-drop row at 32 mV on
+   a capacitance-only extraction, while a trial RC extraction gave 105 to
+   122 mV, since the core's 1 mA ran through narrow source and drain
+   straps. Every source and drain region now has met1 over it, with met2
+   plates and a met3 drain strap, which gave 40, 51 and 36 mV at tt,
+   ss_cold and ff_hot in RC.
+
+8.11 Capacitor plate rules
+   The test source's compensation capacitor first had its via3 too close to
+   the bottom plate's edge (capm.2b, capm.11). It now sits 2 um off.
+
+8.12 Wide-metal spacing
+   The header's two met2 plates were too close for wide metal (m2.3). The
+   gap is now 0.30 um.
