@@ -62,7 +62,7 @@ hd3-check: layout
 # Layout
 # ----------------------------------------------------------------------------
 # One klayout.db script a drawn block, each writing build/gds/BLOCK.gds
-LAYOUTS := otra_core otra_comp otra_gate test_switch bias_ref
+LAYOUTS := otra_core otra_comp otra_gate test_switch bias_ref test_source
 
 layout: packages
 	@for block in $(LAYOUTS); do $(PYTHON) layout/$$block.py || exit 1; done

@@ -80,11 +80,6 @@ xmen4 oa    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 
 * to keep the two branches alike.
 xmen5 xo    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmen6 xr    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* estimated wire load
-cw1   pg    vdd   20f
-* estimated wire load
-cw2   iout  vss   20f
 .ends test_source_open
 
 * ------------------------------------------------------------------------
