@@ -8,13 +8,13 @@ regulation loop and accuracy of test_source
 * ------------------------------------------------------------------------
 * Loop instance
 * ------------------------------------------------------------------------
-* The open-loop form is closed again through a Tian probe between vr and
-* sense, so the DC point is that of the closed loop.
+* The loop is broken between the block's own sense and vr ports and closed
+* again through a Tian probe, so the DC point is that of the closed loop.
 vsupo  vddo   0      {vdd}
 vrefo  refo   0      {vref}
 rrefo  refo   vrefino 10k
 bsinko ibiaso 0      i = 10u * (1 - exp(-max(v(ibiaso), 0) / 0.05))
-xopen  vddo   0  vrefino  osense  ovr  oout  ibiaso  vddo  0  test_source_open
+xopen  vddo   0  vrefino  osense  ovr  oout  ibiaso  vddo  0  test_source
 vinj   osense ovr    dc 0  ac 1
 iinj   0      osense dc 0  ac 0
 rload  oout   vmid   4k
@@ -33,7 +33,7 @@ ven    enx    0      pwl(0 0  2u 0  2.001u {vdd}  45u {vdd}  45.001u 0)
 venb   enbx   0      pwl(0 {vdd}  2u {vdd}  2.001u 0  45u 0  45.001u {vdd})
 ren    enx    en     100
 renb   enbx   enb    100
-xdut   vddc   0  vrefinc  iout  ibiasc  en  enb  test_source
+xdut   vddc   0  vrefinc  vrc  vrc  iout  ibiasc  en  enb  test_source
 vout   iout   0      pwl(0 0.9  20u 0.9  21u 0.6  41u 1.2  42u 0.9)
 
 * ------------------------------------------------------------------------

@@ -11,7 +11,7 @@ rref   refs   vrefin 10k
 bsink  ibias  0      i = 10u * (1 - exp(-max(v(ibias), 0) / 0.05))
 ven    en     0      pwl(0 0  2u 0  2.001u {vdd})
 venb   enb    0      pwl(0 {vdd}  2u {vdd}  2.001u 0)
-xdut   vdd    0  vrefin  iout  ibias  en  enb  test_source
+xdut   vdd    0  vrefin  vr  vr  iout  ibias  en  enb  test_source
 vout   iout   0      pwl(0 0.9  20u 0.9  21u 0.6  41u 1.2)
 
 * Two units at exactly VREF give the nominal VREF/Rrep at this corner. They

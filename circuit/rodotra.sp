@@ -24,7 +24,8 @@ xnet    inp inn xp xn n p voa vob seg3 seg3b seg2 seg2b seg1 seg1b seg0 seg0b
 * ------------------------------------------------------------------------
 * Test path and buffer select
 * ------------------------------------------------------------------------
-xsource vdd vss vref itest ib_src inj injb             test_source
+* the source's regulation loop closes here, sense on the replica's top
+xsource vdd vss vref vr_src vr_src itest ib_src inj injb test_source
 xswitch vdd vss inp inn xp xn voa vob binp binn itest n
 +       shunt shuntb sel selb inj injb                 test_switch
 

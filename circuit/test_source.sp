@@ -2,12 +2,9 @@
 * test_source.sp   VREF over replica resistor, mirrored test current
 * ------------------------------------------------------------------------
 
-* ------------------------------------------------------------------------
-* Open-loop form
-* ------------------------------------------------------------------------
-* The OTA inverting input is brought out as sense so that a loop bench can
-* break the regulation loop. test_source below only ties sense to vr.
-.subckt test_source_open vdd vss vref sense vr iout ibias en enb
+* sense is the OTA's inverting input and vr the replica's top. The level
+* above ties them, so that a loop bench can break the loop between them.
+.subckt test_source vdd vss vref sense vr iout ibias en enb
 
 * ------------------------------------------------------------------------
 * Bias
@@ -80,11 +77,4 @@ xmen4 oa    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 ad=0.29 
 * to keep the two branches alike.
 xmen5 xo    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmen6 xr    enb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends test_source_open
-
-* ------------------------------------------------------------------------
-* Closed loop
-* ------------------------------------------------------------------------
-.subckt test_source vdd vss vref iout ibias en enb
-xcore vdd   vss   vref  vr    vr    iout  ibias en    enb   test_source_open
 .ends test_source

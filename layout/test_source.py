@@ -13,7 +13,6 @@ NETLIST = os.path.join(ROOT, "circuit", "test_source.sp")
 UNIT    = os.path.join(ROOT, "circuit", "res_unit.sp")
 OUTPUT  = os.path.join(ROOT, "build", "gds", "test_source.gds")
 CELL    = "test_source"
-CORE    = "test_source_open"
 CAP     = "sky130_fd_pr__cap_mim_m3_1"
 RES     = "sky130_fd_pr__res_high_po"
 
@@ -141,15 +140,8 @@ def subckt(text, name):
 
 
 def read_devices(path):
-    """The core's devices on the nets of the closed loop around it."""
     text = re.sub(r"\n\+", " ", open(path).read())
     ports, body = subckt(text, CELL)
-    core_ports, core_body = subckt(text, CORE)
-    instance = [line.split("*")[0].split() for line in body.splitlines()]
-    instance = [t for t in instance if t and t[-1] == CORE]
-    if len(instance) != 1:
-        sys.exit("%s must hold exactly one %s" % (CELL, CORE))
-    rename = dict(zip(core_ports, instance[0][1:-1]))
     _, unit = subckt(re.sub(r"\n\+", " ", open(UNIT).read()), "res_unit")
     unit = [line.split("*")[0].split() for line in unit.splitlines()]
     unit = [t for t in unit if t and t[-1 - sum("=" in x for x in t)] == RES]
@@ -160,13 +152,12 @@ def read_devices(path):
     devices = {}
     resistors = []
     caps = []
-    for line in core_body.splitlines():
+    for line in body.splitlines():
         tokens = line.split("*")[0].split()
         if not tokens:
             continue
         nets = [t for t in tokens[1:] if "=" not in t]
         model = nets.pop()
-        nets = [rename.get(n, n) for n in nets]
         params = dict(t.lower().split("=") for t in tokens[1:] if "=" in t)
         if model == "res_unit":
             resistors.append({"name": tokens[0].lower(), "nets": nets,
