@@ -26,6 +26,11 @@ CELL    = "otra_gate"
 # the drains' half towards the gates. The source plate runs out over the ring
 # on both sides. The drain plate is covered on met3, which drops as one wide
 # strap to the decoupling gates' track and carries the top label.
+#
+# The header's S/D regions are widened to three contact columns, because the
+# licon contacts on p+ hold most of its wiring resistance (about 7 ohm with
+# one column), not the metal. A fourth column gains nothing, since the
+# extraction then charges the wider diffusion instead.
 POWER = "header"
 ROWS = [
     # name     line  columns  fingers
@@ -81,7 +86,8 @@ VIA1        = 0.15
 VIA1_PITCH  = 0.32
 VIA2        = 0.20
 VIA2_PITCH  = 0.40
-COLUMN_W    = 0.26    # met1 over a power S/D region
+COLUMN_W    = 0.26    # met1 over a power S/D region, one contact column
+POWER_CUTS  = 3       # contact columns across a power S/D region
 PLATE_GAP   = 0.30    # between the two met2 plates, wide-metal spacing
 DROP_W      = 2.00    # met3 strap from the drain plate
 STUB_SPACE  = 0.14
@@ -230,7 +236,11 @@ def build_row(name, line, columns, sequence, devices):
             return RAIL_Y
         return snap(RAIL_Y - TRACK_PITCH * (1 + level[("drain", net)]))
 
-    # diffusion islands, S/D regions and gates along x
+    # diffusion islands, S/D regions and gates along x; extra widens the
+    # regions of a row with more than one contact column
+    columns = POWER_CUTS if name == POWER else 1
+    extra = snap(CUT_PITCH * (columns - 1))
+    offsets = [snap(CUT_PITCH * (k - (columns - 1) / 2)) for k in range(columns)]
     regions = []      # (centre x, net, w, gate lengths beside)
     gates = []        # (left x, finger)
     islands = []      # (x0, x1, w)
@@ -241,23 +251,24 @@ def build_row(name, line, columns, sequence, devices):
         if i == 0 or fence or not (sides[i - 1][1] == left and fingers[i - 1]["w"] == f["w"]):
             if i > 0:
                 before = fingers[i - 1]
-                regions.append((snap(x + OUTER_SD - DIFF_ENC - CUT / 2), sides[i - 1][1], before["w"], [before["l"]]))
-                x = snap(x + OUTER_SD)
+                regions.append((snap(x + OUTER_SD + extra / 2 - DIFF_ENC - CUT / 2), sides[i - 1][1], before["w"],
+                                [before["l"]]))
+                x = snap(x + OUTER_SD + extra)
                 islands.append((start, x, before["w"]))
                 x = snap(x + DIFF_SPACE)
             start = x
-            regions.append((snap(x + DIFF_ENC + CUT / 2), left, f["w"], [f["l"]]))
-            x = snap(x + OUTER_SD)
+            regions.append((snap(x + DIFF_ENC + CUT / 2 + extra / 2), left, f["w"], [f["l"]]))
+            x = snap(x + OUTER_SD + extra)
         else:
             before = fingers[i - 1]["l"]
             over = (max(before, HEAD_W) - before) / 2 + (max(f["l"], HEAD_W) - f["l"]) / 2
-            width = snap(max(INNER_SD, POLY_SPACE + over))
+            width = snap(max(INNER_SD + extra, POLY_SPACE + over))
             regions.append((snap(x + width / 2), left, f["w"], [before, f["l"]]))
             x = snap(x + width)
         gates.append((x, f))
         x = snap(x + f["l"])
-    regions.append((snap(x + GATE_GAP + CUT / 2), sides[-1][1], fingers[-1]["w"], [fingers[-1]["l"]]))
-    x = row.width = snap(x + OUTER_SD)
+    regions.append((snap(x + GATE_GAP + CUT / 2 + extra / 2), sides[-1][1], fingers[-1]["w"], [fingers[-1]["l"]]))
+    x = row.width = snap(x + OUTER_SD + extra)
     islands.append((start, x, fingers[-1]["w"]))
 
     for x0, x1, w in islands:
@@ -300,20 +311,23 @@ def build_row(name, line, columns, sequence, devices):
     # S/D contacts; a drain that is also a gate of the row rises to its gate
     # track where the gates beside it leave room for the li between the heads
     row.strips = []
+    row.offsets = offsets
     for (xc, net, w, beside), up in zip(regions, rises):
         count = int((w - 2 * DIFF_ENC - CUT) / CUT_PITCH + 1e-6) + 1
         y0 = snap((w - (count - 1) * CUT_PITCH - CUT) / 2)
         for k in range(count):
-            row.add("licon", xc - CUT / 2, y0 + k * CUT_PITCH, xc + CUT / 2, y0 + k * CUT_PITCH + CUT)
+            for dx in offsets:
+                row.add("licon", xc + dx - CUT / 2, y0 + k * CUT_PITCH, xc + dx + CUT / 2, y0 + k * CUT_PITCH + CUT)
         top = y0 + (count - 1) * CUT_PITCH + CUT + LI_ENC
         if name == POWER:
-            row.add("li", xc - CUT / 2, y0 - LI_ENC, xc + CUT / 2, top)
+            row.add("li", xc - extra / 2 - CUT / 2, y0 - LI_ENC, xc + extra / 2 + CUT / 2, top)
             cuts = int((w - 2 * DIFF_ENC - CUT) / MCON_PITCH + 1e-6) + 1
             m0 = snap((w - (cuts - 1) * MCON_PITCH - CUT) / 2)
             for k in range(cuts):
-                row.add("mcon", xc - CUT / 2, m0 + k * MCON_PITCH, xc + CUT / 2, m0 + k * MCON_PITCH + CUT)
+                for dx in vias(-extra / 2 - CUT / 2, extra / 2 + CUT / 2, CUT, MCON_PITCH):
+                    row.add("mcon", xc + dx - CUT / 2, m0 + k * MCON_PITCH, xc + dx + CUT / 2, m0 + k * MCON_PITCH + CUT)
             lo, hi = snap(m0 - 0.06), snap(m0 + (cuts - 1) * MCON_PITCH + CUT + 0.06)
-            row.add("met1", xc - COLUMN_W / 2, lo, xc + COLUMN_W / 2, hi)
+            row.add("met1", xc - (COLUMN_W + extra) / 2, lo, xc + (COLUMN_W + extra) / 2, hi)
             row.strips.append((xc, net, lo, hi))
             continue
         if up:
@@ -605,7 +619,8 @@ def main():
     for xc, net, _, _ in power.strips:
         y0, y1 = halves[net]
         for y in vias(y0 + 0.085, y1 - 0.085, VIA1, VIA1_PITCH):
-            canvas.cut("via1", power.x + xc, power.to_global(y), VIA1)
+            for dx in power.offsets:
+                canvas.cut("via1", power.x + xc + dx, power.to_global(y), VIA1)
     xs = [power.x + strip[0] for strip in power.strips]
     box = rings["p" if power.kind == "p" else "n"]
     y0, y1 = sorted(power.to_global(y) for y in halves[power.rail])
