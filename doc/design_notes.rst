@@ -646,13 +646,19 @@ drawing.
    which an extracted netlist does not have, since Magic renumbers the
    devices. It now reads the current through the degeneration resistor.
 
-8.10 Header straps
+8.10 Header drop with its resistance
    The first otra_gate layout passed its 50 mV header-drop row at 32 mV on
    a capacitance-only extraction, while a trial RC extraction gave 105 to
    122 mV, since the core's 1 mA ran through narrow source and drain
-   straps. Every source and drain region now has met1 over it, with met2
-   plates and a met3 drain strap, which gave 40, 51 and 36 mV at tt,
-   ss_cold and ff_hot in RC.
+   straps. Met1 over every source and drain region with met2 and met3
+   plates brought the RC figure to 40, 51 and 36 mV at tt, ss_cold and
+   ff_hot, still over the row at ss_cold. The metal then held about 5% of
+   the 7 Ohm path and the licon contacts on p+ and the diffusion beside
+   them the rest. Each region now has three contact columns, and the block
+   is judged with its resistance extracted (parasitics "rc" in
+   signoff/otra_gate.toml and signoff/rodotra.toml): 36.6, 47.4 and 32.9 mV.
+   A fourth column gains nothing, because the diffusion path to the centre
+   of the contact group grows as the region widens.
 
 8.11 Capacitor plate rules
    The test source's compensation capacitor first had its via3 too close to
