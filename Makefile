@@ -5,7 +5,7 @@ SIGNOFF  ?= signoff
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
 
-.PHONY: function packages layout mode-logic picture curves test pending crossings tester model hd3-check code-table offset-seeds
+.PHONY: function packages layout mode-logic picture floorplan curves test pending crossings tester model hd3-check code-table offset-seeds
 
 # ----------------------------------------------------------------------------
 # Main job: the whole filter from power-up at typical
@@ -75,6 +75,10 @@ mode-logic: packages
 # doc/BLOCK_layout.png of each drawn block
 picture: layout
 	$(PYTHON) layout/picture.py $(LAYOUTS)
+
+# block placement, its picture and the wire loads between blocks
+floorplan: layout
+	$(PYTHON) doc/floorplan.py
 
 # datasheet curves, from ac, step and noise runs at the corners
 curves: layout

@@ -200,9 +200,10 @@ the pending list.
 | Command | What it does |
 |---|---|
 | `make function` | the main job: the whole filter from power-up at typical, with the 200 kHz and 10 MHz tones |
-| `make test` | the tests that CI runs: the core's layout, the mode logic through the flow, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
-| `make layout` | build/gds/otra_core.gds from layout/otra_core.py |
-| `make picture` | doc/otra_core_layout.png from the built layout |
+| `make test` | the tests that CI runs: the drawn blocks' layouts, the mode logic through the flow, `signoff run` on every configuration in signoff/, the Python tests, and a print of signoff/pending |
+| `make layout` | build/gds/BLOCK.gds of every drawn block from its script, layout/BLOCK.py |
+| `make picture` | doc/BLOCK_layout.png of every drawn block, by layout/picture.py |
+| `make floorplan` | doc/floorplan.png and the half-perimeter length and estimated load of every net between blocks, by doc/floorplan.py |
 | `make curves` | the datasheet's curves in doc/ (response, band-pass response and step at the five corners, the response at every code at tt, noise density at tt, HD3 against amplitude from the model), by doc/plot_curves.py |
 | `make code-table` | the trim bench at the five corners: cutoff, band-pass centre and Q at every code, the best code and the range, recorded in runs/code_table.txt |
 | `make tester` | one part simulated at typical through its production readings, screened by tester/rodotra_test.py, with its bin |
@@ -223,9 +224,9 @@ the pending list.
 | circuit/ | one hand-written SPICE subcircuit a block |
 | bench/ | ngspice decks, one a bench, and loop.py, which writes the loop bench's probed OTRA from circuit/otra.sp |
 | rtl/ | mode_ctrl.sv, the mode decoder that mode_logic.sp implements |
-| layout/ | otra_core.py, the klayout.db script that draws the OTRA core, and the script of its picture |
-| signoff/ | the locked limits, the filter's configuration, the drawn core's configuration and the pending list |
-| doc/ | the datasheet (datasheet.rst) with its curves and their script, the OTRA record, the design review, the design notes and the layout picture |
+| layout/ | one klayout.db script a drawn block, and picture.py, which draws their pictures |
+| signoff/ | the locked limits, the filter's configuration, one configuration a drawn block and the pending list |
+| doc/ | the datasheet (datasheet.rst) with its curves and their script, the floorplan and its script, the OTRA record, the design review, the design notes and the layout pictures |
 | runs/ | the crossing and tester configurations, recorded results of runs outside CI, and paired_wiring.py, which sums the extracted wiring of each OTRA core net and its mirror for runs/otra_offset.txt |
 | tester/ | rodotra_test.py, the production test procedure, and bench_readings.py, which writes a readings file from the tester_readings bench |
 | tests/ | pytest tests of the Python benches and the test procedure, with their cases in tests/cases/, and the planted faults in tests/faults/ |
