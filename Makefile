@@ -62,7 +62,7 @@ hd3-check: layout
 # Layout
 # ----------------------------------------------------------------------------
 # One klayout.db script a drawn block, each writing build/gds/BLOCK.gds
-LAYOUTS := otra_core
+LAYOUTS := otra_core rc_network
 
 layout: packages
 	@for block in $(LAYOUTS); do $(PYTHON) layout/$$block.py || exit 1; done

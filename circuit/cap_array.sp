@@ -83,12 +83,4 @@ xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64  
 * band, and open in low-pass mode it adds the least load on x.
 xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-
-* estimated wire load, bottom plates (met3 over substrate) and their straps,
-* 2 fF a unit; the band-pass unit's single strap is taken as one unit's
-cw_b0  b0  vss  2f
-cw_b1  b1  vss  4f
-cw_b2  b2  vss  8f
-cw_b3  b3  vss  16f
-cw_bb  bb  vss  2f
 .ends cap_array
