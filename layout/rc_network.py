@@ -17,7 +17,7 @@ CELL      = "rc_network"
 MIM       = "sky130_fd_pr__cap_mim_m3_1"
 POLY_RES  = "sky130_fd_pr__res_high_po"
 
-# Resistor strips left to right, by instance; a dummy strip closes each end
+# resistor strips left to right, by instance; a dummy strip closes each end
 STRIPS = ["xr2p", "xr2n", "xr1pa", "xr1na", "xr1pb", "xr1nb"]
 
 # ----------------------------------------------------------------------------
@@ -34,7 +34,9 @@ LAYERS = {
 }
 GRID         = 0.005
 
-# MIM array
+# MIM array. Magic keeps unrelated met3 1.34 um from capm and measures a
+# via2's 0.1 um to capm from the via's enclosure, so the tab's via2 sits
+# 0.14 um off the capm edge and the column gap holds the tab.
 GAP_X        = 1.80    # capm to capm across a column gap, holds the bottom-plate tab
 GAP_Y        = 1.50    # capm to capm across a row gap
 PLATE_ENC    = 0.14    # met3 around capm
@@ -54,7 +56,7 @@ BUS_PITCH    = 2.00    # wide, to keep the bottom nodes' coupling low
 LINE_W       = 0.40    # met3 gate lines and drops
 LINE_PITCH   = 0.80
 CHANNEL_W    = 0.40    # met2 channel lines
-CHANNEL_PITCH = 0.80
+CHANNEL_PITCH= 0.80
 RING_W       = 0.41
 RING_GAP     = 0.60
 WELL_ENC     = 0.18
@@ -282,7 +284,7 @@ def main():
         sys.exit("rc_network: expected four cap_arrays, found %d" % len(arrays))
 
     # unit groups by bottom node; the band-pass unit is the odd size
-    top_port, bottom_port = array_ports[0], array_ports[1]
+    bottom_port = array_ports[1]
     sizes = sorted({w for _, _, w in units})
     unit = min(sizes, key=lambda s: -sum(1 for _, _, w in units if w == s))
     group_count = {}
@@ -437,8 +439,10 @@ def main():
         capacity = int((unit - 2 * TRACK_FIRST) / TRACK_PITCH) + 1
         if len(names) > capacity:
             sys.exit("row %d needs %d tracks, room for %d" % (row, len(names), capacity))
+        # spread the row's tracks over the plate height, to keep their coupling low
+        spread = (unit - 2 * TRACK_FIRST) / max(len(names) - 1, 1)
         for level, name in enumerate(names):
-            y = snap(row * pitch_y + TRACK_FIRST + level * TRACK_PITCH)
+            y = snap(row * pitch_y + TRACK_FIRST + level * spread)
             xs = nets[name]
             for x in xs:
                 canvas.square("via2", x, y, 0.2)
@@ -459,7 +463,6 @@ def main():
     # ------------------------------------------------------------------------
     # Switch columns
     # ------------------------------------------------------------------------
-    inner = {n for s in switches for n in (s["d"], s["s"])} - {bottom_port}
     columns_y = (extent[1] + 1.0, extent[3] - 1.0)
     drops = {}             # channel net -> list of x
     last_bus = max(max(b.values()) for b in bus_u) + BUS_W / 2
@@ -470,10 +473,6 @@ def main():
     ring_u1 = device_u + widest + HEAD_OFFSET + 0.6 + 0.3 + RING_GAP + RING_W
     gate_u0 = ring_u1 + 0.8
     gate_nets = []
-    for s in switches:
-        if s["g"] not in gate_nets:
-            gate_nets.append(s["g"])
-    channel_nets = []
     for half in (0, 1):
         side = sides[half]
         kinds = [("n", [s for s in switches if "nfet" in s["model"]]), ("p", [s for s in switches if "pfet" in s["model"]])]
@@ -511,9 +510,9 @@ def main():
                     via_u = head_u + 0.4
                     canvas.square("via1", side.x(via_u), gy, 0.15)
                     gate = net(owner, s["g"])
-                    if gate not in gate_nets_all:
-                        gate_nets_all.append(gate)
-                    line_u = gate_u0 + gate_nets_all.index(gate) * LINE_PITCH
+                    if gate not in gate_nets:
+                        gate_nets.append(gate)
+                    line_u = gate_u0 + gate_nets.index(gate) * LINE_PITCH
                     side.box("met2", via_u - 0.2, gy - 0.15, line_u + 0.2, gy + 0.15)
                     canvas.square("via2", side.x(line_u), gy, 0.2)
                     gate_span.setdefault(gate, []).append(gy)
@@ -548,8 +547,10 @@ def main():
             ring_bottom = y + DEVICE_GAP - RING_GAP - RING_W - 0.6
             box = [side.x(ring_u0), ring_bottom, side.x(ring_u1), ring_top]
             canvas.ring(min(box[0], box[2]), box[1], max(box[0], box[2]), box[3], kind)
-            rail = "vss" if kind == "n" else "vdd"
             ring_edge_u = ring_u0 + RING_W / 2
+            rails = {net(halves[half][0], m["b"]) for m in members}
+            if rails != {"vss" if kind == "n" else "vdd"}:
+                sys.exit("cap_array: the %s switches' bodies are on %s" % (kind, " ".join(sorted(rails))))
             if kind == "n":
                 # n ring to the vss bus beside it, from its corner
                 ry = snap(ring_bottom + RING_W / 2)
@@ -561,12 +562,12 @@ def main():
                 # p ring down to the channel
                 du = (ring_u0 + ring_u1) / 2
                 canvas.stack(side.x(du), ring_bottom + RING_W / 2, 1, 3)
-                drops.setdefault(rail, []).append((side.x(du), ring_bottom + RING_W / 2))
+                drops.setdefault("vdd", []).append((side.x(du), ring_bottom + RING_W / 2))
             ring_top = ring_bottom - 1.5
         if ring_bottom < extent[1]:
             sys.exit("switch column does not fit beside the array")
         for gate, ys in gate_span.items():
-            lu = gate_u0 + gate_nets_all.index(gate) * LINE_PITCH
+            lu = gate_u0 + gate_nets.index(gate) * LINE_PITCH
             drops.setdefault(gate, []).append((side.x(lu), max(ys) + 0.2))
         # side buses, the bottom nets and vss run on down to the channel
         for name, bu in bus_u[half].items():
@@ -578,7 +579,7 @@ def main():
                 drops.setdefault(name, []).append((bx, hi + 0.3))
             else:
                 canvas.box("met3", bx - BUS_W / 2, lo - 0.3, bx + BUS_W / 2, hi + 0.3)
-    side_outer = [sides[h].x(gate_u0 + (len(gate_nets_all) - 1) * LINE_PITCH + LINE_W / 2) for h in (0, 1)]
+    side_outer = [sides[h].x(gate_u0 + (len(gate_nets) - 1) * LINE_PITCH + LINE_W / 2) for h in (0, 1)]
 
     # ------------------------------------------------------------------------
     # Resistors
@@ -622,28 +623,22 @@ def main():
             xc, yc = heads[(k, end)]
             canvas.box("met1", min(xc, edge), yc - 0.5, max(xc, edge), yc + 0.5)
 
-    # strip ends: the p half's x net at the top, the n half's at the bottom,
-    # and nets that leave through the channel at the bottom
-    channel_set = set(network_ports) - {"inp", "inn"} - set(x_nets)
+    # strip ends: the p half's x net and inner joints at the top, the n
+    # half's x net and the nets that leave through the channel at the bottom
+    def height(name):
+        if name == x_nets[0]:
+            return 2
+        if name == x_nets[1]:
+            return -2
+        if name in drops:
+            return -1
+        return 1 if name not in network_ports else 0
+
     ends = {}
     for k, name in enumerate(strips):
         if name == "dummy":
             continue
-        a, b = resistors[name][0], resistors[name][1]
-
-        def bottom_first(p, q):
-            if p == x_nets[0] or q == x_nets[1]:
-                return q, p
-            if q == x_nets[0] or p == x_nets[1]:
-                return p, q
-            if p in channel_set:
-                return p, q
-            if q in channel_set:
-                return q, p
-            if p not in network_ports:
-                return q, p
-            return p, q
-        low, high = bottom_first(a, b)
+        low, high = sorted(resistors[name][:2], key=height)
         ends.setdefault(low, []).append(heads[(k, 0)])
         ends.setdefault(high, []).append(heads[(k, 1)])
     xbus_left = min(heads[(k, 0)][0] for k in range(1, len(strips) - 1)) - 1.0
@@ -655,7 +650,7 @@ def main():
                 canvas.stack(xc, yc, 1, 4)
                 by = xbus_y[half]
                 canvas.box("met4", xc - 0.25, min(yc, by[0]), xc + 0.25, max(yc, by[1]))
-        elif name in channel_set:
+        elif name in drops:
             for xc, yc in points:
                 canvas.stack(xc, yc - 0.6, 1, 3)
                 drops.setdefault(name, []).append((xc, yc - 0.6))
@@ -705,8 +700,6 @@ def main():
     size = canvas.top.dbbox()
     print("%s: %.2f x %.2f um" % (os.path.relpath(OUTPUT, ROOT), size.width(), size.height()))
 
-
-gate_nets_all = []
 
 if __name__ == "__main__":
     main()
