@@ -12,7 +12,7 @@
 * under 6%. Top plates face x and bottom plates face the low-impedance
 * node. An open segment leaves its bottom node floating, so it loads x
 * only through that node's own wiring in series with its units; as drawn,
-* segment 3's node holds about 90 fF.
+* segment 3's node holds about 50 fF, a fifth of it to x.
 * fixed part, 15 units
 xcf0   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf1   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # rc_network.py   filter network layout, drawn with klayout.db
 # ----------------------------------------------------------------------------
+import itertools
 import math
 import os
 import re
@@ -17,8 +18,9 @@ CELL      = "rc_network"
 MIM       = "sky130_fd_pr__cap_mim_m3_1"
 POLY_RES  = "sky130_fd_pr__res_high_po"
 
-# resistor strips left to right, by instance; a dummy strip closes each end
-STRIPS = ["xr2p", "xr2n", "xr1pa", "xr1na", "xr1pb", "xr1nb"]
+# resistor strips left to right, by instance, the x strips nearest the array;
+# a dummy strip closes each end
+STRIPS = ["xr1nb", "xr1pb", "xr1na", "xr1pa", "xr2n", "xr2p"]
 
 # ----------------------------------------------------------------------------
 # Layers and rules (um)
@@ -45,14 +47,14 @@ TRACK_W      = 0.14    # met2 track under a row, widened at its vias
 TRACK_PAD    = 0.28
 TRACK_PITCH  = 0.50
 TRACK_FIRST  = 0.25    # first track above the capm's lower edge
-STRAP_W      = 1.50    # met4 strap down a column
-XBUS_W       = 1.00
-XBUS_GAP     = 0.60
+STRAP_W      = 0.40    # met4 strap down a column, over one via3 column
+STRAP_SHIFT  = 1.20
+XBUS_W       = 0.50    # in the row gap inside the dummy ring
 EDGE_GAP     = 1.50    # capm to unrelated met3
 
 # side buses, switches and channel
-BUS_W        = 0.60
-BUS_PITCH    = 2.00    # wide, to keep the bottom nodes' coupling low
+BUS_W        = 0.40
+BUS_PITCH    = 1.00
 LINE_W       = 0.40    # met3 gate lines and drops
 LINE_PITCH   = 0.80
 CHANNEL_W    = 0.40    # met2 channel lines
@@ -217,60 +219,91 @@ class Side:
 # ----------------------------------------------------------------------------
 # Array plan
 # ----------------------------------------------------------------------------
-# Every group of the cap_array (the fixed part and each segment) takes one
-# 2x2 quad per unit, holding one unit of each of the four arrays. The quads
-# of a group sit in pairs placed point-symmetric about the array centre, and
-# each quad of a pair holds the point image of the other's assignment, so
-# every array and every group has its centroid at the centre; a group of odd
-# count leaves one quad unpaired, on the innermost places. In the left half
-# the p arrays take the left column of each quad and in the right half the
-# right column, so each column carries one half's top plates only.
-#
-# C1 and C2 swap rows from one quad row to the next rather than from quad to
-# quad, and the groups fill whole quad rows from the middle out, so the units
-# of one bottom node in a quad row share one track. A checkerboard doubled
-# the tracks of the open segment's floating node, and their wiring lowered
-# the passive cutoff by a further 5%.
-def plan_quads(groups):
-    total = sum(count for _, count in groups)
-    columns = 2 * math.ceil(math.sqrt(total) / 2)
-    rows = math.ceil(total / columns)
-    centre = ((columns - 1) / 2, (rows - 1) / 2)
-    seen, pairs, singles = set(), [], []
-    for r in range(rows):
-        for c in range(columns):
-            image = (columns - 1 - c, rows - 1 - r)
-            if (c, r) in seen:
-                continue
-            seen.update({(c, r), image})
-            first = min((c, r), image, key=lambda q: (q[1], q[0]))
-            key = (abs(r - centre[1]), abs(c - centre[0]))
-            (singles if image == (c, r) else pairs).append((key, first, image if first == (c, r) else (c, r)))
-    pairs.sort()
-    order = [p[1] for p in sorted(singles)]
-    odd = [g for g, count in groups if count % 2]
-    while len(order) < len(odd):
-        _, first, image = pairs.pop(0)
-        order += [first, image]
+# The array is three blocks side by side, each a grid of 2x2 quads that hold
+# one unit of each of the four arrays: the largest segment on the left, the
+# fixed units in the middle and the other segments stacked on the right, so
+# every segment sits beside its own switch column. Quad columns are mirrored
+# in turn, so the unit columns run p n n p and each carries one top net
+# only, and the two halves' top straps meet across a quad only. The row
+# order within a quad is chosen per group, among a few flips, for the least
+# spread between the four arrays' centroids; the first flip mirrors every
+# other quad row, which puts the units of one array in vertical pairs that
+# share one plate-to-plate strap.
+FLIPS = (
+    lambda i, j, fx: j % 2,
+    lambda i, j, fx: int(fx),
+    lambda i, j, fx: (j + fx) % 2,
+)
+
+
+def quad_units(i, j, fx, fy):
+    """Unit offsets in a quad for (half, pair), C1 on the upper row unless flipped."""
+    return {(half, pair): (2 * i + (half ^ fx), 2 * j + ((1 - pair) ^ fy))
+            for half in (0, 1) for pair in (0, 1)}
+
+
+def place_group(count, width, height, row0, spare_rows, outer):
+    """Quads of one group in a width x height region of a block.
+
+    Returns {quad: (flip_x, flip_y)} and the spare quads, which come from
+    spare_rows and, among equals, from the side away from the switches."""
+    slots = [(i, j) for j in range(height) for i in range(width)]
+    spare = len(slots) - count
+    if spare < 0:
+        sys.exit("array plan: no room for %d quads" % count)
+    allowed = [s for s in slots if s[1] in spare_rows] or slots
+    best = None
+    for holes in itertools.combinations(allowed, spare):
+        used = [s for s in slots if s not in holes]
+        for rule, flip in enumerate(FLIPS):
+            sums = {}
+            for i, j in used:
+                for key, (c, r) in quad_units(i, row0 + j, i % 2, flip(i, j, i % 2)).items():
+                    total = sums.setdefault(key, [0.0, 0.0])
+                    total[0] += c
+                    total[1] += r
+            points = [(x / count, y / count) for x, y in sums.values()]
+            spread = max(math.hypot(a[0] - b[0], a[1] - b[1]) for a in points for b in points)
+            away = sum(abs(i - outer) for i, _ in holes)
+            key = (round(spread, 6), -away, rule)
+            if best is None or key < best[0]:
+                best = (key, rule, holes, used)
+    _, rule, holes, used = best
+    return {(i, j): (i % 2, FLIPS[rule](i, j, i % 2)) for i, j in used}, list(holes)
+
+
+def plan_blocks(groups, fixed):
+    """Quad places of every group, {group: [(quad col, quad row, fx, fy)]}, and
+    the side of each segment's switches."""
+    segments = sorted((g for g in groups if g[0] != fixed), key=lambda g: (-g[1], g[0]))
+    if not segments:
+        sys.exit("cap_array: no switched segment")
+    left, right = segments[0], segments[1:]
+    fixed_count = dict(groups).get(fixed, 0)
+    rows = max(math.ceil(left[1] / 2), sum(math.ceil(c / 2) for _, c in right), 1)
+    fixed_cols = math.ceil(fixed_count / rows)
+    fixed_cols += fixed_cols % 2
+    origin = {"left": 0, "fixed": 2, "right": 2 + fixed_cols}
+    widths = {"left": 2, "fixed": fixed_cols, "right": 2}
     place = {}
-    for name in odd:
-        quad = order.pop(0)
-        place.setdefault(name, []).append((quad, quad))
-    for name, count in groups:
-        for _ in range(count // 2):
-            if not pairs:
-                sys.exit("cap_array: no room for the units of %s" % name)
-            _, first, image = pairs.pop(0)
-            place.setdefault(name, []).extend([(first, first), (image, first)])
-    return columns, rows, place
 
+    def put(name, block, count, height, row0, spare_rows, outer):
+        flips, _ = place_group(count, widths[block], height, row0, spare_rows, outer)
+        place[name] = [(origin[block] + i, row0 + j, fx, fy) for (i, j), (fx, fy) in flips.items()]
 
-def unit_of(half, pair, quad, first, columns):
-    """Unit column and row offset within a quad for array `pair` of `half`."""
-    left = quad[0] < columns // 2
-    column = 0 if (half == 0) == left else 1
-    row = (first[1] + pair) % 2
-    return column, row if quad == first else 1 - row
+    put(left[0], "left", left[1], math.ceil(left[1] / 2), 0, [math.ceil(left[1] / 2) - 1], 0)
+
+    # the fixed part's spare quad at the foot, since the right block's is at
+    # the head, so each x bus has one spare quad's dummies under its straps
+    put(fixed, "fixed", fixed_count, rows, 0, [0], fixed_cols - 1)
+    row0 = 0
+    for name, count in right:
+        height = math.ceil(count / 2)
+        put(name, "right", count, height, row0, [0] if row0 == 0 else [height - 1], 1)
+        row0 += height
+    sides = {left[0]: 0}
+    sides.update({name: 1 for name, _ in right})
+    return 4 + fixed_cols, rows, place, sides
 
 
 # ----------------------------------------------------------------------------
@@ -298,8 +331,7 @@ def main():
         sys.exit("cap_array: cannot place %d units of odd size" % len(band))
     groups = sorted(group_count.items(), key=lambda g: (g[1], g[0]))
 
-    # halves by top net; the first x net is the p half, drawn with its
-    # plates on the upper bus and its switches on the left
+    # halves by top net; the first x net is the p half, strapped to the upper bus
     x_nets = []
     for _, nets in arrays:
         if nets[0] not in x_nets:
@@ -316,26 +348,26 @@ def main():
             return nets[array_ports.index(node)]
         return "%s/%s" % (inst, node)
 
-    columns, rows, place = plan_quads(groups)
+    quad_cols, quad_rows, place, group_side = plan_blocks(groups, bottom_port)
     unit_net = {}          # (col, row) -> bottom net
     unit_half = {}
-    for name, spots in place.items():
-        for quad, first in spots:
-            for half in (0, 1):
-                for pair in (0, 1):
-                    dc, dr = unit_of(half, pair, quad, first, columns)
-                    spot = (1 + 2 * quad[0] + dc, 1 + 2 * quad[1] + dr)
-                    if spot in unit_net:
-                        sys.exit("array plan: two units on column %d row %d" % spot)
-                    unit_net[spot] = net(halves[half][pair], name)
-                    unit_half[spot] = half
-    last_col, last_row = 2 * columns + 1, 2 * rows + 1
+    net_side = {}          # switched bottom net -> side of its switches
+    net_owner = {}         # switched bottom net -> (array, node)
+    for name, quads in place.items():
+        for qc, qr, fx, fy in quads:
+            for (half, pair), (c, r) in quad_units(qc, qr, fx, fy).items():
+                spot = (1 + c, 1 + r)
+                if spot in unit_net:
+                    sys.exit("array plan: two units on column %d row %d" % spot)
+                unit_net[spot] = net(halves[half][pair], name)
+                unit_half[spot] = half
+                if name != bottom_port:
+                    net_side[unit_net[spot]] = group_side[name]
+                    net_owner[unit_net[spot]] = (halves[half][pair], name)
+    last_col, last_row = 2 * quad_cols + 1, 2 * quad_rows + 1
 
     pitch_x, pitch_y = unit + GAP_X, unit + GAP_Y
     canvas = Canvas()
-    side_nets = [set(), set()]
-    for spot, half in unit_half.items():
-        side_nets[half].add(unit_net[spot])
 
     # band-pass units at the corners: the p half at the top, point-symmetric
     corners = {}
@@ -344,8 +376,11 @@ def main():
         spots = [[(0, last_row), (last_col, last_row)], [(last_col, 0), (0, 0)]]
         for half in (0, 1):
             for pair in (0, 1):
-                corners[spots[half][pair]] = (net(halves[half][pair], band_node), half, band_size)
-                side_nets[half].add(net(halves[half][pair], band_node))
+                spot = spots[half][pair]
+                name = net(halves[half][pair], band_node)
+                corners[spot] = (name, half, band_size)
+                net_side[name] = 0 if spot[0] == 0 else 1
+                net_owner[name] = (halves[half][pair], band_node)
 
     # ------------------------------------------------------------------------
     # Units
@@ -359,7 +394,14 @@ def main():
         return (x0 - (grow if col == 0 else 0), y0 - (grow if row == 0 else 0),
                 x0 + unit + (grow if col == last_col else 0), y0 + unit + (grow if row == last_row else 0))
 
-    tracks = {}            # row -> {net: [via x]}
+    # each top strap sits off the plate centre, away from the other half's
+    # strap in the same quad, to keep the coupling between xp and xn low
+    column_half = {c: h for (c, r), h in unit_half.items()}
+    shift = {}
+    for col, half in column_half.items():
+        left, right = column_half.get(col - 1, half), column_half.get(col + 1, half)
+        shift[col] = -1 if right != half else (1 if left != half else 0)
+    plate_net = {}
     top_vias = {}          # (col, row) -> capm centre for the top strap
     for col in range(last_col + 1):
         for row in range(last_row + 1):
@@ -377,25 +419,68 @@ def main():
                 canvas.square("via3", x0 + 0.24, yc, 0.2)
                 canvas.square("via3", x0 - 0.24, yc, 0.2)
                 canvas.box("met4", x0 - 0.405, yc - 0.165, x0 + 0.405, yc + 0.165)
-            tracks.setdefault(row, {}).setdefault(bottom, []).append(snap(x0 - 0.24))
+            plate_net[(col, row)] = bottom
             if bottom != "vss":
                 xc, yc = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
+                if (col, row) in unit_half:
+                    xc = snap(xc + STRAP_SHIFT * shift[col])
                 top_vias[(col, row)] = (xc, yc)
-                for i in (-1, 0, 1):
-                    for j in (-1, 0, 1):
-                        canvas.square("via3", xc + 0.4 * i, yc + 0.4 * j, 0.2)
+                for j in (-1, 0, 1):
+                    canvas.square("via3", xc, yc + 0.4 * j, 0.2)
 
     extent = [capm_box(0, 0)[0], capm_box(0, 0)[1],
               capm_box(last_col, last_row)[2], capm_box(last_col, last_row)[3]]
 
     # ------------------------------------------------------------------------
+    # Plate-to-plate straps
+    # ------------------------------------------------------------------------
+    # Neighbouring plates of one net are joined on met3 across the gap, which
+    # costs far less than a track and a bus.
+    parent = {spot: spot for spot in plate_net}
+
+    def find(spot):
+        while parent[spot] != spot:
+            parent[spot] = parent[parent[spot]]
+            spot = parent[spot]
+        return spot
+
+    for (col, row), name in plate_net.items():
+        if (col, row) in corners:
+            continue
+        x0, y0, x1, y1 = capm_box(col, row)
+        above, right = (col, row + 1), (col + 1, row)
+        if above in plate_net and above not in corners and plate_net[above] == name:
+            if row + 1 == last_row or row == 0:
+                # into a ring row: under the x bus, so a narrow link
+                xm = snap((x0 + x1) / 2)
+                canvas.box("met3", xm - 0.25, y1, xm + 0.25, capm_box(*above)[1])
+            else:
+                canvas.box("met3", x0 - TAB, y1, x1 + PLATE_ENC, capm_box(*above)[1])
+            parent[find(above)] = find((col, row))
+        if right in plate_net and right not in corners and plate_net[right] == name:
+            canvas.box("met3", x1, y0 - PLATE_ENC, capm_box(*right)[0], y1 + PLATE_ENC)
+            parent[find(right)] = find((col, row))
+    parts = {}
+    for spot in plate_net:
+        parts.setdefault(find(spot), []).append(spot)
+
+    # every dummy must reach a dummy of the ring
+    for members in parts.values():
+        if plate_net[members[0]] == "vss" and not any(c in (0, last_col) or r in (0, last_row) for c, r in members):
+            sys.exit("array plan: dummies at column %d row %d reach no rail" % members[0])
+
+    # ------------------------------------------------------------------------
     # Top plates
     # ------------------------------------------------------------------------
-    # The p half's columns are strapped up to the upper x bus and the n
-    # half's down to the lower one, so both halves see one dummy row and
-    # one bus alike.
-    xbus_y = [(extent[3] + XBUS_GAP, extent[3] + XBUS_GAP + XBUS_W),
-              (extent[1] - XBUS_GAP - XBUS_W, extent[1] - XBUS_GAP)]
+    # A strap narrower than the plate keeps the met4 over the bottom plate,
+    # which the extraction counts as coupling to the bottom node, small.
+    # The x buses run in the row gaps inside the dummy ring, so no strap
+    # crosses a dummy plate, which would couple x to vss.
+    top_gap = last_row * pitch_y - GAP_Y / 2
+    low_gap = pitch_y - GAP_Y / 2
+    xbus_y = [(snap(top_gap - XBUS_W / 2), snap(top_gap + XBUS_W / 2)),
+              (snap(low_gap - XBUS_W / 2), snap(low_gap + XBUS_W / 2))]
+    strap_reach = [extent[0], extent[0]]
     for col in range(1, last_col):
         members = [(row, unit_half[(col, row)]) for row in range(1, last_row) if (col, row) in unit_half]
         if not members:
@@ -405,173 +490,301 @@ def main():
             sys.exit("array plan: column %d holds both halves" % col)
         xc = top_vias[(col, members[0][0])][0]
         ys = [top_vias[(col, row)][1] for row, _ in members]
-        if half == 0:
-            canvas.box("met4", xc - STRAP_W / 2, min(ys) - 0.6, xc + STRAP_W / 2, xbus_y[0][0] + 0.1)
-        else:
-            canvas.box("met4", xc - STRAP_W / 2, xbus_y[1][1] - 0.1, xc + STRAP_W / 2, max(ys) + 0.6)
+        by = xbus_y[half]
+        canvas.box("met4", xc - STRAP_W / 2, min(min(ys) - 0.6, by[0]), xc + STRAP_W / 2, max(max(ys) + 0.6, by[1]))
+        strap_reach[half] = max(strap_reach[half], xc + STRAP_W / 2)
     for (col, row), (bottom, half, size) in corners.items():
         xc, yc = top_vias[(col, row)]
-        if half == 0:
-            canvas.box("met4", xc - STRAP_W / 2, yc - 0.6, xc + STRAP_W / 2, xbus_y[0][0] + 0.1)
-        else:
-            canvas.box("met4", xc - STRAP_W / 2, xbus_y[1][1] - 0.1, xc + STRAP_W / 2, yc + 0.6)
+        by = xbus_y[half]
+        strap_reach[half] = max(strap_reach[half], xc + STRAP_W / 2)
+        canvas.box("met4", xc - STRAP_W / 2, min(yc - 0.6, by[0]), xc + STRAP_W / 2, max(yc + 0.6, by[1]))
 
     # ------------------------------------------------------------------------
     # Bottom-plate tracks
     # ------------------------------------------------------------------------
+    # A switched net runs to a bus beside its own switches, a fixed net to a
+    # met1 spine in the middle of the array that drops to the channel, and
+    # the ring's dummies to the vss buses.
+    fixed_nets = sorted({n for n in unit_net.values() if n in network_ports and n not in net_side})
+    first_fixed = 1 + 2 * 2
+    fixed_last = last_col - 1 - 4
+    middle = (first_fixed + fixed_last + 1) // 2
+    spine_cols = {n: middle - len(fixed_nets) // 2 + k for k, n in enumerate(fixed_nets)}
+    spine_x = {n: snap((c - 1) * pitch_x + unit + 0.6) for n, c in spine_cols.items()}
+
+    def tab_x(col, row):
+        return snap(capm_box(col, row)[0] - 0.24)
+
+    def cost(name, col, side):
+        if name in spine_cols:
+            return abs(col - spine_cols[name] + 0.5)
+        return col if side == 0 else last_col - col
+
+    tracks = {}            # (row, net) -> {"vias": [x], "side": side or None, "reach": cost}
+    for members in sorted(parts.values(), key=lambda m: min(m)):
+        name = plate_net[members[0]]
+        if any(s in corners for s in members):
+            sides_ok = [net_side[name]]
+        elif name == "vss":
+            sides_ok = [0, 1]
+        elif name in spine_cols:
+            sides_ok = [None]
+        elif name in net_side:
+            sides_ok = [net_side[name]]
+        else:
+            sys.exit("net %s has no way out of the array" % name)
+        best = None
+        for col, row in members:
+            for side in sides_ok:
+                key = (row, name)
+                need = cost(name, col, side)
+                track = tracks.get(key)
+                if track is None:
+                    extra = need + 0.5
+                elif track["side"] != side:
+                    continue
+                else:
+                    extra = max(0.0, need - track["reach"])
+                if best is None or extra < best[0]:
+                    best = (extra, col, row, side)
+        _, col, row, side = best
+        track = tracks.setdefault((row, name), {"vias": [], "side": side, "reach": -1})
+        track["vias"].append(tab_x(col, row))
+        track["reach"] = max(track["reach"], cost(name, col, side))
+
     sides = [Side(canvas, extent[0], -1), Side(canvas, extent[2], 1)]
+    side_nets = [set(), set()]
+    for (row, name), track in tracks.items():
+        if track["side"] is not None:
+            side_nets[track["side"]].add(name)
+    for s in switches:
+        for name, side in net_side.items():
+            owner, node = net_owner[name]
+            if node in (s["d"], s["s"]):
+                other = s["s"] if s["d"] == node else s["d"]
+                side_nets[side].add(net(owner, other))
     order = []
-    for half in (0, 1):
-        names = sorted(side_nets[half] - set(network_ports), key=lambda n: (n.split("/")[1], n))
-        bottoms = [n for n in side_nets[half] if n in network_ports]
-        order.append(["vss"] + names + sorted(bottoms))
+    for side in (0, 1):
+        # one half's nets beside each other, so only one pair of buses couples the halves
+        inner = sorted((n for n in side_nets[side] if n not in network_ports),
+                       key=lambda n: (n.split("/")[0] not in {i for i, _ in halves[0]}, n))
+        order.append(["vss"] + inner)
+    # the switches' low-impedance nets get their buses outside the rings
+    outer_nets = [sorted(n for n in side_nets[side] if n in network_ports and n != "vss") for side in (0, 1)]
     bus_u = [{n: EDGE_GAP + BUS_W / 2 + k * BUS_PITCH for k, n in enumerate(o)} for o in order]
     bus_span = [{}, {}]
 
-    def reach(half, name, y):
-        span = bus_span[half].setdefault(name, [y, y])
+    def reach(side, name, y):
+        span = bus_span[side].setdefault(name, [y, y])
         span[0], span[1] = min(span[0], y), max(span[1], y)
 
-    for row, nets in tracks.items():
-        # the p half's nets below vss and the n half's above, so the two
-        # halves' tracks never run side by side
-        names = sorted(nets, key=lambda n: (1 if n == "vss" else 2 * (n in bus_u[1] and n not in bus_u[0]), n))
+    rows_used = {}
+    for row, name in tracks:
+        rows_used.setdefault(row, []).append(name)
+    track_y = {}
+    spine_span = {}
+    for row, names in rows_used.items():
+        names.sort(key=lambda n: (n != "vss", n))
         capacity = int((unit - 2 * TRACK_FIRST) / TRACK_PITCH) + 1
         if len(names) > capacity:
             sys.exit("row %d needs %d tracks, room for %d" % (row, len(names), capacity))
-        # spread the row's tracks over the plate height, to keep their coupling low
         spread = (unit - 2 * TRACK_FIRST) / max(len(names) - 1, 1)
         for level, name in enumerate(names):
             y = snap(row * pitch_y + TRACK_FIRST + level * spread)
-            xs = nets[name]
+            track = tracks[(row, name)]
+            xs = list(track["vias"])
             for x in xs:
                 canvas.square("via2", x, y, 0.2)
                 canvas.box("met2", x - 0.185, y - TRACK_PAD / 2, x + 0.185, y + TRACK_PAD / 2)
-            ends = []
-            for half in (0, 1):
-                if name in bus_u[half]:
-                    bx = sides[half].x(bus_u[half][name])
-                    ends.append(bx)
-                    canvas.square("via2", bx, y, 0.2)
-                    canvas.box("met2", bx - 0.185, y - TRACK_PAD / 2, bx + 0.185, y + TRACK_PAD / 2)
-                    reach(half, name, y)
-            if not ends:
-                sys.exit("net %s has no side bus" % name)
-            lo, hi = min(xs + ends), max(xs + ends)
-            canvas.box("met2", lo - 0.2, y - TRACK_W / 2, hi + 0.2, y + TRACK_W / 2)
+            if track["side"] is None:
+                sx = spine_x[name]
+                canvas.square("via1", sx, y, 0.15)
+                canvas.box("met1", sx - 0.16, y - 0.16, sx + 0.16, y + 0.16)
+                canvas.box("met2", sx - 0.185, y - TRACK_PAD / 2, sx + 0.185, y + TRACK_PAD / 2)
+                xs.append(sx)
+                spine_span.setdefault(name, []).append(y)
+            else:
+                side = track["side"]
+                bx = sides[side].x(bus_u[side][name])
+                canvas.square("via2", bx, y, 0.2)
+                canvas.box("met2", bx - 0.185, y - TRACK_PAD / 2, bx + 0.185, y + TRACK_PAD / 2)
+                reach(side, name, y)
+                xs.append(bx)
+                track_y.setdefault(name, []).append(y)
+            canvas.box("met2", min(xs) - 0.2, y - TRACK_W / 2, max(xs) + 0.2, y + TRACK_W / 2)
+
+    # spines down past the lower x bus to the channel
+    drops = {}             # channel net -> list of (x, top)
+    spine_foot = extent[1] - 1.5
+    for name, ys in spine_span.items():
+        sx = spine_x[name]
+        canvas.box("met1", sx - 0.15, spine_foot, sx + 0.15, max(ys) + 0.16)
+        canvas.stack(sx, spine_foot, 1, 3)
+        drops.setdefault(name, []).append((sx, spine_foot))
 
     # ------------------------------------------------------------------------
     # Switch columns
     # ------------------------------------------------------------------------
-    columns_y = (extent[1] + 1.0, extent[3] - 1.0)
-    drops = {}             # channel net -> list of x
-    last_bus = max(max(b.values()) for b in bus_u) + BUS_W / 2
-    ring_u0 = last_bus + 0.9
-    stack_u = ring_u0 + RING_W + RING_GAP + 0.3
-    device_u = stack_u + STACK_SHIFT
-    widest = max(s["w"] for s in switches)
-    ring_u1 = device_u + widest + HEAD_OFFSET + 0.6 + 0.3 + RING_GAP + RING_W
-    gate_u0 = ring_u1 + 0.8
-    gate_nets = []
-    for half in (0, 1):
-        side = sides[half]
-        kinds = [("n", [s for s in switches if "nfet" in s["model"]]), ("p", [s for s in switches if "pfet" in s["model"]])]
-        # lay out from the top down: n section, then p section
-        ring_top = columns_y[1]
-        gate_span = {}
-        for kind, members in kinds:
-            y = ring_top - RING_W - RING_GAP - 0.6
-            for pair in (0, 1):
-                owner = halves[half][pair]
-                for s in members:
+    # Each side holds an n ring next to the buses and a p ring outside it. The
+    # two switches of one net sit at the same height, with their gates facing
+    # away from each other, so one met4 strap at each terminal serves both and
+    # the bus runs only from the net's tracks to that height.
+    def draw_device(frame, s, device_v, base, stack_v, stack_ys):
+        w, l = s["w"], s["l"]
+        height = 2 * SD + l
+        kind = "n" if "nfet" in s["model"] else "p"
+        frame.box("diff", device_v, base, device_v + w, base + height)
+        frame.box("nsdm" if kind == "n" else "psdm", device_v - IMPLANT_ENC, base - IMPLANT_ENC,
+                  device_v + w + IMPLANT_ENC, base + height + IMPLANT_ENC)
+        frame.box("lvtn", device_v - LVTN_ENC, base - LVTN_ENC, device_v + w + LVTN_ENC, base + height + LVTN_ENC)
+        head_v = device_v + w + HEAD_OFFSET
+        gy = snap(base + SD + l / 2)
+        frame.box("poly", device_v - ENDCAP, base + SD, head_v, base + SD + l)
+        hs = max(HEAD, l)
+        frame.box("poly", head_v - HEAD / 2, gy - hs / 2, head_v + HEAD / 2, gy + hs / 2)
+        frame.box("licon", head_v - CUT / 2, gy - CUT / 2, head_v + CUT / 2, gy + CUT / 2)
+        frame.box("npc", head_v - 0.185, gy - 0.185, head_v + 0.185, gy + 0.185)
+        frame.box("li", head_v - CUT / 2 - 0.08, gy - CUT / 2, head_v + CUT / 2 + 0.08, gy + CUT / 2)
+        frame.box("mcon", head_v - CUT / 2, gy - CUT / 2, head_v + CUT / 2, gy + CUT / 2)
+        frame.box("met1", head_v - 0.145, gy - 0.16, head_v + 0.6, gy + 0.16)
+        via_v = head_v + 0.4
+        frame.canvas.square("via1", frame.x(via_v), gy, 0.15)
+        count = int((w - 2 * 0.06 - CUT) / CUT_PITCH + 1e-6) + 1
+        first = device_v + (w - (count - 1) * CUT_PITCH) / 2
+        mcount = int((count - 1) * CUT_PITCH / MCON_PITCH + 1e-6) + 1
+        mfirst = device_v + (w - (mcount - 1) * MCON_PITCH) / 2
+        for row_y, stack_y in ((base + SD / 2, stack_ys[0]), (base + height - SD / 2, stack_ys[1])):
+            row_y = snap(row_y)
+            for k in range(count):
+                frame.box("licon", first + k * CUT_PITCH - CUT / 2, row_y - CUT / 2,
+                          first + k * CUT_PITCH + CUT / 2, row_y + CUT / 2)
+            frame.box("li", first - CUT / 2 - 0.08, row_y - CUT / 2,
+                      first + (count - 1) * CUT_PITCH + CUT / 2 + 0.08, row_y + CUT / 2)
+            for k in range(mcount):
+                frame.box("mcon", mfirst + k * MCON_PITCH - CUT / 2, row_y - CUT / 2,
+                          mfirst + k * MCON_PITCH + CUT / 2, row_y + CUT / 2)
+            far = mfirst + (mcount - 1) * MCON_PITCH + CUT / 2 + 0.06
+            frame.box("met1", stack_v - 0.115, row_y - 0.115, far, row_y + 0.115)
+            frame.box("met1", stack_v - 0.115, min(row_y, stack_y) - 0.115,
+                      stack_v + 0.115, max(row_y, stack_y) + 0.115)
+            frame.canvas.stack(frame.x(stack_v), stack_y, 1, 4)
+        return gy, via_v
+
+    top_limit = xbus_y[0][0] - 1.0
+    low_limit = xbus_y[1][1] + 2.2      # the n ring's tie to vss runs at its foot
+    side_outer = []
+    ring_floor = []
+    for side_index in (0, 1):
+        side = sides[side_index]
+        pairs = []
+        for name in sorted(n for n in net_side if net_side[n] == side_index):
+            owner, node = net_owner[name]
+            found = {}
+            for s in switches:
+                if node in (s["d"], s["s"]):
+                    kind = "n" if "nfet" in s["model"] else "p"
+                    if kind in found:
+                        sys.exit("cap_array: two %s switches on %s" % (kind, node))
                     if not s["model"].endswith("_lvt"):
                         sys.exit("cap_array: %s is not a low-threshold device" % s["name"])
-                    if bottom_port not in (s["d"], s["s"]):
-                        sys.exit("cap_array: switch %s does not reach the bottom node" % s["name"])
-                    w, l = s["w"], s["l"]
-                    height = 2 * SD + l
-                    base = snap(y - height)
-                    y = base - DEVICE_GAP
-                    # diffusion, implants, gate
-                    side.box("diff", device_u, base, device_u + w, base + height)
-                    side.box("nsdm" if kind == "n" else "psdm", device_u - IMPLANT_ENC, base - IMPLANT_ENC,
-                             device_u + w + IMPLANT_ENC, base + height + IMPLANT_ENC)
-                    side.box("lvtn", device_u - LVTN_ENC, base - LVTN_ENC, device_u + w + LVTN_ENC, base + height + LVTN_ENC)
-                    head_u = device_u + w + HEAD_OFFSET
-                    gy = snap(base + SD + l / 2)
-                    side.box("poly", device_u - ENDCAP, base + SD, head_u, base + SD + l)
-                    hs = max(HEAD, l)
-                    side.box("poly", head_u - HEAD / 2, gy - hs / 2, head_u + HEAD / 2, gy + hs / 2)
-                    side.box("licon", head_u - CUT / 2, gy - CUT / 2, head_u + CUT / 2, gy + CUT / 2)
-                    side.box("npc", head_u - 0.185, gy - 0.185, head_u + 0.185, gy + 0.185)
-                    side.box("li", head_u - CUT / 2 - 0.08, gy - CUT / 2, head_u + CUT / 2 + 0.08, gy + CUT / 2)
-                    side.box("mcon", head_u - CUT / 2, gy - CUT / 2, head_u + CUT / 2, gy + CUT / 2)
-                    side.box("met1", head_u - 0.145, gy - 0.16, head_u + 0.6, gy + 0.16)
-                    via_u = head_u + 0.4
-                    canvas.square("via1", side.x(via_u), gy, 0.15)
-                    gate = net(owner, s["g"])
-                    if gate not in gate_nets:
-                        gate_nets.append(gate)
-                    line_u = gate_u0 + gate_nets.index(gate) * LINE_PITCH
-                    side.box("met2", via_u - 0.2, gy - 0.15, line_u + 0.2, gy + 0.15)
-                    canvas.square("via2", side.x(line_u), gy, 0.2)
-                    gate_span.setdefault(gate, []).append(gy)
-                    # source and drain rows, stacked up to met4 and strapped to the buses
-                    count = int((w - 2 * 0.06 - CUT) / CUT_PITCH + 1e-6) + 1
-                    first = device_u + (w - (count - 1) * CUT_PITCH) / 2
-                    mcount = int((count - 1) * CUT_PITCH / MCON_PITCH + 1e-6) + 1
-                    mfirst = device_u + (w - (mcount - 1) * MCON_PITCH) / 2
-                    for row_y, node, stack_y in ((base + SD / 2, s["s"], base - STACK_REACH),
-                                                 (base + height - SD / 2, s["d"], base + height + STACK_REACH)):
-                        row_y = snap(row_y)
-                        for k in range(count):
-                            side.box("licon", first + k * CUT_PITCH - CUT / 2, row_y - CUT / 2,
-                                     first + k * CUT_PITCH + CUT / 2, row_y + CUT / 2)
-                        side.box("li", first - CUT / 2 - 0.08, row_y - CUT / 2,
-                                 first + (count - 1) * CUT_PITCH + CUT / 2 + 0.08, row_y + CUT / 2)
-                        for k in range(mcount):
-                            side.box("mcon", mfirst + k * MCON_PITCH - CUT / 2, row_y - CUT / 2,
-                                     mfirst + k * MCON_PITCH + CUT / 2, row_y + CUT / 2)
-                        far = mfirst + (mcount - 1) * MCON_PITCH + CUT / 2 + 0.06
-                        side.box("met1", stack_u - 0.115, row_y - 0.115, far, row_y + 0.115)
-                        side.box("met1", stack_u - 0.115, min(row_y, stack_y) - 0.115,
-                                 stack_u + 0.115, max(row_y, stack_y) + 0.115)
-                        canvas.stack(side.x(stack_u), stack_y, 1, 4)
-                        target = net(owner, node)
-                        if target not in bus_u[half]:
-                            sys.exit("switch %s: net %s has no bus" % (s["name"], target))
-                        bu = bus_u[half][target]
-                        side.box("met4", bu - 0.25, stack_y - 0.2, stack_u, stack_y + 0.2)
-                        canvas.square("via3", side.x(bu), stack_y, 0.2)
-                        reach(half, target, stack_y)
-            ring_bottom = y + DEVICE_GAP - RING_GAP - RING_W - 0.6
-            box = [side.x(ring_u0), ring_bottom, side.x(ring_u1), ring_top]
-            canvas.ring(min(box[0], box[2]), box[1], max(box[0], box[2]), box[3], kind)
-            ring_edge_u = ring_u0 + RING_W / 2
-            rails = {net(halves[half][0], m["b"]) for m in members}
-            if rails != {"vss" if kind == "n" else "vdd"}:
-                sys.exit("cap_array: the %s switches' bodies are on %s" % (kind, " ".join(sorted(rails))))
-            if kind == "n":
-                # n ring to the vss bus beside it, from its corner
-                ry = snap(ring_bottom + RING_W / 2)
-                canvas.stack(side.x(ring_edge_u), ry, 1, 4)
-                side.box("met4", bus_u[half]["vss"] - 0.25, ry - 0.2, ring_edge_u, ry + 0.2)
-                canvas.square("via3", side.x(bus_u[half]["vss"]), ry, 0.2)
-                reach(half, "vss", ry)
-            else:
-                # p ring down to the channel
-                du = (ring_u0 + ring_u1) / 2
-                canvas.stack(side.x(du), ring_bottom + RING_W / 2, 1, 3)
-                drops.setdefault("vdd", []).append((side.x(du), ring_bottom + RING_W / 2))
-            ring_top = ring_bottom - 1.5
-        if ring_bottom < extent[1]:
-            sys.exit("switch column does not fit beside the array")
-        for gate, ys in gate_span.items():
-            lu = gate_u0 + gate_nets.index(gate) * LINE_PITCH
-            drops.setdefault(gate, []).append((side.x(lu), max(ys) + 0.2))
-        # side buses, the bottom nets and vss run on down to the channel
-        for name, bu in bus_u[half].items():
-            lo, hi = bus_span[half].get(name, (None, None))
+                    found[kind] = s
+            if set(found) != {"n", "p"}:
+                sys.exit("cap_array: %s needs one n and one p switch" % node)
+            n_sw, p_sw = found["n"], found["p"]
+            if {n_sw["d"], n_sw["s"]} != {p_sw["d"], p_sw["s"]}:
+                sys.exit("cap_array: the switches of %s do not share their nets" % node)
+            ys = track_y.get(name, [])
+            if not ys:
+                sys.exit("net %s has no track" % name)
+            mean = sum(ys) / len(ys)
+            pairs.append((min(ys, key=lambda y: abs(y - mean)), name, owner, n_sw, p_sw))
+        pairs.sort(reverse=True)
+        n_gates = []
+        p_gates = []
+        for _, _, owner, n_sw, p_sw in pairs:
+            for gate, group in ((net(owner, n_sw["g"]), n_gates), (net(owner, p_sw["g"]), p_gates)):
+                if gate not in group:
+                    group.append(gate)
+        last_bus = max(bus_u[side_index].values()) + BUS_W / 2
+        n_line_u = {g: last_bus + 1.0 + LINE_W / 2 + k * LINE_PITCH for k, g in enumerate(n_gates)}
+        n_width = max(p[3]["w"] for p in pairs)
+        p_width = max(p[4]["w"] for p in pairs)
+        inside = lambda w: RING_W + RING_GAP + 0.3 + STACK_SHIFT + w + HEAD_OFFSET + 0.6 + 0.3 + RING_GAP + RING_W
+        rn0 = max(n_line_u.values()) + LINE_W / 2 + 0.8
+        rn1 = rn0 + inside(n_width)
+        rp0 = rn1 + 1.5
+        rp1 = rp0 + inside(p_width)
+        p_line_u = {g: rp1 + 0.8 + k * LINE_PITCH for k, g in enumerate(p_gates)}
+        port_u = {n: max(p_line_u.values()) + LINE_W / 2 + 1.0 + BUS_W / 2 + k * BUS_PITCH
+                  for k, n in enumerate(outer_nets[side_index])}
+        n_frame = Side(canvas, side.x(rn1), -side.sign)
+        p_frame = Side(canvas, side.x(rp0), side.sign)
+        stack_v = RING_W + RING_GAP + 0.3
+        device_v = stack_v + STACK_SHIFT
+
+        # heights: each pair with its drain stack on one of its tracks where
+        # the pitch allows, and clear of the x buses
+        spots = []
+        above = top_limit - STACK_REACH - PAD / 2
+        for want, name, owner, n_sw, p_sw in pairs:
+            height = 2 * SD + max(n_sw["l"], p_sw["l"])
+            top = min(snap(want - STACK_REACH), above)
+            spots.append(snap(top - height))
+            above = top - height - DEVICE_GAP
+        below = low_limit + STACK_REACH + PAD / 2
+        for k in range(len(pairs) - 1, -1, -1):
+            height = 2 * SD + max(pairs[k][3]["l"], pairs[k][4]["l"])
+            spots[k] = max(spots[k], below)
+            below = spots[k] + height + DEVICE_GAP
+        if below - DEVICE_GAP + STACK_REACH + PAD / 2 > top_limit + 1e-6:
+            sys.exit("switch column does not fit between the x buses")
+        gate_ys = {}
+        for (want, name, owner, n_sw, p_sw), base in zip(pairs, spots):
+            height = 2 * SD + max(n_sw["l"], p_sw["l"])
+            stack_ys = (snap(base - STACK_REACH), snap(base + height + STACK_REACH))
+            for frame, sw, lines in ((n_frame, n_sw, n_line_u), (p_frame, p_sw, p_line_u)):
+                gy, via_v = draw_device(frame, sw, device_v, base, stack_v, stack_ys)
+                gate = net(owner, sw["g"])
+                lu = lines[gate]
+                lv = (rn1 - lu) if frame is n_frame else (lu - rp0)
+                frame.box("met2", via_v - 0.2, gy - 0.15, lv + 0.2 * (1 if lv > via_v else -1), gy + 0.15)
+                canvas.square("via2", side.x(lu), gy, 0.2)
+                gate_ys.setdefault(gate, []).append((side.x(lu), gy))
+            for stack_y, node in zip(stack_ys, (n_sw["s"], n_sw["d"])):
+                target = net(owner, node)
+                if target in bus_u[side_index]:
+                    bu = bus_u[side_index][target]
+                    side.box("met4", bu - 0.25, stack_y - 0.2, rp0 + stack_v, stack_y + 0.2)
+                else:
+                    bu = port_u[target]
+                    side.box("met4", rn1 - stack_v, stack_y - 0.2, bu + 0.25, stack_y + 0.2)
+                canvas.square("via3", side.x(bu), stack_y, 0.2)
+                reach(side_index, target, stack_y)
+        tallest = 2 * SD + max(max(p[3]["l"], p[4]["l"]) for p in pairs)
+        ring_top = max(spots) + tallest + 0.6 + RING_GAP + RING_W
+        ring_bottom = min(spots) - 0.6 - RING_GAP - RING_W
+        for u0, u1, kind in ((rn0, rn1, "n"), (rp0, rp1, "p")):
+            x0, x1 = sorted((side.x(u0), side.x(u1)))
+            canvas.ring(x0, ring_bottom, x1, ring_top, kind)
+        rails = {net(p[2], p[3]["b"]) for p in pairs} | {net(p[2], p[4]["b"]) for p in pairs}
+        if rails != {"vss", "vdd"}:
+            sys.exit("cap_array: the switches' bodies are on %s" % " ".join(sorted(rails)))
+
+        # n ring to the vss bus, p ring down to the channel
+        ry = snap(ring_bottom + RING_W / 2)
+        canvas.stack(side.x(rn0 + RING_W / 2), ry, 1, 4)
+        side.box("met4", bus_u[side_index]["vss"] - 0.25, ry - 0.2, rn0 + RING_W / 2, ry + 0.2)
+        canvas.square("via3", side.x(bus_u[side_index]["vss"]), ry, 0.2)
+        reach(side_index, "vss", ry)
+        du = (rp0 + rp1) / 2
+        canvas.stack(side.x(du), ry, 1, 3)
+        drops.setdefault("vdd", []).append((side.x(du), ry))
+        for gate, points in gate_ys.items():
+            drops.setdefault(gate, []).append((points[0][0], max(y for _, y in points) + 0.2))
+
+        # buses: the array's own nets end at their span, the ports run on to the channel
+        for name, bu in list(bus_u[side_index].items()) + list(port_u.items()):
+            lo, hi = bus_span[side_index].get(name, (None, None))
             if lo is None:
                 sys.exit("side bus %s is never used" % name)
             bx = side.x(bu)
@@ -579,7 +792,9 @@ def main():
                 drops.setdefault(name, []).append((bx, hi + 0.3))
             else:
                 canvas.box("met3", bx - BUS_W / 2, lo - 0.3, bx + BUS_W / 2, hi + 0.3)
-    side_outer = [sides[h].x(gate_u0 + (len(gate_nets) - 1) * LINE_PITCH + LINE_W / 2) for h in (0, 1)]
+        side_outer.append(side.x(max(list(p_line_u.values()) + list(port_u.values())) + LINE_W / 2))
+        ring_floor.append(ring_bottom)
+
 
     # ------------------------------------------------------------------------
     # Resistors
@@ -641,7 +856,7 @@ def main():
         low, high = sorted(resistors[name][:2], key=height)
         ends.setdefault(low, []).append(heads[(k, 0)])
         ends.setdefault(high, []).append(heads[(k, 1)])
-    xbus_left = min(heads[(k, 0)][0] for k in range(1, len(strips) - 1)) - 1.0
+    bus_start = [None, None]
     strap_level = 0
     for name, points in ends.items():
         if name == x_nets[0] or name == x_nets[1]:
@@ -650,6 +865,7 @@ def main():
                 canvas.stack(xc, yc, 1, 4)
                 by = xbus_y[half]
                 canvas.box("met4", xc - 0.25, min(yc, by[0]), xc + 0.25, max(yc, by[1]))
+                bus_start[half] = min(xc - 0.25, bus_start[half] if bus_start[half] is not None else xc)
         elif name in drops:
             for xc, yc in points:
                 canvas.stack(xc, yc - 0.6, 1, 3)
@@ -674,13 +890,15 @@ def main():
     # x buses
     for half in (0, 1):
         y0, y1 = xbus_y[half]
-        canvas.box("met4", xbus_left, y0, extent[2] + 0.5, y1)
+        if bus_start[half] is None:
+            sys.exit("no resistor reaches %s" % x_nets[half])
+        canvas.box("met4", bus_start[half], y0, strap_reach[half], y1)
         canvas.label("met4", x_nets[half], (extent[0] + extent[2]) / 2, (y0 + y1) / 2)
 
     # ------------------------------------------------------------------------
     # Channel
     # ------------------------------------------------------------------------
-    floor = min(xbus_y[1][0], rbox[1], columns_y[0]) - 1.5
+    floor = min(spine_foot - 0.5, rbox[1], min(ring_floor)) - 1.5
     names = sorted(drops, key=lambda n: (n not in ("vss", "vdd"), n))
     for k, name in enumerate(names):
         y = snap(floor - CHANNEL_W / 2 - k * CHANNEL_PITCH)
