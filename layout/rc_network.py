@@ -909,7 +909,14 @@ def main():
     # Channel
     # ------------------------------------------------------------------------
     floor = min(spine_foot - 0.5, rbox[1], min(ring_floor)) - 1.5
-    names = sorted(drops, key=lambda n: (n not in ("vss", "vdd"), n))
+    # the two halves' lines of each pair apart, with a supply line between
+    # them, because their coupling counts twice for a differential signal
+    pairs = [[net(halves[h][k], bottom_port) for h in (0, 1)] for k in (0, 1)]
+    paired = {n for pair in pairs for n in pair} | {"vss", "vdd"}
+    quiet = sorted(n for n in drops if n not in paired)
+    names = [pairs[0][0], "vss", pairs[0][1]] + quiet + [pairs[1][0], "vdd", pairs[1][1]]
+    if set(names) != set(drops):
+        sys.exit("channel: lines %s have no place" % " ".join(sorted(set(drops) ^ set(names))))
     for k, name in enumerate(names):
         y = snap(floor - CHANNEL_W / 2 - k * CHANNEL_PITCH)
         xs = [x for x, _ in drops[name]]
