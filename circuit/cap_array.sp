@@ -33,25 +33,25 @@ xcf14  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 * segment 0, 1 unit
 xcs0_0 top  b0   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
-* segment 1, 2 units
-xcs1_0 top  b1   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs1_1 top  b1   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+* segment 1, 2 units, in two groups
+xcs1a_0 top  b1a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs1b_0 top  b1b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
-* segment 2, 4 units
-xcs2_0 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs2_1 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs2_2 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs2_3 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+* segment 2, 4 units, in two groups
+xcs2a_0 top  b2a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2a_1 top  b2a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2b_0 top  b2b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2b_1 top  b2b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
-* segment 3, 8 units
-xcs3_0 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_1 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_2 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_3 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_4 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_5 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_6 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_7 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+* segment 3, 8 units, in two groups
+xcs3a_0 top  b3a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3a_1 top  b3a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3a_2 top  b3a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3a_3 top  b3a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3b_0 top  b3b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3b_1 top  b3b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3b_2 top  b3b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3b_3 top  b3b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
 * band-pass unit, connected in band-pass mode only; 7.7 um square, about
 * 1.38 units
@@ -61,18 +61,28 @@ xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
 * Segment switches
 * ------------------------------------------------------------------------
 * Widths follow the segment, so every segment sees the same Ron*C. The
-* MSB pair gives about 1.9 kOhm at ss_cold. The fixed 15 units carry the
+* MSB pair gives about 1.9 kOhm at ss_cold. Segments 1 to 3 are switched
+* in two groups, each with its own gate of half the width, because each
+* half of the array holds one group beside its gate and the groups would
+* otherwise be joined by a long wire under the other arrays' plates. The
+* Ron*C of a group is that of the whole segment. The fixed 15 units carry the
 * loop's high-frequency path alone, so Ron does not reach the crossover.
 * Half these widths took load off x but let the top step pass 6% at
 * ss_cold, because that load is what narrows the step at code 15.
 xsn0  b0  seg0   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xsp0  b0  seg0b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsn1  b1  seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsp1  b1  seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsn2  b2  seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsp2  b2  seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xsn3  b3  seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64  as=4.64  pd=32.58 ps=32.58
+xsn1a b1a seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsp1a b1a seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsn1b b1b seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsp1b b1b seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsn2a b2a seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsp2a b2a seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsn2b b2b seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsp2b b2b seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsn3a b3a seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsp3a b3a seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
+xsn3b b3b seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsp3b b3b seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * The low-pass -3 dB point lies 4 to 5% below the network's natural
 * frequency, through Q below 0.707 and the OTRA's own shift, while the

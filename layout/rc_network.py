@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # rc_network.py   filter network layout, drawn with klayout.db
 # ----------------------------------------------------------------------------
-import itertools
-import math
 import os
 import re
 import sys
@@ -30,7 +28,7 @@ LAYERS = {
     "licon": (66, 44), "poly_res": (66, 13), "npc": (95, 20), "rpm": (86, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
     "lvtn": (125, 44),
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
 }
@@ -50,6 +48,11 @@ TRACK_FIRST  = 0.25    # first track above the capm's lower edge
 STRAP_W      = 0.40    # met4 strap down a column, over one via3 column
 STRAP_SHIFT  = 1.20
 XBUS_W       = 0.50    # in the row gap inside the dummy ring
+MID_GAP      = 8.00    # capm to capm across the middle gap, holds five lines
+RISER_LANE   = 0.66    # second riser in a column gap, left of the tab's via
+TRUNK_W      = 0.40    # met1 lines in the middle gap
+TRUNK_PITCH  = 1.20
+RING_SPACE   = 1.50    # between an n ring and a p ring along a strip
 EDGE_GAP     = 1.50    # capm to unrelated met3
 
 # side buses, switches and channel
@@ -216,122 +219,114 @@ class Side:
         self.canvas.box(layer, self.x(u0), y0, self.x(u1), y1)
 
 
+
+class Transposed:
+    """A canvas seen with x and y exchanged, so a side's code draws a strip."""
+    def __init__(self, canvas):
+        self.canvas = canvas
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.canvas.box(layer, y0, x0, y1, x1)
+
+    def square(self, layer, x, y, size):
+        self.canvas.square(layer, y, x, size)
+
+    def stack(self, x, y, low, high):
+        self.canvas.stack(y, x, low, high)
+
+    def ring(self, x0, y0, x1, y1, kind):
+        self.canvas.ring(y0, x0, y1, x1, kind)
+
+
 # ----------------------------------------------------------------------------
 # Array plan
 # ----------------------------------------------------------------------------
-# The array is three blocks side by side, each a grid of 2x2 quads that hold
-# one unit of each of the four arrays: the largest segment on the left, the
-# fixed units in the middle and the other segments stacked on the right, so
-# every segment sits beside its own switch column. Quad columns are mirrored
-# in turn, so the unit columns run p n n p and each carries one top net
-# only, and the two halves' top straps meet across a quad only. The row
-# order within a quad is chosen per group, among a few flips, for the least
-# spread between the four arrays' centroids; the first flip mirrors every
-# other quad row, which puts the units of one array in vertical pairs that
-# share one plate-to-plate strap.
-FLIPS = (
-    lambda i, j, fx: j % 2,
-    lambda i, j, fx: int(fx),
-    lambda i, j, fx: (j + fx) % 2,
-)
+# Each array is split into two half-blocks of 4 x 4 places, row 0 at the
+# outer edge. The half-blocks lie in two rows with each array's halves on a
+# diagonal, and p and n mirrored about the vertical centre line:
+#
+#     C1p_a  C2p_a | centre | C2n_a  C1n_a
+#     C1n_b  C2n_b | centre | C2p_b  C1p_b
+#
+# Inside a half-block every switched group is one compact group at the
+# outer edge, under its own gates, filled from the inner side so that a
+# missing unit leaves a dummy beside the ring. The fixed units fill the rest
+# and face the middle gap, where the low-impedance nets run.
+BLOCK        = 4
+REGIONS      = [[(0, 1), (1, 1), (0, 0), (1, 0)], [(2, 1), (2, 0)], [(3, 0)]]
+FIXED_PLACES = [(3, 1), (0, 2), (1, 2), (2, 2), (3, 2), (0, 3), (1, 3), (2, 3), (3, 3)]
 
 
-def quad_units(i, j, fx, fy):
-    """Unit offsets in a quad for (half, pair), C1 on the upper row unless flipped."""
-    return {(half, pair): (2 * i + (half ^ fx), 2 * j + ((1 - pair) ^ fy))
-            for half in (0, 1) for pair in (0, 1)}
-
-
-def place_group(count, width, height, row0, spare_rows, outer):
-    """Quads of one group in a width x height region of a block.
-
-    Returns {quad: (flip_x, flip_y)} and the spare quads, which come from
-    spare_rows and, among equals, from the side away from the switches."""
-    slots = [(i, j) for j in range(height) for i in range(width)]
-    spare = len(slots) - count
-    if spare < 0:
-        sys.exit("array plan: no room for %d quads" % count)
-    allowed = [s for s in slots if s[1] in spare_rows] or slots
-    best = None
-    for holes in itertools.combinations(allowed, spare):
-        used = [s for s in slots if s not in holes]
-        for rule, flip in enumerate(FLIPS):
-            sums = {}
-            for i, j in used:
-                for key, (c, r) in quad_units(i, row0 + j, i % 2, flip(i, j, i % 2)).items():
-                    total = sums.setdefault(key, [0.0, 0.0])
-                    total[0] += c
-                    total[1] += r
-            points = [(x / count, y / count) for x, y in sums.values()]
-            spread = max(math.hypot(a[0] - b[0], a[1] - b[1]) for a in points for b in points)
-            away = sum(abs(i - outer) for i, _ in holes)
-            key = (round(spread, 6), -away, rule)
-            if best is None or key < best[0]:
-                best = (key, rule, holes, used)
-    _, rule, holes, used = best
-    return {(i, j): (i % 2, FLIPS[rule](i, j, i % 2)) for i, j in used}, list(holes)
-
-
-def plan_blocks(groups, fixed):
-    """Quad places of every group, {group: [(quad col, quad row, fx, fy)]}, and
-    the side of each segment's switches."""
-    segments = sorted((g for g in groups if g[0] != fixed), key=lambda g: (-g[1], g[0]))
-    if not segments:
-        sys.exit("cap_array: no switched segment")
-    left, right = segments[0], segments[1:]
-    fixed_count = dict(groups).get(fixed, 0)
-    rows = max(math.ceil(left[1] / 2), sum(math.ceil(c / 2) for _, c in right), 1)
-    fixed_cols = math.ceil(fixed_count / rows)
-    fixed_cols += fixed_cols % 2
-    origin = {"left": 0, "fixed": 2, "right": 2 + fixed_cols}
-    widths = {"left": 2, "fixed": fixed_cols, "right": 2}
-    place = {}
-
-    def put(name, block, count, height, row0, spare_rows, outer):
-        flips, _ = place_group(count, widths[block], height, row0, spare_rows, outer)
-        place[name] = [(origin[block] + i, row0 + j, fx, fy) for (i, j), (fx, fy) in flips.items()]
-
-    put(left[0], "left", left[1], math.ceil(left[1] / 2), 0, [math.ceil(left[1] / 2) - 1], 0)
-
-    # the fixed part's spare quad at the foot, since the right block's is at
-    # the head, so each x bus has one spare quad's dummies under its straps
-    put(fixed, "fixed", fixed_count, rows, 0, [0], fixed_cols - 1)
-    row0 = 0
-    for name, count in right:
-        height = math.ceil(count / 2)
-        put(name, "right", count, height, row0, [0] if row0 == 0 else [height - 1], 1)
-        row0 += height
-    sides = {left[0]: 0}
-    sides.update({name: 1 for name, _ in right})
-    return 4 + fixed_cols, rows, place, sides
-
-
-# ----------------------------------------------------------------------------
-# Main
-# ----------------------------------------------------------------------------
 def main():
     array_ports, units, switches = read_array()
     network_ports, arrays, resistors = read_network()
     res_w, res_l = read_resistor()
     if len(arrays) != 4:
         sys.exit("rc_network: expected four cap_arrays, found %d" % len(arrays))
-
-    # unit groups by bottom node; the band-pass unit is the odd size
     bottom_port = array_ports[1]
-    sizes = sorted({w for _, _, w in units})
-    unit = min(sizes, key=lambda s: -sum(1 for _, _, w in units if w == s))
-    group_count = {}
-    band = []
-    for name, node, w in units:
-        if w == unit:
-            group_count[node] = group_count.get(node, 0) + 1
-        else:
-            band.append((name, node, w))
-    if len(band) > 1:
-        sys.exit("cap_array: cannot place %d units of odd size" % len(band))
-    groups = sorted(group_count.items(), key=lambda g: (g[1], g[0]))
 
-    # halves by top net; the first x net is the p half, strapped to the upper bus
+    # ------------------------------------------------------------------------
+    # Groups
+    # ------------------------------------------------------------------------
+    sizes = sorted({w for _, _, w in units})
+    unit = max(sizes, key=lambda s: sum(1 for _, _, w in units if w == s))
+    count, size_of, order = {}, {}, []
+    for name, node, w in units:
+        if node not in count:
+            order.append(node)
+        count[node] = count.get(node, 0) + 1
+        if size_of.setdefault(node, w) != w:
+            sys.exit("cap_array: units of two sizes on %s" % node)
+    gates = {}
+    for node in order:
+        if node == bottom_port:
+            continue
+        found = {}
+        for s in switches:
+            if node in (s["d"], s["s"]):
+                kind = "n" if "nfet" in s["model"] else "p"
+                if kind in found:
+                    sys.exit("cap_array: two %s switches on %s" % (kind, node))
+                if not s["model"].endswith("_lvt"):
+                    sys.exit("cap_array: %s is not a low-threshold device" % s["name"])
+                if {s["d"], s["s"]} != {node, bottom_port}:
+                    sys.exit("cap_array: %s does not join %s to %s" % (s["name"], node, bottom_port))
+                found[kind] = s
+        if set(found) != {"n", "p"}:
+            sys.exit("cap_array: %s needs one n and one p switch" % node)
+        gates[node] = found
+    used = {s["name"] for g in gates.values() for s in g.values()}
+    if len(used) != len(switches):
+        sys.exit("cap_array: switches on no unit: %s" % " ".join(s["name"] for s in switches if s["name"] not in used))
+
+    # groups that share their gates are the two halves of one segment
+    by_gate = {}
+    for node in order:
+        if node in gates:
+            key = (gates[node]["n"]["g"], gates[node]["p"]["g"])
+            by_gate.setdefault(key, []).append(node)
+    split, upper, lower = [], [], []
+    for key, nodes in by_gate.items():
+        if len(nodes) == 2 and all(size_of[n] == unit for n in nodes):
+            split.append(nodes)
+        elif len(nodes) == 1 and size_of[nodes[0]] == unit and count[nodes[0]] == 1:
+            upper.append(nodes[0])
+        elif len(nodes) == 1 and count[nodes[0]] == 1:
+            lower.append(nodes[0])
+        else:
+            sys.exit("cap_array: cannot place the groups %s" % " ".join(nodes))
+    split.sort(key=lambda nodes: -max(count[n] for n in nodes))
+    if len(split) > len(REGIONS):
+        sys.exit("cap_array: %d split segments, room for %d" % (len(split), len(REGIONS)))
+    for nodes, region in zip(split, REGIONS):
+        for n in nodes:
+            if count[n] > len(region):
+                sys.exit("cap_array: %s has %d units, room for %d" % (n, count[n], len(region)))
+    fixed = count.get(bottom_port, 0)
+    if fixed // 2 > len(FIXED_PLACES) or fixed % 2 > 1 or len(upper) > 1 or len(lower) > 1:
+        sys.exit("cap_array: the fixed units and single units do not fit")
+
+    # halves by top net; the first x net is the p half
     x_nets = []
     for _, nets in arrays:
         if nets[0] not in x_nets:
@@ -342,303 +337,325 @@ def main():
     if any(len(h) != 2 for h in halves):
         sys.exit("rc_network: each top net needs two arrays")
 
-    def net(inst_nets, node):
-        inst, nets = inst_nets
+    def net(owner, node):
+        inst, nets = owner
         if node in array_ports:
             return nets[array_ports.index(node)]
         return "%s/%s" % (inst, node)
 
-    quad_cols, quad_rows, place, group_side = plan_blocks(groups, bottom_port)
-    unit_net = {}          # (col, row) -> bottom net
-    unit_half = {}
-    net_side = {}          # switched bottom net -> side of its switches
-    net_owner = {}         # switched bottom net -> (array, node)
-    for name, quads in place.items():
-        for qc, qr, fx, fy in quads:
-            for (half, pair), (c, r) in quad_units(qc, qr, fx, fy).items():
-                spot = (1 + c, 1 + r)
-                if spot in unit_net:
-                    sys.exit("array plan: two units on column %d row %d" % spot)
-                unit_net[spot] = net(halves[half][pair], name)
-                unit_half[spot] = half
-                if name != bottom_port:
-                    net_side[unit_net[spot]] = group_side[name]
-                    net_owner[unit_net[spot]] = (halves[half][pair], name)
-    last_col, last_row = 2 * quad_cols + 1, 2 * quad_rows + 1
-
+    # ------------------------------------------------------------------------
+    # Places
+    # ------------------------------------------------------------------------
     pitch_x, pitch_y = unit + GAP_X, unit + GAP_Y
-    canvas = Canvas()
+    wide = max(sizes)
+    centre_pitch = wide + GAP_X
+    last_col = 4 * BLOCK + 1
+    last_row = 2 * BLOCK + 1
 
-    # band-pass units at the corners: the p half at the top, point-symmetric
-    corners = {}
-    if band:
-        _, band_node, band_size = band[0]
-        spots = [[(0, last_row), (last_col, last_row)], [(last_col, 0), (0, 0)]]
-        for half in (0, 1):
-            for pair in (0, 1):
-                spot = spots[half][pair]
-                name = net(halves[half][pair], band_node)
-                corners[spot] = (name, half, band_size)
-                net_side[name] = 0 if spot[0] == 0 else 1
-                net_owner[name] = (halves[half][pair], band_node)
+    def col_x(col):
+        """x of column col; 'L' and 'R' are the centre columns."""
+        if col == "L":
+            return (2 * BLOCK + 1) * pitch_x
+        if col == "R":
+            return (2 * BLOCK + 1) * pitch_x + centre_pitch
+        if col <= 2 * BLOCK:
+            return col * pitch_x
+        return (col - 2 * BLOCK - 1) * pitch_x + (2 * BLOCK + 1) * pitch_x + 2 * centre_pitch
+
+    def row_y(row):
+        return row * pitch_y + (MID_GAP - GAP_Y if row > BLOCK else 0)
+
+    plates = {}            # key -> {"box", "net", "x", "half"}; half 1 is the top row
+
+    def put(key, x0, y0, size, bottom, top_net, half):
+        if key in plates:
+            sys.exit("array plan: two units at %s" % (key,))
+        plates[key] = {"box": (x0, y0, x0 + size, y0 + size), "net": bottom, "x": top_net, "half": half}
+
+    risers = []            # (plate key, net, strip) plate-to-strip connections
+    stubs = []             # (plate key, net) plate-to-middle connections
+    blocks = [
+        # (half, pair, group half, first column, mirrored, top row)
+        (0, 0, 0, 1, False, True), (0, 1, 0, 1 + BLOCK, False, True),
+        (1, 1, 0, 2 * BLOCK + 1, True, True), (1, 0, 0, 3 * BLOCK + 1, True, True),
+        (1, 0, 1, 1, False, False), (1, 1, 1, 1 + BLOCK, False, False),
+        (0, 1, 1, 2 * BLOCK + 1, True, False), (0, 0, 1, 3 * BLOCK + 1, True, False),
+    ]
+    for half, pair, part, first, mirrored, top in blocks:
+        owner = halves[half][pair]
+        x_net = net(owner, array_ports[0])
+
+        def spot(local):
+            c, r = local
+            col = first + (BLOCK - 1 - c if mirrored else c)
+            row = last_row - 1 - r if top else 1 + r
+            return (col, row)
+
+        taken = set()
+        for nodes, region in zip(split, REGIONS):
+            node = nodes[part]
+            places = region[:count[node]]
+            for local in places:
+                col, row = spot(local)
+                put((col, row), col_x(col), row_y(row), unit, net(owner, node), x_net, int(top))
+                taken.add(local)
+            outer = min(places, key=lambda p: (p[1], p[0] if not mirrored else -p[0]))
+            risers.append((spot(outer), net(owner, node), int(top), owner, node, (half, pair)))
+        fixed_places = FIXED_PLACES[:fixed // 2]
+        for local in fixed_places:
+            col, row = spot(local)
+            put((col, row), col_x(col), row_y(row), unit, net(owner, bottom_port), x_net, int(top))
+            taken.add(local)
+        if fixed_places:
+            risers.append((spot(fixed_places[0]), net(owner, bottom_port), int(top), owner, None, (half, pair)))
+            # the two rows of half-blocks drop from different columns, so
+            # their stubs never meet in the middle gap
+            facing = [p for p in fixed_places if p[1] == BLOCK - 1]
+            if not facing:
+                sys.exit("array plan: no fixed unit of %s faces the middle" % owner[0])
+            inner = min(facing) if top else max(facing)
+            stubs.append((spot(inner), net(owner, bottom_port)))
+        for c in range(BLOCK):
+            for r in range(BLOCK):
+                if (c, r) not in taken:
+                    col, row = spot((c, r))
+                    put((col, row), col_x(col), row_y(row), unit, "vss", None, int(top))
+
+    # centre columns: the p half on the left; above the middle the odd fixed
+    # unit and the single units, below it the other odd fixed unit and the
+    # odd-size units
+    for half, col in ((0, "L"), (1, "R")):
+        x0 = col_x(col)
+        for pair in (0, 1):
+            owner = halves[half][pair]
+            x_net = net(owner, array_ports[0])
+            if fixed % 2:
+                # the net whose middle line is nearer the top drops from above
+                row = BLOCK + 1 if (pair == 0) == (half == 0) else BLOCK
+                put((col, row), x0, row_y(row), unit, net(owner, bottom_port), x_net, int(row > BLOCK))
+                stubs.append(((col, row), net(owner, bottom_port)))
+            for node in upper:
+                row = BLOCK + 3 - pair
+                put((col, row), x0, row_y(row), unit, net(owner, node), x_net, 1)
+                risers.append(((col, row), net(owner, node), 1, owner, node, col))
+            for node in lower:
+                size = size_of[node]
+                top_y = row_y(BLOCK) - GAP_Y - (1 - pair) * (size + GAP_Y)
+                put((col, "low%d" % pair), x0, top_y - size, size, net(owner, node), x_net, 0)
+                risers.append(((col, "low%d" % pair), net(owner, node), 0, owner, node, col))
+        lowest = min(plates[k]["box"][1] for k in plates if k[0] == col)
+        if lowest < row_y(1):
+            sys.exit("array plan: the centre's lower units reach the ring")
+        for row in range(BLOCK + 1, last_row):
+            if (col, row) not in plates:
+                put((col, row), x0, row_y(row), unit, "vss", None, 1)
+    for col in [0] + list(range(1, 2 * BLOCK + 1)) + ["L", "R"] + list(range(2 * BLOCK + 1, last_col + 1)):
+        for row in (0, last_row):
+            put((col, row), col_x(col), row_y(row), unit, "vss", None, int(row > 0))
+    for col in (0, last_col):
+        for row in range(1, last_row):
+            put((col, row), col_x(col), row_y(row), unit, "vss", None, int(row > BLOCK))
+
+    canvas = Canvas()
+    extent = [min(p["box"][0] for p in plates.values()), min(p["box"][1] for p in plates.values()),
+              max(p["box"][2] for p in plates.values()), max(p["box"][3] for p in plates.values())]
+    middle = (row_y(BLOCK) + unit, row_y(BLOCK + 1))
 
     # ------------------------------------------------------------------------
     # Units
     # ------------------------------------------------------------------------
-    def capm_box(col, row):
-        x0, y0 = col * pitch_x, row * pitch_y
-        if (col, row) not in corners:
-            return x0, y0, x0 + unit, y0 + unit
-        size = corners[(col, row)][2]
-        grow = size - unit
-        return (x0 - (grow if col == 0 else 0), y0 - (grow if row == 0 else 0),
-                x0 + unit + (grow if col == last_col else 0), y0 + unit + (grow if row == last_row else 0))
-
-    # each top strap sits off the plate centre, away from the other half's
-    # strap in the same quad, to keep the coupling between xp and xn low
-    column_half = {c: h for (c, r), h in unit_half.items()}
-    shift = {}
-    for col, half in column_half.items():
-        left, right = column_half.get(col - 1, half), column_half.get(col + 1, half)
-        shift[col] = -1 if right != half else (1 if left != half else 0)
-    plate_net = {}
-    top_vias = {}          # (col, row) -> capm centre for the top strap
-    for col in range(last_col + 1):
-        for row in range(last_row + 1):
-            x0, y0, x1, y1 = capm_box(col, row)
-            canvas.box("capm", x0, y0, x1, y1)
-            canvas.box("met3", x0 - TAB, y0 - PLATE_ENC, x1 + PLATE_ENC, y1 + PLATE_ENC)
-            if (col, row) in unit_net:
-                bottom = unit_net[(col, row)]
-            elif (col, row) in corners:
-                bottom = corners[(col, row)][0]
-            else:
-                # dummy: top plate joined to its own bottom plate through the tab
-                bottom = "vss"
-                yc = snap((y0 + y1) / 2)
-                canvas.square("via3", x0 + 0.24, yc, 0.2)
-                canvas.square("via3", x0 - 0.24, yc, 0.2)
-                canvas.box("met4", x0 - 0.405, yc - 0.165, x0 + 0.405, yc + 0.165)
-            plate_net[(col, row)] = bottom
-            if bottom != "vss":
-                xc, yc = snap((x0 + x1) / 2), snap((y0 + y1) / 2)
-                if (col, row) in unit_half:
-                    xc = snap(xc + STRAP_SHIFT * shift[col])
-                top_vias[(col, row)] = (xc, yc)
-                for j in (-1, 0, 1):
-                    canvas.square("via3", xc, yc + 0.4 * j, 0.2)
-
-    extent = [capm_box(0, 0)[0], capm_box(0, 0)[1],
-              capm_box(last_col, last_row)[2], capm_box(last_col, last_row)[3]]
+    # A dummy's top plate is joined to its own bottom plate through the tab.
+    top_vias = {}
+    for key, plate in plates.items():
+        x0, y0, x1, y1 = plate["box"]
+        canvas.box("capm", x0, y0, x1, y1)
+        canvas.box("met3", x0 - TAB, y0 - PLATE_ENC, x1 + PLATE_ENC, y1 + PLATE_ENC)
+        yc = snap((y0 + y1) / 2)
+        if plate["x"] is None:
+            canvas.square("via3", x0 + 0.24, yc, 0.2)
+            canvas.square("via3", x0 - 0.24, yc, 0.2)
+            canvas.box("met4", x0 - 0.405, yc - 0.165, x0 + 0.405, yc + 0.165)
+        else:
+            xc = snap(x0 + unit / 2)
+            top_vias[key] = (xc, yc)
+            for j in (-1, 0, 1):
+                canvas.square("via3", xc, yc + 0.4 * j, 0.2)
 
     # ------------------------------------------------------------------------
     # Plate-to-plate straps
     # ------------------------------------------------------------------------
-    # Neighbouring plates of one net are joined on met3 across the gap, which
-    # costs far less than a track and a bus.
-    parent = {spot: spot for spot in plate_net}
+    # Neighbouring plates of one net are joined on met3 across the gap. A
+    # join across a gap that an x bus runs in is narrow.
+    parent = {k: k for k in plates}
 
-    def find(spot):
-        while parent[spot] != spot:
-            parent[spot] = parent[parent[spot]]
-            spot = parent[spot]
-        return spot
+    def find(k):
+        while parent[k] != k:
+            parent[k] = parent[parent[k]]
+            k = parent[k]
+        return k
 
-    for (col, row), name in plate_net.items():
-        if (col, row) in corners:
-            continue
-        x0, y0, x1, y1 = capm_box(col, row)
-        above, right = (col, row + 1), (col + 1, row)
-        if above in plate_net and above not in corners and plate_net[above] == name:
-            if row + 1 == last_row or row == 0:
-                # into a ring row: under the x bus, so a narrow link
-                xm = snap((x0 + x1) / 2)
-                canvas.box("met3", xm - 0.25, y1, xm + 0.25, capm_box(*above)[1])
+    bus_gaps = [(row_y(1) - GAP_Y, row_y(1)), (row_y(last_row - 1) + unit, row_y(last_row))]
+    keys = sorted(plates, key=str)
+    for i, a in enumerate(keys):
+        for b in keys[i + 1:]:
+            pa, pb = plates[a], plates[b]
+            if pa["net"] != pb["net"]:
+                continue
+            (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = pa["box"], pb["box"]
+            if abs(ay0 - by0) < 1e-6 and abs(ay1 - by1) < 1e-6 and 0 < max(bx0 - ax1, ax0 - bx1) <= GAP_X + 1e-6:
+                lo, hi = (ax1, bx0) if bx0 > ax1 else (bx1, ax0)
+                canvas.box("met3", lo, ay0 - PLATE_ENC, hi, ay1 + PLATE_ENC)
+            elif abs(ax0 - bx0) < 1e-6 and 0 < max(by0 - ay1, ay0 - by1) <= GAP_Y + 1e-6:
+                lo, hi = (ay1, by0) if by0 > ay1 else (by1, ay0)
+                if any(abs(lo - g[0]) < 1e-6 for g in bus_gaps):
+                    xm = snap(ax0 + unit / 2)
+                    canvas.box("met3", xm - 0.25, lo, xm + 0.25, hi)
+                else:
+                    canvas.box("met3", ax0 - TAB, lo, max(ax1, bx1) + PLATE_ENC, hi)
             else:
-                canvas.box("met3", x0 - TAB, y1, x1 + PLATE_ENC, capm_box(*above)[1])
-            parent[find(above)] = find((col, row))
-        if right in plate_net and right not in corners and plate_net[right] == name:
-            canvas.box("met3", x1, y0 - PLATE_ENC, capm_box(*right)[0], y1 + PLATE_ENC)
-            parent[find(right)] = find((col, row))
-    parts = {}
-    for spot in plate_net:
-        parts.setdefault(find(spot), []).append(spot)
+                continue
+            parent[find(b)] = find(a)
 
-    # every dummy must reach a dummy of the ring
-    for members in parts.values():
-        if plate_net[members[0]] == "vss" and not any(c in (0, last_col) or r in (0, last_row) for c, r in members):
-            sys.exit("array plan: dummies at column %d row %d reach no rail" % members[0])
+    # every dummy reaches the ring or the middle gap's vss line
+    ring_keys = {k for k in plates if k[0] in (0, last_col) or k[1] in (0, last_row)}
+    for col in (0, last_col):
+        for row in (BLOCK, BLOCK + 1):
+            stubs.append(((col, row), "vss"))
+    reached = {find(k) for k in ring_keys} | {find(k) for k, n in stubs if n == "vss"}
+    for key, plate in plates.items():
+        if plate["net"] == "vss" and find(key) not in reached:
+            if key[1] in (BLOCK, BLOCK + 1):
+                stubs.append((key, "vss"))
+                reached.add(find(key))
+            else:
+                sys.exit("array plan: the dummy at %s reaches no rail" % (key,))
 
     # ------------------------------------------------------------------------
     # Top plates
     # ------------------------------------------------------------------------
-    # A strap narrower than the plate keeps the met4 over the bottom plate,
-    # which the extraction counts as coupling to the bottom node, small.
-    # The x buses run in the row gaps inside the dummy ring, so no strap
-    # crosses a dummy plate, which would couple x to vss.
-    top_gap = last_row * pitch_y - GAP_Y / 2
-    low_gap = pitch_y - GAP_Y / 2
-    xbus_y = [(snap(top_gap - XBUS_W / 2), snap(top_gap + XBUS_W / 2)),
-              (snap(low_gap - XBUS_W / 2), snap(low_gap + XBUS_W / 2))]
-    strap_reach = [extent[0], extent[0]]
-    for col in range(1, last_col):
-        members = [(row, unit_half[(col, row)]) for row in range(1, last_row) if (col, row) in unit_half]
-        if not members:
-            continue
-        half = members[0][1]
-        if any(h != half for _, h in members):
-            sys.exit("array plan: column %d holds both halves" % col)
-        xc = top_vias[(col, members[0][0])][0]
-        ys = [top_vias[(col, row)][1] for row, _ in members]
-        by = xbus_y[half]
-        canvas.box("met4", xc - STRAP_W / 2, min(min(ys) - 0.6, by[0]), xc + STRAP_W / 2, max(max(ys) + 0.6, by[1]))
-        strap_reach[half] = max(strap_reach[half], xc + STRAP_W / 2)
-    for (col, row), (bottom, half, size) in corners.items():
-        xc, yc = top_vias[(col, row)]
-        by = xbus_y[half]
-        strap_reach[half] = max(strap_reach[half], xc + STRAP_W / 2)
-        canvas.box("met4", xc - STRAP_W / 2, min(yc - 0.6, by[0]), xc + STRAP_W / 2, max(yc + 0.6, by[1]))
-
-    # ------------------------------------------------------------------------
-    # Bottom-plate tracks
-    # ------------------------------------------------------------------------
-    # A switched net runs to a bus beside its own switches, a fixed net to a
-    # met1 spine in the middle of the array that drops to the channel, and
-    # the ring's dummies to the vss buses. The switched nets' tracks pass
-    # under the other half's plates, so they run on met1, which couples to
-    # those plates at about half the rate of met2; that took 7% off the
-    # open segments' load on x.
-    fixed_nets = sorted({n for n in unit_net.values() if n in network_ports and n not in net_side})
-    first_fixed = 1 + 2 * 2
-    fixed_last = last_col - 1 - 4
-    middle = (first_fixed + fixed_last + 1) // 2
-    spine_cols = {n: middle - len(fixed_nets) // 2 + k for k, n in enumerate(fixed_nets)}
-    spine_x = {n: snap((c - 1) * pitch_x + unit + 0.6) for n, c in spine_cols.items()}
-
-    def tab_x(col, row):
-        return snap(capm_box(col, row)[0] - 0.24)
-
-    def cost(name, col, side):
-        if name in spine_cols:
-            return abs(col - spine_cols[name] + 0.5)
-        return col if side == 0 else last_col - col
-
-    tracks = {}            # (row, net) -> {"vias": [x], "side": side or None, "reach": cost}
-    for members in sorted(parts.values(), key=lambda m: min(m)):
-        name = plate_net[members[0]]
-        if any(s in corners for s in members):
-            sides_ok = [net_side[name]]
-        elif name == "vss":
-            sides_ok = [0, 1]
-        elif name in spine_cols:
-            sides_ok = [None]
-        elif name in net_side:
-            sides_ok = [net_side[name]]
+    # A strap narrower than the plate keeps the met4 over the bottom plate
+    # small. Each column's strap runs to the x bus in the ring gap of its
+    # own row of half-blocks; the centre's left column joins both, and the
+    # right one meets the lower bus of its half over a met5 bridge, since
+    # the two halves' x nets cross there.
+    xbus_y = [snap(row_y(1) - GAP_Y / 2), snap(row_y(last_row) - GAP_Y / 2)]
+    bus_ends = {}          # (net, row of half-blocks) -> [x low, x high]
+    straps = {}            # (col, half) -> (x, net, y low, y high)
+    columns = {}
+    for key, plate in plates.items():
+        if plate["x"] is not None:
+            half = plate["half"] if key[0] not in ("L", "R") else "c"
+            columns.setdefault((key[0], half), []).append(key)
+    for (col, half), members in columns.items():
+        nets = {plates[k]["x"] for k in members}
+        if len(nets) != 1:
+            sys.exit("array plan: column %s holds both x nets" % (col,))
+        x_net = nets.pop()
+        xc = top_vias[members[0]][0]
+        ys = [top_vias[k][1] for k in members]
+        lo, hi = min(ys) - 0.6, max(ys) + 0.6
+        reach = []
+        if half == "c":
+            reach = [1, 0] if col == "L" else [1]
         else:
-            sys.exit("net %s has no way out of the array" % name)
-        best = None
-        for col, row in members:
-            for side in sides_ok:
-                key = (row, name)
-                need = cost(name, col, side)
-                track = tracks.get(key)
-                if track is None:
-                    extra = need + 0.5
-                elif track["side"] != side:
-                    continue
-                else:
-                    extra = max(0.0, need - track["reach"])
-                if best is None or extra < best[0]:
-                    best = (extra, col, row, side)
-        _, col, row, side = best
-        track = tracks.setdefault((row, name), {"vias": [], "side": side, "reach": -1})
-        track["vias"].append(tab_x(col, row))
-        track["reach"] = max(track["reach"], cost(name, col, side))
+            reach = [half]
+        for r in reach:
+            y = xbus_y[r]
+            lo, hi = min(lo, y - XBUS_W / 2), max(hi, y + XBUS_W / 2)
+            ends = bus_ends.setdefault((x_net, r), [xc, xc])
+            ends[0], ends[1] = min(ends[0], xc - STRAP_W / 2), max(ends[1], xc + STRAP_W / 2)
+        canvas.box("met4", xc - STRAP_W / 2, lo, xc + STRAP_W / 2, hi)
+        straps[(col, half)] = (xc, x_net, lo, hi)
 
-    sides = [Side(canvas, extent[0], -1), Side(canvas, extent[2], 1)]
-    side_nets = [set(), set()]
-    for (row, name), track in tracks.items():
-        if track["side"] is not None:
-            side_nets[track["side"]].add(name)
-    for s in switches:
-        for name, side in net_side.items():
-            owner, node = net_owner[name]
-            if node in (s["d"], s["s"]):
-                other = s["s"] if s["d"] == node else s["d"]
-                side_nets[side].add(net(owner, other))
-    order = []
-    for side in (0, 1):
-        # one half's nets beside each other, so only one pair of buses couples the halves
-        inner = sorted((n for n in side_nets[side] if n not in network_ports),
-                       key=lambda n: (n.split("/")[0] not in {i for i, _ in halves[0]}, n))
-        order.append(["vss"] + inner)
-    # the switches' low-impedance nets get their buses outside the rings
-    outer_nets = [sorted(n for n in side_nets[side] if n in network_ports and n != "vss") for side in (0, 1)]
-    bus_u = [{n: EDGE_GAP + BUS_W / 2 + k * BUS_PITCH for k, n in enumerate(o)} for o in order]
-    bus_span = [{}, {}]
-
-    def reach(side, name, y):
-        span = bus_span[side].setdefault(name, [y, y])
-        span[0], span[1] = min(span[0], y), max(span[1], y)
-
-    rows_used = {}
-    for row, name in tracks:
-        rows_used.setdefault(row, []).append(name)
-    track_y = {}
-    spine_span = {}
-    for row, names in rows_used.items():
-        names.sort(key=lambda n: (n != "vss", n))
-        capacity = int((unit - 2 * TRACK_FIRST) / TRACK_PITCH) + 1
-        if len(names) > capacity:
-            sys.exit("row %d needs %d tracks, room for %d" % (row, len(names), capacity))
-        spread = (unit - 2 * TRACK_FIRST) / max(len(names) - 1, 1)
-        for level, name in enumerate(names):
-            y = snap(row * pitch_y + TRACK_FIRST + level * spread)
-            track = tracks[(row, name)]
-            xs = list(track["vias"])
-            low = name in net_side
-            for x in xs:
-                canvas.square("via2", x, y, 0.2)
-                canvas.box("met2", x - 0.185, y - TRACK_PAD / 2, x + 0.185, y + TRACK_PAD / 2)
-                if low:
-                    canvas.square("via1", x, y, 0.15)
-                    canvas.box("met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-            if track["side"] is None:
-                sx = spine_x[name]
-                canvas.square("via1", sx, y, 0.15)
-                canvas.box("met1", sx - 0.16, y - 0.16, sx + 0.16, y + 0.16)
-                canvas.box("met2", sx - 0.185, y - TRACK_PAD / 2, sx + 0.185, y + TRACK_PAD / 2)
-                xs.append(sx)
-                spine_span.setdefault(name, []).append(y)
-            else:
-                side = track["side"]
-                bx = sides[side].x(bus_u[side][name])
-                if low:
-                    canvas.stack(bx, y, 1, 3)
-                else:
-                    canvas.square("via2", bx, y, 0.2)
-                    canvas.box("met2", bx - 0.185, y - TRACK_PAD / 2, bx + 0.185, y + TRACK_PAD / 2)
-                reach(side, name, y)
-                xs.append(bx)
-                track_y.setdefault(name, []).append(y)
-            canvas.box("met1" if low else "met2", min(xs) - 0.2, y - TRACK_W / 2, max(xs) + 0.2, y + TRACK_W / 2)
-
-    # spines down past the lower x bus to the channel
-    drops = {}             # channel net -> list of (x, top)
-    spine_foot = extent[1] - 1.5
-    for name, ys in spine_span.items():
-        sx = spine_x[name]
-        canvas.box("met1", sx - 0.15, spine_foot, sx + 0.15, max(ys) + 0.16)
-        canvas.stack(sx, spine_foot, 1, 3)
-        drops.setdefault(name, []).append((sx, spine_foot))
+    # bridge from the right centre column to the last column of its lower half-blocks
+    right_x, right_net, right_lo, _ = straps[("R", "c")]
+    near = [(c, h) for (c, h), s in straps.items() if h == 0 and s[1] == right_net]
+    if not near:
+        sys.exit("array plan: no lower column of %s" % right_net)
+    near_col = max(near, key=lambda k: straps[k][0])
+    near_x = straps[near_col][0]
+    band_keys = [k for k in plates if k[0] == "R" and plates[k]["x"] == right_net and str(k[1]).startswith("low")]
+    near_keys = [k for k in plates if k[0] == near_col[0] and plates[k]["half"] == 0 and plates[k]["x"] == right_net]
+    bridge_y = None
+    for k in sorted(band_keys, key=lambda k: plates[k]["box"][1]):
+        for m in near_keys:
+            lo = max(plates[k]["box"][1], plates[m]["box"][1]) + 0.8
+            hi = min(plates[k]["box"][3], plates[m]["box"][3]) - 0.8
+            if hi >= lo and bridge_y is None:
+                bridge_y = snap((lo + hi) / 2)
+    if bridge_y is None:
+        sys.exit("array plan: no height for the x bridge")
+    for xb in (near_x, right_x):
+        canvas.square("met4", xb, bridge_y, 1.2)
+        canvas.square("via4", xb, bridge_y, 0.8)
+        canvas.square("met5", xb, bridge_y, 1.6)
+    canvas.box("met5", near_x, bridge_y - 0.8, right_x, bridge_y + 0.8)
+    canvas.box("met4", right_x - STRAP_W / 2, bridge_y - 0.6, right_x + STRAP_W / 2, right_lo)
 
     # ------------------------------------------------------------------------
-    # Switch columns
+    # Middle gap
     # ------------------------------------------------------------------------
-    # Each side holds an n ring next to the buses and a p ring outside it. The
-    # two switches of one net sit at the same height, with their gates facing
-    # away from each other, so one met4 strap at each terminal serves both and
-    # the bus runs only from the net's tracks to that height.
+    # The low-impedance nets run on met1 across the middle gap, each half's
+    # pair of nets apart with the vss line between them; fixed units and
+    # dummies drop to them on met2 from their tabs.
+    pairs = [[net(halves[h][k], bottom_port) for h in (0, 1)] for k in (0, 1)]
+    trunk_names = [pairs[0][0], pairs[1][0], "vss", pairs[1][1], pairs[0][1]]
+    centre_y = (middle[0] + middle[1]) / 2
+    trunk_y = {n: snap(centre_y + (2 - k) * TRUNK_PITCH) for k, n in enumerate(trunk_names)}
+    trunk_x = {n: [] for n in trunk_names}
+    stub_spans = {}
+    for key, name in stubs:
+        if name not in trunk_y:
+            sys.exit("net %s has no line in the middle gap" % name)
+        x0, y0, x1, y1 = plates[key]["box"]
+        xv = snap(x0 - 0.24)
+        above = y0 >= middle[1] - 1e-6
+        yv = snap(y0 + TRACK_FIRST if above else y1 - TRACK_FIRST)
+        ty = trunk_y[name]
+        lo, hi = min(yv, ty) - 0.16, max(yv, ty) + 0.16
+        for other, olo, ohi in stub_spans.get(xv, []):
+            if other != name and lo < ohi + 0.14 and olo < hi + 0.14:
+                sys.exit("middle gap: the stubs of %s and %s meet" % (name, other))
+        stub_spans.setdefault(xv, []).append((name, lo, hi))
+        canvas.square("via2", xv, yv, 0.2)
+        canvas.square("met2", xv, yv, 0.4)
+        canvas.box("met2", xv - 0.15, lo, xv + 0.15, hi)
+        canvas.square("via1", xv, ty, 0.15)
+        trunk_x[name].append(xv)
+
+    # ------------------------------------------------------------------------
+    # Risers
+    # ------------------------------------------------------------------------
+    # A group's outermost unit rises on met2 in the gap left of its column,
+    # through the ring, to its strip. Two risers in one gap take two lanes.
+    gap_use = {}
+    strip_risers = [[], []]    # per strip: (x, net, owner, node, cluster)
+    for key, name, strip, owner, node, tag in risers:
+        gap_use.setdefault((key[0], strip), []).append((key, name, owner, node, tag))
+    for (col, strip), members in gap_use.items():
+        members.sort(key=lambda m: -plates[m[0]]["box"][1] if strip else plates[m[0]]["box"][1])
+        if len(members) > 2:
+            sys.exit("array plan: %d risers in the gap of column %s" % (len(members), col))
+        for lane, (key, name, owner, node, tag) in enumerate(members):
+            x0, y0, x1, y1 = plates[key]["box"]
+            xv = snap(x0 - 0.24)
+            yv = snap(y1 - TRACK_FIRST if strip else y0 + TRACK_FIRST)
+            xr = snap(xv - lane * RISER_LANE)
+            canvas.square("via2", xv, yv, 0.2)
+            canvas.square("met2", xv, yv, 0.4)
+            canvas.box("met2", xr - 0.15, yv - 0.14, xv, yv + 0.14)
+            end = extent[3] if strip else extent[1]
+            canvas.box("met2", xr - 0.15, min(yv, end), xr + 0.15, max(yv, end))
+            strip_risers[strip].append((xr, name, owner, node, tag))
+
+    # ------------------------------------------------------------------------
+    # Switch strips
+    # ------------------------------------------------------------------------
+    # Above and below the array, in a frame turned a quarter so that u runs
+    # away from the array: bus lines for the risers, then for each group of
+    # switches an n ring and a p ring side by side, then the gate, vss and
+    # vdd lines. Every device has its terminals' stacks on the side facing
+    # the bus lines, so its met4 straps stay short.
     def draw_device(frame, s, device_v, base, stack_v, stack_ys):
         w, l = s["w"], s["l"]
         height = 2 * SD + l
@@ -680,131 +697,154 @@ def main():
             frame.canvas.stack(frame.x(stack_v), stack_y, 1, 4)
         return gy, via_v
 
-    top_limit = xbus_y[0][0] - 1.0
-    low_limit = xbus_y[1][1] + 2.2      # the n ring's tie to vss runs at its foot
-    side_outer = []
-    ring_floor = []
-    for side_index in (0, 1):
-        side = sides[side_index]
-        pairs = []
-        for name in sorted(n for n in net_side if net_side[n] == side_index):
-            owner, node = net_owner[name]
-            found = {}
-            for s in switches:
-                if node in (s["d"], s["s"]):
-                    kind = "n" if "nfet" in s["model"] else "p"
-                    if kind in found:
-                        sys.exit("cap_array: two %s switches on %s" % (kind, node))
-                    if not s["model"].endswith("_lvt"):
-                        sys.exit("cap_array: %s is not a low-threshold device" % s["name"])
-                    found[kind] = s
-            if set(found) != {"n", "p"}:
-                sys.exit("cap_array: %s needs one n and one p switch" % node)
-            n_sw, p_sw = found["n"], found["p"]
-            if {n_sw["d"], n_sw["s"]} != {p_sw["d"], p_sw["s"]}:
-                sys.exit("cap_array: the switches of %s do not share their nets" % node)
-            ys = track_y.get(name, [])
-            if not ys:
-                sys.exit("net %s has no track" % name)
-            mean = sum(ys) / len(ys)
-            pairs.append((min(ys, key=lambda y: abs(y - mean)), name, owner, n_sw, p_sw))
-        pairs.sort(reverse=True)
-        n_gates = []
-        p_gates = []
-        for _, _, owner, n_sw, p_sw in pairs:
-            for gate, group in ((net(owner, n_sw["g"]), n_gates), (net(owner, p_sw["g"]), p_gates)):
-                if gate not in group:
-                    group.append(gate)
-        last_bus = max(bus_u[side_index].values()) + BUS_W / 2
-        n_line_u = {g: last_bus + 1.0 + LINE_W / 2 + k * LINE_PITCH for k, g in enumerate(n_gates)}
-        n_width = max(p[3]["w"] for p in pairs)
-        p_width = max(p[4]["w"] for p in pairs)
-        inside = lambda w: RING_W + RING_GAP + 0.3 + STACK_SHIFT + w + HEAD_OFFSET + 0.6 + 0.3 + RING_GAP + RING_W
-        rn0 = max(n_line_u.values()) + LINE_W / 2 + 0.8
-        rn1 = rn0 + inside(n_width)
-        rp0 = rn1 + 1.5
-        rp1 = rp0 + inside(p_width)
-        p_line_u = {g: rp1 + 0.8 + k * LINE_PITCH for k, g in enumerate(p_gates)}
-        port_u = {n: max(p_line_u.values()) + LINE_W / 2 + 1.0 + BUS_W / 2 + k * BUS_PITCH
-                  for k, n in enumerate(outer_nets[side_index])}
-        n_frame = Side(canvas, side.x(rn1), -side.sign)
-        p_frame = Side(canvas, side.x(rp0), side.sign)
-        stack_v = RING_W + RING_GAP + 0.3
-        device_v = stack_v + STACK_SHIFT
-
-        # heights: each pair with its drain stack on one of its tracks where
-        # the pitch allows, and clear of the x buses
-        spots = []
-        above = top_limit - STACK_REACH - PAD / 2
-        for want, name, owner, n_sw, p_sw in pairs:
-            height = 2 * SD + max(n_sw["l"], p_sw["l"])
-            top = min(snap(want - STACK_REACH), above)
-            spots.append(snap(top - height))
-            above = top - height - DEVICE_GAP
-        below = low_limit + STACK_REACH + PAD / 2
-        for k in range(len(pairs) - 1, -1, -1):
-            height = 2 * SD + max(pairs[k][3]["l"], pairs[k][4]["l"])
-            spots[k] = max(spots[k], below)
-            below = spots[k] + height + DEVICE_GAP
-        if below - DEVICE_GAP + STACK_REACH + PAD / 2 > top_limit + 1e-6:
-            sys.exit("switch column does not fit between the x buses")
-        gate_ys = {}
-        for (want, name, owner, n_sw, p_sw), base in zip(pairs, spots):
-            height = 2 * SD + max(n_sw["l"], p_sw["l"])
-            stack_ys = (snap(base - STACK_REACH), snap(base + height + STACK_REACH))
-            for frame, sw, lines in ((n_frame, n_sw, n_line_u), (p_frame, p_sw, p_line_u)):
-                gy, via_v = draw_device(frame, sw, device_v, base, stack_v, stack_ys)
-                gate = net(owner, sw["g"])
-                lu = lines[gate]
-                lv = (rn1 - lu) if frame is n_frame else (lu - rp0)
-                frame.box("met2", via_v - 0.2, gy - 0.15, lv + 0.2 * (1 if lv > via_v else -1), gy + 0.15)
-                canvas.square("via2", side.x(lu), gy, 0.2)
-                gate_ys.setdefault(gate, []).append((side.x(lu), gy))
-            for stack_y, node in zip(stack_ys, (n_sw["s"], n_sw["d"])):
-                target = net(owner, node)
-                if target in bus_u[side_index]:
-                    bu = bus_u[side_index][target]
-                    side.box("met4", bu - 0.25, stack_y - 0.2, rp0 + stack_v, stack_y + 0.2)
-                else:
-                    bu = port_u[target]
-                    side.box("met4", rn1 - stack_v, stack_y - 0.2, bu + 0.25, stack_y + 0.2)
-                canvas.square("via3", side.x(bu), stack_y, 0.2)
-                reach(side_index, target, stack_y)
-        tallest = 2 * SD + max(max(p[3]["l"], p[4]["l"]) for p in pairs)
-        ring_top = max(spots) + tallest + 0.6 + RING_GAP + RING_W
-        ring_bottom = min(spots) - 0.6 - RING_GAP - RING_W
-        for u0, u1, kind in ((rn0, rn1, "n"), (rp0, rp1, "p")):
-            x0, x1 = sorted((side.x(u0), side.x(u1)))
-            canvas.ring(x0, ring_bottom, x1, ring_top, kind)
-        rails = {net(p[2], p[3]["b"]) for p in pairs} | {net(p[2], p[4]["b"]) for p in pairs}
-        if rails != {"vss", "vdd"}:
-            sys.exit("cap_array: the switches' bodies are on %s" % " ".join(sorted(rails)))
-
-        # n ring to the vss bus, p ring down to the channel
-        ry = snap(ring_bottom + RING_W / 2)
-        canvas.stack(side.x(rn0 + RING_W / 2), ry, 1, 4)
-        side.box("met4", bus_u[side_index]["vss"] - 0.25, ry - 0.2, rn0 + RING_W / 2, ry + 0.2)
-        canvas.square("via3", side.x(bus_u[side_index]["vss"]), ry, 0.2)
-        reach(side_index, "vss", ry)
-        du = (rp0 + rp1) / 2
-        canvas.stack(side.x(du), ry, 1, 3)
-        drops.setdefault("vdd", []).append((side.x(du), ry))
-        for gate, points in gate_ys.items():
-            drops.setdefault(gate, []).append((points[0][0], max(y for _, y in points) + 0.2))
-
-        # buses: the array's own nets end at their span, the ports run on to the channel
-        for name, bu in list(bus_u[side_index].items()) + list(port_u.items()):
-            lo, hi = bus_span[side_index].get(name, (None, None))
-            if lo is None:
-                sys.exit("side bus %s is never used" % name)
-            bx = side.x(bu)
-            if name in network_ports:
-                drops.setdefault(name, []).append((bx, hi + 0.3))
+    turned = Transposed(canvas)
+    margin = 0.6 + RING_GAP + RING_W
+    inside = lambda w: RING_W + RING_GAP + 0.3 + STACK_SHIFT + w + HEAD_OFFSET + 0.6 + 0.3 + RING_GAP + RING_W
+    stack_v = RING_W + RING_GAP + 0.3
+    device_v = stack_v + STACK_SHIFT
+    channel = {}           # net -> list of (real y of its line, along-strip start, frame)
+    strip_reach = []
+    for strip in (0, 1):
+        side = Side(turned, extent[3] if strip else extent[1], 1 if strip else -1)
+        clusters, sources = {}, {}
+        for xr, name, owner, node, tag in strip_risers[strip]:
+            if node is None:
+                sources.setdefault(name, []).append(xr)
             else:
-                canvas.box("met3", bx - BUS_W / 2, lo - 0.3, bx + BUS_W / 2, hi + 0.3)
-        side_outer.append(side.x(max(list(p_line_u.values()) + list(port_u.values())) + LINE_W / 2))
-        ring_floor.append(ring_bottom)
+                clusters.setdefault(tag, []).append((xr, name, owner, gates[node]["n"], gates[node]["p"]))
 
+        # groups of switches left to right, each centred on its risers where room allows
+        plan = []
+        for members in clusters.values():
+            members.sort(key=lambda m: m[0])
+            n_pitch = 2 * SD + max(m[3]["l"] for m in members) + DEVICE_GAP
+            p_pitch = 2 * SD + max(m[4]["l"] for m in members) + DEVICE_GAP
+            n_len = 2 * margin + len(members) * n_pitch - DEVICE_GAP
+            p_len = 2 * margin + len(members) * p_pitch - DEVICE_GAP
+            total = n_len + RING_SPACE + p_len
+            mean = sum(m[0] for m in members) / len(members)
+            plan.append([mean - total / 2, total, n_len, p_len, n_pitch, p_pitch, members])
+        plan.sort(key=lambda c: c[0])
+        after = None
+        for c in plan:
+            c[0] = snap(c[0] if after is None else max(c[0], after))
+            after = c[0] + c[1] + RING_SPACE
+
+        # devices, and each net's span along the strip
+        spans = {}
+
+        def extend(name, x):
+            span = spans.setdefault(name, [x, x])
+            span[0], span[1] = min(span[0], x), max(span[1], x)
+
+        devices = []
+        rings = []
+        for start, total, n_len, p_len, n_pitch, p_pitch, members in plan:
+            p_start = start + n_len + RING_SPACE
+            rings.append((start, n_len, "n", max(m[3]["w"] for m in members)))
+            rings.append((p_start, p_len, "p", max(m[4]["w"] for m in members)))
+            for k, (xr, name, owner, n_sw, p_sw) in enumerate(members):
+                extend(name, xr)
+                for sw, base in ((n_sw, start + margin + k * n_pitch), (p_sw, p_start + margin + k * p_pitch)):
+                    base = snap(base)
+                    height = 2 * SD + sw["l"]
+                    stack_ys = (snap(base - STACK_REACH), snap(base + height + STACK_REACH))
+                    devices.append((sw, owner, base, stack_ys))
+                    for stack_y, node in zip(stack_ys, (sw["s"], sw["d"])):
+                        extend(net(owner, node), stack_y)
+                    source = net(owner, bottom_port)
+                    if source not in sources:
+                        sys.exit("strip: %s has no riser on this side" % source)
+        for name, xs in sources.items():
+            for x in xs:
+                extend(name, x)
+
+        # bus lines packed into lanes
+        lanes, lane_of = [], {}
+        for name in sorted(spans, key=lambda n: spans[n][0]):
+            lo, hi = spans[name]
+            for k, last in enumerate(lanes):
+                if last + 1.2 < lo:
+                    lanes[k] = hi
+                    lane_of[name] = k
+                    break
+            else:
+                lane_of[name] = len(lanes)
+                lanes.append(hi)
+        bus_u = {n: EDGE_GAP + BUS_W / 2 + k * BUS_PITCH for n, k in lane_of.items()}
+        r0 = max(bus_u.values()) + BUS_W / 2 + 1.0
+        r_top = r0 + max(inside(w) for _, _, _, w in rings)
+        names = []
+        for sw, owner, _, _ in devices:
+            if net(owner, sw["g"]) not in names:
+                names.append(net(owner, sw["g"]))
+        line_u = {g: r_top + 0.8 + LINE_W / 2 + k * LINE_PITCH for k, g in enumerate(names + ["vss", "vdd"])}
+        frame = Side(turned, side.x(r0), side.sign)
+
+        # devices, gates and straps
+        ends = {}
+        for sw, owner, base, stack_ys in devices:
+            gy, via_v = draw_device(frame, sw, device_v, base, stack_v, stack_ys)
+            gate = net(owner, sw["g"])
+            lu = line_u[gate]
+            frame.box("met2", via_v - 0.2, gy - 0.15, lu - r0 + 0.2, gy + 0.15)
+            turned.square("via2", side.x(lu), gy, 0.2)
+            ends.setdefault(gate, []).append(gy)
+            for stack_y, node in zip(stack_ys, (sw["s"], sw["d"])):
+                bu = bus_u[net(owner, node)]
+                side.box("met4", bu - 0.25, stack_y - 0.2, r0 + stack_v, stack_y + 0.2)
+                turned.square("via3", side.x(bu), stack_y, 0.2)
+            rail = net(owner, sw["b"])
+            if rail != ("vss" if "nfet" in sw["model"] else "vdd"):
+                sys.exit("cap_array: the body of %s is on %s" % (sw["name"], rail))
+
+        # rings, each tied at its near end to its rail's line
+        for start, length, kind, w in rings:
+            outer = r0 + inside(w)
+            x0, x1 = sorted((side.x(r0), side.x(outer)))
+            turned.ring(x0, start, x1, start + length, kind)
+            ty = snap(start + RING_W / 2)
+            tu = outer - RING_W / 2
+            rail = "vss" if kind == "n" else "vdd"
+            turned.stack(side.x(tu), ty, 1, 2)
+            side.box("met2", tu - 0.2, ty - 0.2, line_u[rail] + 0.2, ty + 0.2)
+            turned.square("via2", side.x(line_u[rail]), ty, 0.2)
+            ends.setdefault(rail, []).append(ty)
+
+        # risers onto their bus lines, and the bus lines
+        for xr, name, owner, node, tag in strip_risers[strip]:
+            turned.square("via2", side.x(bus_u[name]), xr, 0.2)
+            turned.square("met2", side.x(bus_u[name]), xr, 0.4)
+            side.box("met2", -0.3, xr - 0.15, bus_u[name] + 0.2, xr + 0.15)
+        for name, (lo, hi) in spans.items():
+            side.box("met3", bus_u[name] - BUS_W / 2, lo - 0.25, bus_u[name] + BUS_W / 2, hi + 0.25)
+        for name, xs in ends.items():
+            channel.setdefault(name, []).append((side.x(line_u[name]), min(xs), side))
+        strip_reach.append(max(start + length for start, length, _, _ in rings))
+
+    # ------------------------------------------------------------------------
+    # Channel
+    # ------------------------------------------------------------------------
+    # The gate, vdd and vss lines of both strips run on to met2 lines beyond
+    # the array's right edge, where the control ports are labelled.
+    channel_x0 = max(extent[2] + EDGE_GAP, max(strip_reach) + 1.5)
+    for k, name in enumerate(sorted(channel)):
+        cx = snap(channel_x0 + CHANNEL_W / 2 + k * CHANNEL_PITCH)
+        ys = []
+        for y, lo, side in channel[name]:
+            u = (y - side.edge) * side.sign
+            side.box("met3", u - LINE_W / 2, lo - 0.25, u + LINE_W / 2, cx + 0.25)
+            canvas.square("via2", cx, y, 0.2)
+            ys.append(y)
+        if name == "vss":
+            # the array's dummies join here on met3 from the ring's right column
+            x0, y0, x1, y1 = plates[(last_col, BLOCK)]["box"]
+            y = snap((y0 + y1) / 2)
+            canvas.box("met3", x1, y - 0.5, cx + 0.25, y + 0.5)
+            canvas.square("via2", cx, y, 0.2)
+        canvas.box("met2", cx - CHANNEL_W / 2, min(ys) - 0.3, cx + CHANNEL_W / 2, max(ys) + 0.3)
+        if name in network_ports:
+            canvas.label("met2", name, cx, min(ys))
 
     # ------------------------------------------------------------------------
     # Resistors
@@ -817,11 +857,11 @@ def main():
     length = body + 2 * TERMINAL
     ring_inner = RES_ENC + RES_RING_GAP
     block_w = 8 * pitch - STRIP_GAP + 2 * ring_inner + 2 * RING_W
-    res_x0 = side_outer[0] - 2.0 - block_w + RING_W + ring_inner
-    mid_y = (extent[1] + extent[3]) / 2
-    res_y0 = snap(mid_y - length / 2)
+    trunk_end = extent[0] - TAB - 1.0
+    res_x0 = trunk_end - 2.0 - block_w + RING_W + ring_inner
+    res_y0 = snap(centre_y - length / 2)
     strips = ["dummy"] + STRIPS + ["dummy"]
-    heads = {}             # (strip, end) -> (x centre, y centre)
+    heads = {}
     for k, name in enumerate(strips):
         x0 = snap(res_x0 + k * pitch)
         xc = x0 + res_w / 2
@@ -835,29 +875,28 @@ def main():
                 canvas.square("mcon", xc, slot_y + 0.2 + m * 0.4, CUT)
             canvas.box("met1", xc - 0.2, slot_y - 0.06, xc + 0.2, slot_y + SLOT_L + 0.06)
             heads[(k, end)] = (xc, slot_y + SLOT_L / 2)
-    canvas.box("rpm", res_x0 - RES_ENC, res_y0 - RES_ENC, res_x0 + 8 * pitch - STRIP_GAP + RES_ENC, res_y0 + length + RES_ENC)
-    canvas.box("psdm", res_x0 - RES_ENC, res_y0 - RES_ENC, res_x0 + 8 * pitch - STRIP_GAP + RES_ENC, res_y0 + length + RES_ENC)
-    canvas.box("npc", res_x0 - NPC_ENC, res_y0 - NPC_ENC, res_x0 + 8 * pitch - STRIP_GAP + NPC_ENC, res_y0 + length + NPC_ENC)
+    x1 = res_x0 + 8 * pitch - STRIP_GAP
+    canvas.box("rpm", res_x0 - RES_ENC, res_y0 - RES_ENC, x1 + RES_ENC, res_y0 + length + RES_ENC)
+    canvas.box("psdm", res_x0 - RES_ENC, res_y0 - RES_ENC, x1 + RES_ENC, res_y0 + length + RES_ENC)
+    canvas.box("npc", res_x0 - NPC_ENC, res_y0 - NPC_ENC, x1 + NPC_ENC, res_y0 + length + NPC_ENC)
     rbox = (res_x0 - ring_inner - RING_W, res_y0 - ring_inner - RING_W,
-            res_x0 + 8 * pitch - STRIP_GAP + ring_inner + RING_W, res_y0 + length + ring_inner + RING_W)
+            x1 + ring_inner + RING_W, res_y0 + length + ring_inner + RING_W)
     canvas.ring(*rbox, "n")
-
-    # dummy strips to the ring
     for k, edge in ((0, rbox[0]), (len(strips) - 1, rbox[2])):
         for end in (0, 1):
             xc, yc = heads[(k, end)]
             canvas.box("met1", min(xc, edge), yc - 0.5, max(xc, edge), yc + 0.5)
 
-    # strip ends: the p half's x net and inner joints at the top, the n
-    # half's x net and the nets that leave through the channel at the bottom
+    # strip ends: the p half's x net, the middle lines and the inputs' far
+    # ends at the top; the n half's x net and the inner joints at the bottom
     def height(name):
         if name == x_nets[0]:
             return 2
         if name == x_nets[1]:
             return -2
-        if name in drops:
-            return -1
-        return 1 if name not in network_ports else 0
+        if name in trunk_y:
+            return 1
+        return 0 if name in network_ports else -1
 
     ends = {}
     for k, name in enumerate(strips):
@@ -866,27 +905,31 @@ def main():
         low, high = sorted(resistors[name][:2], key=height)
         ends.setdefault(low, []).append(heads[(k, 0)])
         ends.setdefault(high, []).append(heads[(k, 1)])
-    bus_start = [None, None]
     strap_level = 0
     for name, points in ends.items():
-        if name == x_nets[0] or name == x_nets[1]:
-            half = x_nets.index(name)
+        if name in x_nets:
+            r = 1 if name == x_nets[0] else 0
             for xc, yc in points:
                 canvas.stack(xc, yc, 1, 4)
-                by = xbus_y[half]
-                canvas.box("met4", xc - 0.25, min(yc, by[0]), xc + 0.25, max(yc, by[1]))
-                bus_start[half] = min(xc - 0.25, bus_start[half] if bus_start[half] is not None else xc)
-        elif name in drops:
+                by = xbus_y[r]
+                canvas.box("met4", xc - 0.25, min(yc, by), xc + 0.25, max(yc, by))
+                ends_x = bus_ends.setdefault((name, r), [xc, xc])
+                ends_x[0] = min(ends_x[0], xc - 0.25)
+        elif name in trunk_y:
             for xc, yc in points:
-                canvas.stack(xc, yc - 0.6, 1, 3)
-                drops.setdefault(name, []).append((xc, yc - 0.6))
+                ty = trunk_y[name]
+                canvas.stack(xc, yc, 1, 3)
+                canvas.box("met3", xc - 0.2, min(yc, ty) - 0.2, xc + 0.2, max(yc, ty) + 0.2)
+                canvas.square("via2", xc, ty, 0.2)
+                canvas.box("met2", xc - 0.2, ty - 0.2, trunk_end + 0.2, ty + 0.2)
+                canvas.stack(trunk_end, ty, 1, 2)
+                trunk_x[name].append(trunk_end)
         elif name in network_ports:
             xc, yc = points[0]
             canvas.label("met1", name, xc, yc)
         else:
             if len(points) != 2:
                 sys.exit("resistor net %s joins %d strip ends" % (name, len(points)))
-            # inner joints: one on met2, the next on met3, so they may cross
             (xa, ya), (xb, yb) = sorted(points)
             level = 2 + strap_level % 2
             sy = snap(ya + (0.6 if level == 2 else -0.6))
@@ -894,39 +937,26 @@ def main():
                 canvas.stack(xc, sy, 1, level)
             canvas.box("met%d" % level, xa - 0.2, sy - 0.25, xb + 0.2, sy + 0.25)
             strap_level += 1
-    canvas.stack(rbox[0] + RING_W / 2 + 2.0, rbox[1] + RING_W / 2, 1, 3)
-    drops.setdefault("vss", []).append((rbox[0] + RING_W / 2 + 2.0, rbox[1] + RING_W / 2))
+    trunk_x["vss"].append(rbox[2] - RING_W / 2)
+
+    # middle lines, labelled at their left ends
+    for name, xs in trunk_x.items():
+        y = trunk_y[name]
+        if not xs:
+            sys.exit("middle line %s is never used" % name)
+        canvas.box("met1", min(xs) - 0.2, y - TRUNK_W / 2, max(xs) + 0.2, y + TRUNK_W / 2)
+        if name in network_ports and name != "vss":
+            canvas.label("met1", name, min(xs), y)
 
     # x buses
-    for half in (0, 1):
-        y0, y1 = xbus_y[half]
-        if bus_start[half] is None:
-            sys.exit("no resistor reaches %s" % x_nets[half])
-        canvas.box("met4", bus_start[half], y0, strap_reach[half], y1)
-        canvas.label("met4", x_nets[half], (extent[0] + extent[2]) / 2, (y0 + y1) / 2)
+    for (name, r), (lo, hi) in bus_ends.items():
+        y = xbus_y[r]
+        canvas.box("met4", lo, y - XBUS_W / 2, hi, y + XBUS_W / 2)
+        if (name == x_nets[0]) == (r == 1):
+            canvas.label("met4", name, (lo + hi) / 2, y)
 
-    # ------------------------------------------------------------------------
-    # Channel
-    # ------------------------------------------------------------------------
-    floor = min(spine_foot - 0.5, rbox[1], min(ring_floor)) - 1.5
-    # the two halves' lines of each pair apart, with a supply line between
-    # them, because their coupling counts twice for a differential signal
-    pairs = [[net(halves[h][k], bottom_port) for h in (0, 1)] for k in (0, 1)]
-    paired = {n for pair in pairs for n in pair} | {"vss", "vdd"}
-    quiet = sorted(n for n in drops if n not in paired)
-    names = [pairs[0][0], "vss", pairs[0][1]] + quiet + [pairs[1][0], "vdd", pairs[1][1]]
-    if set(names) != set(drops):
-        sys.exit("channel: lines %s have no place" % " ".join(sorted(set(drops) ^ set(names))))
-    for k, name in enumerate(names):
-        y = snap(floor - CHANNEL_W / 2 - k * CHANNEL_PITCH)
-        xs = [x for x, _ in drops[name]]
-        for x, top in drops[name]:
-            canvas.box("met3", x - LINE_W / 2, y - 0.25, x + LINE_W / 2, top)
-            canvas.square("via2", x, y, 0.2)
-        canvas.box("met2", min(xs) - 0.3, y - CHANNEL_W / 2, max(xs) + 0.3, y + CHANNEL_W / 2)
-        if name in network_ports:
-            canvas.label("met2", name, min(xs), y)
-    missing = [p for p in network_ports if p not in drops and p not in x_nets and p not in ends]
+    drawn = set(channel) | set(trunk_y) | set(x_nets) | set(ends)
+    missing = [p for p in network_ports if p not in drawn]
     if missing:
         sys.exit("ports not drawn: " + " ".join(missing))
 
