@@ -12,7 +12,7 @@
 * under 6%. Top plates face x and bottom plates face the low-impedance
 * node. An open segment leaves its bottom node floating, so it loads x
 * only through that node's own wiring in series with its units; as drawn,
-* segment 3's node holds about 50 fF, a fifth of it to x.
+* each group of segment 3 holds about 21 fF, a quarter of it to x.
 * fixed part, 15 units
 xcf0   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf1   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
@@ -61,14 +61,15 @@ xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
 * Segment switches
 * ------------------------------------------------------------------------
 * Widths follow the segment, so every segment sees the same Ron*C. The
-* MSB pair gives about 1.9 kOhm at ss_cold. Segments 1 to 3 are switched
-* in two groups, each with its own gate of half the width, because each
-* half of the array holds one group beside its gate and the groups would
-* otherwise be joined by a long wire under the other arrays' plates. The
-* Ron*C of a group is that of the whole segment. The fixed 15 units carry the
+* MSB pair gives about 1.9 kOhm at ss_cold. The fixed 15 units carry the
 * loop's high-frequency path alone, so Ron does not reach the crossover.
-* Half these widths took load off x but let the top step pass 6% at
-* ss_cold, because that load is what narrows the step at code 15.
+* Halving every segment's total width took load off x but let the top step
+* pass 6% at ss_cold, because that load is what narrows the step at code 15.
+*
+* Segments 1 to 3 are switched in two groups, each with its own gate of
+* half the width, so a group keeps the segment's Ron*C. Each half of the
+* drawn array holds one group beside its gates; one gate pair would need a
+* long wire under the other arrays' plates to reach the far group.
 xsn0  b0  seg0   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xsp0  b0  seg0b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
 xsn1a b1a seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58

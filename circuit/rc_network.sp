@@ -8,9 +8,10 @@
 * Resistors
 * ------------------------------------------------------------------------
 * One res_high_po unit is R2; R1 is two units in series, so G2 = 2 G1
-* holds at every corner. The unit length places the transistor-level
-* cutoff at 1.91 MHz at typical at the default code, the middle of the
-* window once the passives' own corner spread is taken.
+* holds at every corner. The unit length sets the extracted filter's
+* cutoff at the default code to 1.44 MHz at ss_hot and 2.61 MHz at
+* ff_cold, whose geometric mean of 1.94 MHz is the middle of the 1.4 to
+* 2.7 MHz window. Typical lands at 1.91 MHz.
 xr2p    inp   xp    vss  res_unit
 xr1pa   voa   r1pm  vss  res_unit
 xr1pb   r1pm  n     vss  res_unit

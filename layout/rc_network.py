@@ -28,8 +28,8 @@ LAYERS = {
     "licon": (66, 44), "poly_res": (66, 13), "npc": (95, 20), "rpm": (86, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
-    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44), "nsdm": (93, 44), "psdm": (94, 20),
-    "lvtn": (125, 44),
+    "met4": (71, 20), "via4": (71, 44), "met5": (72, 20), "capm": (89, 44),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
     "met1_label": (68, 5), "met2_label": (69, 5), "met3_label": (70, 5), "met4_label": (71, 5),
 }
 GRID         = 0.005
@@ -41,13 +41,9 @@ GAP_X        = 1.80    # capm to capm across a column gap, holds the bottom-plat
 GAP_Y        = 1.50    # capm to capm across a row gap
 PLATE_ENC    = 0.14    # met3 around capm
 TAB          = 0.42    # bottom-plate tab beyond capm, left side
-TRACK_W      = 0.14    # track under a row, widened at its vias
-TRACK_PAD    = 0.28
-TRACK_PITCH  = 0.50
-TRACK_FIRST  = 0.25    # first track above the capm's lower edge
+TRACK_FIRST  = 0.25    # tab via to the capm's near edge
 STRAP_W      = 0.40    # met4 strap down a column, over one via3 column
-STRAP_SHIFT  = 1.20
-XBUS_W       = 0.50    # in the row gap inside the dummy ring
+XBUS_W       = 0.36    # in the row gap inside the dummy ring
 MID_GAP      = 8.00    # capm to capm across the middle gap, holds five lines
 RISER_LANE   = 0.66    # second riser in a column gap, left of the tab's via
 TRUNK_W      = 0.40    # met1 lines in the middle gap
@@ -55,10 +51,10 @@ TRUNK_PITCH  = 1.20
 RING_SPACE   = 1.50    # between an n ring and a p ring along a strip
 EDGE_GAP     = 1.50    # capm to unrelated met3
 
-# side buses, switches and channel
+# switch strips and channel
 BUS_W        = 0.40
 BUS_PITCH    = 1.00
-LINE_W       = 0.40    # met3 gate lines and drops
+LINE_W       = 0.40    # met3 gate, vss and vdd lines
 LINE_PITCH   = 0.80
 CHANNEL_W    = 0.40    # met2 channel lines
 CHANNEL_PITCH= 0.80
