@@ -88,9 +88,9 @@ xsp3b b3b seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  
 * The low-pass -3 dB point lies 4 to 5% below the network's natural
 * frequency, through Q below 0.707 and the OTRA's own shift, while the
 * band-pass centre lies at it. The band-pass unit lowers that centre by
-* about 6%, to about 1% below the low-pass cutoff at tt, which sets the
-* centre's spread over the corners and crossings (1.41 to 2.67 MHz) in the
-* middle of its 1.4 to 2.7 MHz window. Its gate is the one-unit switch,
+* about 6%, to the low-pass cutoff at tt (1.91 MHz), which puts it at
+* 1.44 MHz at ss_hot and 2.61 MHz at ff_cold, in the middle of its 1.4 to
+* 2.7 MHz window. Its gate is the one-unit switch,
 * 1/0.15 and 2/0.35: its Ron*C is 1.38 times the segments', far from the
 * band, and open in low-pass mode it adds the least load on x.
 xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58

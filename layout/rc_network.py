@@ -531,9 +531,9 @@ def main():
     # ------------------------------------------------------------------------
     # A strap narrower than the plate keeps the met4 over the bottom plate
     # small. Each column's strap runs to the x bus in the ring gap of its
-    # own row of half-blocks; the centre's left column joins both, and the
-    # right one meets the lower bus of its half over a met5 bridge, since
-    # the two halves' x nets cross there.
+    # own row of half-blocks, and the centre's left column joins both. The
+    # two halves' x nets must cross, so the right centre column meets the
+    # lower bus of its half over a met5 bridge.
     xbus_y = [snap(row_y(1) - GAP_Y / 2), snap(row_y(last_row) - GAP_Y / 2)]
     bus_ends = {}          # (net, row of half-blocks) -> [x low, x high]
     straps = {}            # (col, half) -> (x, net, y low, y high)
@@ -591,9 +591,9 @@ def main():
     # ------------------------------------------------------------------------
     # Middle gap
     # ------------------------------------------------------------------------
-    # The low-impedance nets run on met1 across the middle gap, each half's
-    # pair of nets apart with the vss line between them; fixed units and
-    # dummies drop to them on met2 from their tabs.
+    # The low-impedance nets run on met1 across the middle gap, with the vss
+    # line between the two halves' nets. Fixed units and dummies drop to
+    # them on met2 from their tabs.
     pairs = [[net(halves[h][k], bottom_port) for h in (0, 1)] for k in (0, 1)]
     trunk_names = [pairs[0][0], pairs[1][0], "vss", pairs[1][1], pairs[0][1]]
     centre_y = (middle[0] + middle[1]) / 2
@@ -647,11 +647,12 @@ def main():
     # ------------------------------------------------------------------------
     # Switch strips
     # ------------------------------------------------------------------------
-    # Above and below the array, in a frame turned a quarter so that u runs
-    # away from the array: bus lines for the risers, then for each group of
-    # switches an n ring and a p ring side by side, then the gate, vss and
-    # vdd lines. Every device has its terminals' stacks on the side facing
-    # the bus lines, so its met4 straps stay short.
+    # Above and below the array, drawn with x and y exchanged so that u runs
+    # away from the array. Outward from the array come the bus lines for the
+    # risers, an n ring and a p ring side by side for each group of
+    # switches, and the gate, vss and vdd lines. Every device has its
+    # terminals' stacks on the side facing the bus lines, so its met4
+    # straps stay short.
     def draw_device(frame, s, device_v, base, stack_v, stack_ys):
         w, l = s["w"], s["l"]
         height = 2 * SD + l
