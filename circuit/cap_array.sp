@@ -11,7 +11,8 @@
 * shift compress to about 1.9:1, and a top step of 1/15 that they bring
 * under 6%. Top plates face x and bottom plates face the low-impedance
 * node. An open segment leaves its bottom node floating, so it loads x
-* only through that node's few fF.
+* only through that node's own wiring in series with its units; as drawn,
+* each group of segment 3 holds about 21 fF, a quarter of it to x.
 * fixed part, 15 units
 xcf0   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf1   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
@@ -32,25 +33,25 @@ xcf14  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 * segment 0, 1 unit
 xcs0_0 top  b0   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
-* segment 1, 2 units
-xcs1_0 top  b1   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs1_1 top  b1   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+* segment 1, 2 units, in two groups
+xcs1a_0 top  b1a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs1b_0 top  b1b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
-* segment 2, 4 units
-xcs2_0 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs2_1 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs2_2 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs2_3 top  b2   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+* segment 2, 4 units, in two groups
+xcs2a_0 top  b2a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2a_1 top  b2a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2b_0 top  b2b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs2b_1 top  b2b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
-* segment 3, 8 units
-xcs3_0 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_1 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_2 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_3 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_4 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_5 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_6 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcs3_7 top  b3   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+* segment 3, 8 units, in two groups
+xcs3a_0 top  b3a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3a_1 top  b3a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3a_2 top  b3a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3a_3 top  b3a  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3b_0 top  b3b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3b_1 top  b3b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3b_2 top  b3b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
+xcs3b_3 top  b3b  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
 * band-pass unit, connected in band-pass mode only; 7.7 um square, about
 * 1.38 units
@@ -62,33 +63,36 @@ xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
 * Widths follow the segment, so every segment sees the same Ron*C. The
 * MSB pair gives about 1.9 kOhm at ss_cold. The fixed 15 units carry the
 * loop's high-frequency path alone, so Ron does not reach the crossover.
-* Half these widths took load off x but let the top step pass 6% at
-* ss_cold, because that load is what narrows the step at code 15.
+* Halving every segment's total width took load off x but let the top step
+* pass 6% at ss_cold, because that load is what narrows the step at code 15.
+*
+* Segments 1 to 3 are switched in two groups, each with its own gate of
+* half the width, so a group keeps the segment's Ron*C. Each half of the
+* drawn array holds one group beside its gates; one gate pair would need a
+* long wire under the other arrays' plates to reach the far group.
 xsn0  b0  seg0   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xsp0  b0  seg0b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsn1  b1  seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsp1  b1  seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsn2  b2  seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsp2  b2  seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xsn3  b3  seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=8    l=0.15  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xsp3  b3  seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=16   l=0.35  ad=4.64  as=4.64  pd=32.58 ps=32.58
+xsn1a b1a seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsp1a b1a seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsn1b b1b seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+xsp1b b1b seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsn2a b2a seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsp2a b2a seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsn2b b2b seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsp2b b2b seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsn3a b3a seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsp3a b3a seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
+xsn3b b3b seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
+xsp3b b3b seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * The low-pass -3 dB point lies 4 to 5% below the network's natural
 * frequency, through Q below 0.707 and the OTRA's own shift, while the
 * band-pass centre lies at it. The band-pass unit lowers that centre by
-* about 6%, to about 1% below the low-pass cutoff at tt, which sets the
-* centre's spread over the corners and crossings (1.41 to 2.67 MHz) in the
-* middle of its 1.4 to 2.7 MHz window. Its gate is the one-unit switch,
+* about 6%, to the low-pass cutoff at tt (1.91 MHz), which puts it at
+* 1.44 MHz at ss_hot and 2.61 MHz at ff_cold, in the middle of its 1.4 to
+* 2.7 MHz window. Its gate is the one-unit switch,
 * 1/0.15 and 2/0.35: its Ron*C is 1.38 times the segments', far from the
 * band, and open in low-pass mode it adds the least load on x.
 xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
 xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-
-* estimated wire load, bottom plates (met3 over substrate) and their straps,
-* 2 fF a unit; the band-pass unit's single strap is taken as one unit's
-cw_b0  b0  vss  2f
-cw_b1  b1  vss  4f
-cw_b2  b2  vss  8f
-cw_b3  b3  vss  16f
-cw_bb  bb  vss  2f
 .ends cap_array
