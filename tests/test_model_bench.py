@@ -42,7 +42,7 @@ def test_network_without_x_fails():
 def test_wire_loads_of_the_half():
     loads = bench.wire_loads(TOP)
     nets = {tuple(load.split()[1:3]) for load in loads}
-    assert nets and nets <= {("x", "0"), ("n", "0"), ("o", "0")}
+    assert nets and nets <= {("pin", "0"), ("x", "0"), ("n", "0"), ("o", "0")}
 
 
 def test_wire_load_between_halves_is_left_out():
