@@ -18,8 +18,8 @@ vout   iout   0      pwl(0 0.9  20u 0.9  21u 0.6  41u 1.2)
 * are drawn as kit resistors of res_unit's size, because a res_unit instance
 * would hold the rows to the schematic while that cell has no layout.
 vrep   rtop   0      {vref}
-xrep1  rtop   rmid   0  sky130_fd_pr__res_high_po w=1 l=84.6
-xrep2  rmid   0      0  sky130_fd_pr__res_high_po w=1 l=84.6
+xrep1  rtop   rmid   0  sky130_fd_pr__res_high_po w=1 l=84.9
+xrep2  rmid   0      0  sky130_fd_pr__res_high_po w=1 l=84.9
 
 .control
 set num_threads=1

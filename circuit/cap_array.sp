@@ -6,14 +6,15 @@
 * ------------------------------------------------------------------------
 * Units
 * ------------------------------------------------------------------------
-* 90.8 fF units, 22 of them at the default code. Fifteen fixed units set
-* a span of 2:1 over the codes, which the load on x and the OTRA's own
-* shift compress to about 1.9:1, and a top step of 1/15 that they bring
-* under 6%. Top plates face x and bottom plates face the low-impedance
+* 90.8 fF units, 21 of them at the default code. Fourteen fixed units set
+* a span of 29:14 over the codes, which the load on x of the drawn array
+* and the OTRA's own shift compress to about 1.85:1, and a top step of 1/14
+* that they bring under 6%. Fifteen left the range short at tt once the
+* array was drawn. Top plates face x and bottom plates face the low-impedance
 * node. An open segment leaves its bottom node floating, so it loads x
 * only through that node's own wiring in series with its units; as drawn,
 * each group of segment 3 holds about 21 fF, a quarter of it to x.
-* fixed part, 15 units
+* fixed part, 14 units
 xcf0   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf1   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf2   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
@@ -28,7 +29,6 @@ xcf10  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf11  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf12  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf13  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
-xcf14  top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 
 * segment 0, 1 unit
 xcs0_0 top  b0   sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
@@ -61,7 +61,7 @@ xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
 * Segment switches
 * ------------------------------------------------------------------------
 * Widths follow the segment, so every segment sees the same Ron*C. The
-* MSB pair gives about 1.9 kOhm at ss_cold. The fixed 15 units carry the
+* MSB pair gives about 1.9 kOhm at ss_cold. The fixed 14 units carry the
 * loop's high-frequency path alone, so Ron does not reach the crossover.
 * Halving every segment's total width took load off x but let the top step
 * pass 6% at ss_cold, because that load is what narrows the step at code 15.

@@ -511,8 +511,9 @@ layout and the other blocks as schematics.
    cutoff at code 15 1.374 times, against 0.76 and 1.38 (ac with
    ``--at fc_code``, side run). The open segments' load on x and the
    OTRA's shift, which grows with frequency, take about 4% off the span.
-   Fifteen fixed units widen the ideal span to 30:15, and the range is now
-   0.755 and 1.399 at tt (trim).
+   Fifteen fixed units widen the ideal span to 30:15, and the range was
+   0.755 and 1.399 at tt (trim) on the schematics. Entry 8.15 takes one
+   more away, once the drawn array's load on x was known.
 
 7.2 Band-pass centre above the window
    With plain arrays the band-pass centre at the default code reached
@@ -580,7 +581,7 @@ layout and the other blocks as schematics.
 8 Layout
 --------
 
-Entries 8.1 to 8.12 were met while the blocks around the OTRA core were
+Entries 8.1 to 8.17 were met while the blocks around the OTRA core were
 drawn. Their figures come from the blocks' own configurations
 (``signoff run signoff/BLOCK.toml``) and from filter benches at tt run with
 ``signoff sim`` on the extracted blocks, in side runs of each block's first
@@ -667,3 +668,58 @@ drawing.
 8.12 Wide-metal spacing
    The header's two met2 plates were too close for wide metal (m2.3). The
    gap is now 0.30 um.
+
+8.13 Network wiring on x and on the open segments
+   The first network layout put one unit of each of the four arrays in every
+   2x2 quad, so each node's units were spread over the whole array and its
+   tracks ran under the other nets' plates. Each segment-3 node held 119 to
+   137 fF and x 160 fF (rc_network's extraction), where the schematic had
+   budgeted 2 fF a unit, and the load on x at the default code came to
+   240 fF against 116 fF. The cutoff at tt fell from 1.911 to 1.764 MHz
+   (ac), 1.334 MHz at ss_hot, and the trim bench at tt read a range of
+   0.778 and 1.328 and Q of 0.617. Swapping C1 and C2 by quad row, spread
+   and narrower tracks, vss between the halves' tracks and the switched
+   nets on met1 brought the segment-3 nodes to 43 to 56 fF, but left the
+   cutoff at 1.841 MHz at tt and 1.386 MHz at ss_hot, the range at 0.765
+   and 1.348, Q at 0.638, and the loop crossing at 49 MHz, since n, p, voa
+   and vob carried 140 to 170 fF each.
+
+8.14 Common centroid by half-arrays
+   Each array is now split into two half-blocks placed diagonally, so the
+   four arrays share the array's centre at the level of half-arrays, with
+   the odd units of each array in a centre column and one ring of dummies
+   round the whole. Each segment's units form one compact group beside its
+   own gates, so segments 1 to 3 are switched in two groups of half the
+   units and half the gate width each. A segment-3 group holds 20 to 22 fF
+   for four units, x 23 to 24 fF to vss and n, p, voa and vob 108 to 122 fF.
+   With the resistor unit shortened to 81.4 um the cutoff was 1.437 MHz at
+   ss_hot and 2.614 MHz at ff_cold, the loop crossed at 57.7 MHz at tt and
+   Q at tt was 0.662, but the range stayed at 0.7603 and 1.370 against 0.76
+   and 1.38 (trim at tt, side run).
+
+8.15 Fourteen fixed units
+   The drawn array's load on x compresses the span that fifteen fixed units
+   gave (entry 7.1) below the range rows. With fourteen fixed units the
+   ideal span is 29:14 and the top step 1/14. Side runs of the trim bench
+   read a range of 0.753 and 1.391 with the largest step 5.75% and Q 0.659
+   at tt, and 0.751 and 1.403 with 5.90% and 0.655 at ss_cold. The
+   resistor unit is back at 84.9 um (28.0 kOhm) to keep the cutoff
+   placement, 1.440 MHz at ss_hot and 2.617 MHz at ff_cold (ac, side runs).
+
+8.16 Top-plate straps
+   Magic counts the met4-to-met3 overlap inside each unit as in entry 8.3.
+   The network's units take their top plate through a 0.4 um met4 strap
+   over one column of three via3 in place of a full plate, which brings
+   the extracted x-to-bottom coupling from about 1.7 to 1.2 fF a unit.
+   Each strap sits 1.2 um off its plate's centre, away from the other
+   half's, which cut the coupling from xp to xn from 4.9 to 0.1 fF.
+
+8.17 Network drawing rules
+   The resistor marker drawn 0.16 um longer than the body extracted as
+   l = 84.76 um, because Magic takes the marker's length as l; it is now
+   drawn at exactly l. Via2 on the bottom-plate tabs first sat within
+   0.1 um of the capm edge (Magic capm.8, 207 hits) and is now 0.14 um off.
+   With the half-blocks, drops of n, p, voa and vob from the top and bottom
+   rows first met in the middle gap and shorted in LVS; the two rows now
+   drop from different columns, and the script stops when two drops of
+   different nets meet.

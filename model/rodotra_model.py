@@ -20,7 +20,7 @@ NODE_NAMES = ("pin", "x", "n", "o")
 # x, and every open unit loads x through its floating bottom node.
 CODES = range(16)
 DEFAULT_CODE = 8
-FIXED_UNITS = 15
+FIXED_UNITS = 14
 SEGMENT_UNITS = (1, 2, 4, 8)
 ARRAY_UNITS = FIXED_UNITS + sum(SEGMENT_UNITS)
 X_ARRAYS = 2

@@ -135,10 +135,10 @@ def test_band_centre_of_a_low_pass_fails():
 # ----------------------------------------------------------------------------
 # Cutoff code
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("code, connected", [(0, 30), (1, 29), (2, 28), (4, 26), (8, 22), (9, 21), (15, 15)])
+@pytest.mark.parametrize("code, connected", [(0, 29), (1, 28), (2, 27), (4, 25), (8, 21), (9, 20), (15, 14)])
 def test_units_follow_the_code(code, connected):
     assert model.connected_units(code) == connected
-    assert model.open_units(code) == 30 - connected
+    assert model.open_units(code) == 29 - connected
 
 
 @pytest.mark.parametrize("code", [-1, 16, 8.5, "8", None, True])

@@ -177,9 +177,9 @@ def test_code_table():
     lines = bench.code_table(model_cutoffs, {8: 1.896e6, 9: 2.016e6}).splitlines()
     assert lines[0].split() == ["code", "units", "model_MHz", "transistor_MHz", "error_pct"]
     assert len(lines) == 17
-    assert lines[1].split() == ["0", "30", "1.4460"]
-    assert lines[9].split() == ["8", "22", "1.9150", "1.8960", "1.00"]
-    assert lines[10].split() == ["9", "21", "1.9960", "2.0160", "-0.99"]
+    assert lines[1].split() == ["0", "29", "1.4460"]
+    assert lines[9].split() == ["8", "21", "1.9150", "1.8960", "1.00"]
+    assert lines[10].split() == ["9", "20", "1.9960", "2.0160", "-0.99"]
     assert all("=" not in line for line in lines)
 
 
@@ -273,7 +273,7 @@ def test_bench_prints_both_best_codes(quiet_bench, monkeypatch, capsys):
     assert figures["tr_best_code"] == 10
     assert figures["best_code_difference"] == 1
     assert figures["cutoff_error_pct"] == pytest.approx(100 * (1.915 / 1.896 - 1), rel=1e-5)
-    assert "   8     22     1.9150          1.8960       1.00" in output
+    assert "   8     21     1.9150          1.8960       1.00" in output
     assert output.splitlines()[0].startswith("code  units")
 
 

@@ -46,10 +46,10 @@ def ideal_cutoffs(default_hz=1.91e6):
 # Code and units
 # ----------------------------------------------------------------------------
 def test_connected_units_follow_the_zero_bits():
-    assert model.connected_units(0) == 30
-    assert model.connected_units(8) == 22
-    assert model.connected_units(7) == 23
-    assert model.connected_units(15) == 15
+    assert model.connected_units(0) == 29
+    assert model.connected_units(8) == 21
+    assert model.connected_units(7) == 22
+    assert model.connected_units(15) == 14
 
 
 def test_a_code_outside_four_bits_is_refused():
@@ -156,11 +156,11 @@ def test_summary_of_ideal_codes():
     figures = trim.summary(rows_from(ideal_cutoffs()))
     assert figures["default_mhz"] == pytest.approx(1.91)
     assert figures["best_code"] == 9
-    assert figures["best_error_pct"] == pytest.approx(100 * (1.91 * 22 / 21 / 2 - 1))
-    assert figures["range_low_ratio"] == pytest.approx(22 / 30)
-    assert figures["range_high_ratio"] == pytest.approx(22 / 15)
-    assert figures["step_max_pct"] == pytest.approx(100 / 15)
-    assert figures["step_min_pct"] == pytest.approx(100 / 29)
+    assert figures["best_error_pct"] == pytest.approx(100 * (1.91 * 21 / 20 / 2 - 1))
+    assert figures["range_low_ratio"] == pytest.approx(21 / 29)
+    assert figures["range_high_ratio"] == pytest.approx(21 / 14)
+    assert figures["step_max_pct"] == pytest.approx(100 / 14)
+    assert figures["step_min_pct"] == pytest.approx(100 / 28)
     assert figures["q_min"] == pytest.approx(0.7)
 
 
