@@ -12,8 +12,9 @@
 * that they bring under 6%. Fifteen left the range short at tt once the
 * array was drawn. Top plates face x and bottom plates face the low-impedance
 * node. An open segment leaves its bottom node floating, so it loads x
-* only through that node's own wiring in series with its units; as drawn,
-* each group of segment 3 holds about 21 fF, a quarter of it to x.
+* only through that node's own wiring and junctions in series with its
+* units. As drawn, each group of segment 3 holds about 20 fF of wiring, a
+* quarter of it to x, and 4 fF of drain junction.
 * fixed part, 14 units
 xcf0   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
 xcf1   top  bot  sky130_fd_pr__cap_mim_m3_1  w=6.55 l=6.55
@@ -70,20 +71,25 @@ xcb_0  top  bb   sky130_fd_pr__cap_mim_m3_1  w=7.7  l=7.7
 * half the width, so a group keeps the segment's Ron*C. Each half of the
 * drawn array holds one group beside its gates; one gate pair would need a
 * long wire under the other arrays' plates to reach the far group.
-xsn0  b0  seg0   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xsp0  b0  seg0b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsn1a b1a seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xsp1a b1a seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsn1b b1b seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xsp1b b1b seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsn2a b2a seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsp2a b2a seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsn2b b2b seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.58  as=0.58  pd=4.58  ps=4.58
-xsp2b b2b seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsn3a b3a seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsp3a b3a seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
-xsn3b b3b seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16  as=1.16  pd=8.58  ps=8.58
-xsp3b b3b seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  as=2.32  pd=16.58 ps=16.58
+*
+* Every switch is drawn as two fingers around one drain on the group's
+* node, with the sources on bot at both ends. That halves the drain
+* junction an open group leaves on x at code 15, which the top of the trim
+* range needs at ff_hot.
+xsn0  b0  seg0   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.145 as=0.29  pd=1.58  ps=3.16
+xsp0  b0  seg0b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xsn1a b1a seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.145 as=0.29  pd=1.58  ps=3.16
+xsp1a b1a seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xsn1b b1b seg1   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.145 as=0.29  pd=1.58  ps=3.16
+xsp1b b1b seg1b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xsn2a b2a seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xsp2a b2a seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xsn2b b2b seg2   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15  ad=0.29  as=0.58  pd=2.58  ps=5.16
+xsp2b b2b seg2b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=4    l=0.35  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xsn3a b3a seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xsp3a b3a seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=1.16  as=2.32  pd=8.58  ps=17.16
+xsn3b b3b seg3   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=0.58  as=1.16  pd=4.58  ps=9.16
+xsp3b b3b seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=1.16  as=2.32  pd=8.58  ps=17.16
 
 * The low-pass -3 dB point lies 4 to 5% below the network's natural
 * frequency, through Q below 0.707 and the OTRA's own shift, while the
@@ -93,6 +99,6 @@ xsp3b b3b seg3b  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32  
 * 2.7 MHz window. Its gate is the one-unit switch,
 * 1/0.15 and 2/0.35: its Ron*C is 1.38 times the segments', far from the
 * band, and open in low-pass mode it adds the least load on x.
-xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
-xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58  as=0.58  pd=4.58  ps=4.58
+xsnb  bb  band   bot  vss  sky130_fd_pr__nfet_01v8_lvt  w=1    l=0.15  ad=0.145 as=0.29  pd=1.58  ps=3.16
+xspb  bb  bandb  bot  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.29  as=0.58  pd=2.58  ps=5.16
 .ends cap_array

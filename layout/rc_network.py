@@ -64,6 +64,7 @@ WELL_ENC     = 0.18
 IMPLANT_ENC  = 0.125
 LVTN_ENC     = 0.18
 SD           = 0.29    # source or drain region along the channel
+FINGERS      = 2       # per switch, around one shared drain
 CUT          = 0.17
 CUT_PITCH    = 0.34
 MCON_PITCH   = 0.36
@@ -71,6 +72,7 @@ ENDCAP       = 0.13
 HEAD         = 0.37    # poly head around a gate licon
 HEAD_OFFSET  = 0.45    # diffusion edge to head centre
 DEVICE_GAP   = 2.00    # between devices in a column, holds the via stacks
+SHARED_GAP   = 0.80    # between devices whose sources share one stack
 STACK_REACH  = 0.50    # stack centre beyond the device's outer track
 STACK_SHIFT  = 0.80    # stack column to the device's near edge
 PAD          = 0.50    # met3 and met4 stack pads
@@ -653,18 +655,32 @@ def main():
     # switches, and the gate, vss and vdd lines. Every device has its
     # terminals' stacks on the side facing the bus lines, so its met4
     # straps stay short.
-    def draw_device(frame, s, device_v, base, stack_v, stack_ys):
-        w, l = s["w"], s["l"]
-        height = 2 * SD + l
+    # Each switch is drawn as two fingers around one drain on the group's
+    # node, which halves the junction an open segment leaves on x. Ring
+    # neighbours on one bot net share the source stack between them, so
+    # their ring is shorter and fewer straps cross the group nodes' lines.
+    def terminals(s, base, first, last):
+        height = FINGERS * (SD + s["l"]) + SD
+        before = STACK_REACH if first else SHARED_GAP / 2
+        after = STACK_REACH if last else SHARED_GAP / 2
+        node = s["d"] if s["s"] == bottom_port else s["s"]
+        return [(snap(base - before), bottom_port), (snap(base + height / 2), node),
+                (snap(base + height + after), bottom_port)]
+
+    def draw_device(frame, s, device_v, base, stack_v, stacks):
+        w, l = s["w"] / FINGERS, s["l"]
+        height = FINGERS * (SD + l) + SD
         kind = "n" if "nfet" in s["model"] else "p"
         frame.box("diff", device_v, base, device_v + w, base + height)
         frame.box("nsdm" if kind == "n" else "psdm", device_v - IMPLANT_ENC, base - IMPLANT_ENC,
                   device_v + w + IMPLANT_ENC, base + height + IMPLANT_ENC)
         frame.box("lvtn", device_v - LVTN_ENC, base - LVTN_ENC, device_v + w + LVTN_ENC, base + height + LVTN_ENC)
         head_v = device_v + w + HEAD_OFFSET
-        gy = snap(base + SD + l / 2)
-        frame.box("poly", device_v - ENDCAP, base + SD, head_v, base + SD + l)
-        hs = max(HEAD, l)
+        gy = snap(base + height / 2)
+        for k in range(FINGERS):
+            g0 = base + SD + k * (SD + l)
+            frame.box("poly", device_v - ENDCAP, g0, head_v, g0 + l)
+        hs = max(HEAD, height - 2 * SD)
         frame.box("poly", head_v - HEAD / 2, gy - hs / 2, head_v + HEAD / 2, gy + hs / 2)
         frame.box("licon", head_v - CUT / 2, gy - CUT / 2, head_v + CUT / 2, gy + CUT / 2)
         frame.box("npc", head_v - 0.185, gy - 0.185, head_v + 0.185, gy + 0.185)
@@ -677,16 +693,16 @@ def main():
         first = device_v + (w - (count - 1) * CUT_PITCH) / 2
         mcount = int((count - 1) * CUT_PITCH / MCON_PITCH + 1e-6) + 1
         mfirst = device_v + (w - (mcount - 1) * MCON_PITCH) / 2
-        for row_y, stack_y in ((base + SD / 2, stack_ys[0]), (base + height - SD / 2, stack_ys[1])):
-            row_y = snap(row_y)
-            for k in range(count):
-                frame.box("licon", first + k * CUT_PITCH - CUT / 2, row_y - CUT / 2,
-                          first + k * CUT_PITCH + CUT / 2, row_y + CUT / 2)
+        for k, (stack_y, _) in enumerate(stacks):
+            row_y = snap(base + SD / 2 + k * (SD + l))
+            for c in range(count):
+                frame.box("licon", first + c * CUT_PITCH - CUT / 2, row_y - CUT / 2,
+                          first + c * CUT_PITCH + CUT / 2, row_y + CUT / 2)
             frame.box("li", first - CUT / 2 - 0.08, row_y - CUT / 2,
                       first + (count - 1) * CUT_PITCH + CUT / 2 + 0.08, row_y + CUT / 2)
-            for k in range(mcount):
-                frame.box("mcon", mfirst + k * MCON_PITCH - CUT / 2, row_y - CUT / 2,
-                          mfirst + k * MCON_PITCH + CUT / 2, row_y + CUT / 2)
+            for c in range(mcount):
+                frame.box("mcon", mfirst + c * MCON_PITCH - CUT / 2, row_y - CUT / 2,
+                          mfirst + c * MCON_PITCH + CUT / 2, row_y + CUT / 2)
             far = mfirst + (mcount - 1) * MCON_PITCH + CUT / 2 + 0.06
             frame.box("met1", stack_v - 0.115, row_y - 0.115, far, row_y + 0.115)
             frame.box("met1", stack_v - 0.115, min(row_y, stack_y) - 0.115,
@@ -710,17 +726,26 @@ def main():
             else:
                 clusters.setdefault(tag, []).append((xr, name, owner, gates[node]["n"], gates[node]["p"]))
 
+        def shares(members, left, right):
+            if left < 0 or right >= len(members):
+                return False
+            return net(members[left][2], bottom_port) == net(members[right][2], bottom_port)
+
+        def offsets(members, height):
+            at = [0.0]
+            for k in range(1, len(members)):
+                at.append(at[-1] + height + (SHARED_GAP if shares(members, k - 1, k) else DEVICE_GAP))
+            return at, 2 * margin + at[-1] + height
+
         # groups of switches left to right, each centred on its risers where room allows
         plan = []
         for members in clusters.values():
             members.sort(key=lambda m: m[0])
-            n_pitch = 2 * SD + max(m[3]["l"] for m in members) + DEVICE_GAP
-            p_pitch = 2 * SD + max(m[4]["l"] for m in members) + DEVICE_GAP
-            n_len = 2 * margin + len(members) * n_pitch - DEVICE_GAP
-            p_len = 2 * margin + len(members) * p_pitch - DEVICE_GAP
+            n_at, n_len = offsets(members, (FINGERS + 1) * SD + FINGERS * max(m[3]["l"] for m in members))
+            p_at, p_len = offsets(members, (FINGERS + 1) * SD + FINGERS * max(m[4]["l"] for m in members))
             total = n_len + RING_SPACE + p_len
             mean = sum(m[0] for m in members) / len(members)
-            plan.append([mean - total / 2, total, n_len, p_len, n_pitch, p_pitch, members])
+            plan.append([mean - total / 2, total, n_len, p_len, n_at, p_at, members])
         plan.sort(key=lambda c: c[0])
         after = None
         for c in plan:
@@ -736,18 +761,17 @@ def main():
 
         devices = []
         rings = []
-        for start, total, n_len, p_len, n_pitch, p_pitch, members in plan:
+        for start, total, n_len, p_len, n_at, p_at, members in plan:
             p_start = start + n_len + RING_SPACE
-            rings.append((start, n_len, "n", max(m[3]["w"] for m in members)))
-            rings.append((p_start, p_len, "p", max(m[4]["w"] for m in members)))
+            rings.append((start, n_len, "n", max(m[3]["w"] for m in members) / FINGERS))
+            rings.append((p_start, p_len, "p", max(m[4]["w"] for m in members) / FINGERS))
             for k, (xr, name, owner, n_sw, p_sw) in enumerate(members):
                 extend(name, xr)
-                for sw, base in ((n_sw, start + margin + k * n_pitch), (p_sw, p_start + margin + k * p_pitch)):
+                for sw, base in ((n_sw, start + margin + n_at[k]), (p_sw, p_start + margin + p_at[k])):
                     base = snap(base)
-                    height = 2 * SD + sw["l"]
-                    stack_ys = (snap(base - STACK_REACH), snap(base + height + STACK_REACH))
-                    devices.append((sw, owner, base, stack_ys))
-                    for stack_y, node in zip(stack_ys, (sw["s"], sw["d"])):
+                    stacks = terminals(sw, base, not shares(members, k - 1, k), not shares(members, k, k + 1))
+                    devices.append((sw, owner, base, stacks))
+                    for stack_y, node in stacks:
                         extend(net(owner, node), stack_y)
                     source = net(owner, bottom_port)
                     if source not in sources:
@@ -756,18 +780,22 @@ def main():
             for x in xs:
                 extend(name, x)
 
-        # bus lines packed into lanes
-        lanes, lane_of = [], {}
-        for name in sorted(spans, key=lambda n: spans[n][0]):
-            lo, hi = spans[name]
-            for k, last in enumerate(lanes):
-                if last + 1.2 < lo:
-                    lanes[k] = hi
-                    lane_of[name] = k
-                    break
-            else:
-                lane_of[name] = len(lanes)
-                lanes.append(hi)
+        # bus lines packed into lanes, the bot lines nearest the devices so
+        # that no source strap crosses a group node's line
+        lane_of, used = {}, 0
+        for group in ([n for n in spans if n not in sources], [n for n in spans if n in sources]):
+            lanes = []
+            for name in sorted(group, key=lambda n: spans[n][0]):
+                lo, hi = spans[name]
+                for k, last in enumerate(lanes):
+                    if last + 1.2 < lo:
+                        lanes[k] = hi
+                        lane_of[name] = used + k
+                        break
+                else:
+                    lane_of[name] = used + len(lanes)
+                    lanes.append(hi)
+            used += len(lanes)
         bus_u = {n: EDGE_GAP + BUS_W / 2 + k * BUS_PITCH for n, k in lane_of.items()}
         r0 = max(bus_u.values()) + BUS_W / 2 + 1.0
         r_top = r0 + max(inside(w) for _, _, _, w in rings)
@@ -780,14 +808,14 @@ def main():
 
         # devices, gates and straps
         ends = {}
-        for sw, owner, base, stack_ys in devices:
-            gy, via_v = draw_device(frame, sw, device_v, base, stack_v, stack_ys)
+        for sw, owner, base, stacks in devices:
+            gy, via_v = draw_device(frame, sw, device_v, base, stack_v, stacks)
             gate = net(owner, sw["g"])
             lu = line_u[gate]
             frame.box("met2", via_v - 0.2, gy - 0.15, lu - r0 + 0.2, gy + 0.15)
             turned.square("via2", side.x(lu), gy, 0.2)
             ends.setdefault(gate, []).append(gy)
-            for stack_y, node in zip(stack_ys, (sw["s"], sw["d"])):
+            for stack_y, node in stacks:
                 bu = bus_u[net(owner, node)]
                 side.box("met4", bu - 0.25, stack_y - 0.2, r0 + stack_v, stack_y + 0.2)
                 turned.square("via3", side.x(bu), stack_y, 0.2)
