@@ -581,7 +581,7 @@ layout and the other blocks as schematics.
 8 Layout
 --------
 
-Entries 8.1 to 8.17 were met while the blocks around the OTRA core were
+Entries 8.1 to 8.18 were met while the blocks around the OTRA core were
 drawn. Their figures come from the blocks' own configurations
 (``signoff run signoff/BLOCK.toml``) and from filter benches at tt run with
 ``signoff sim`` on the extracted blocks, in side runs of each block's first
@@ -723,3 +723,15 @@ drawing.
    rows first met in the middle gap and shorted in LVS; the two rows now
    drop from different columns, and the script stops when two drops of
    different nets meet.
+
+8.18 Switch drains on the open nodes
+   With fourteen fixed units the trim bench at ff_hot read a range of
+   1.3784 at the top against 1.38 (side run), while every other trim row
+   was met there. Each group's gate is now drawn as two fingers around one
+   drain on the group's node, with the sources on the bottom node at both
+   ends, which takes the drain junctions that the open groups leave on each
+   x from about 55 to 36 fF (from the extracted drain areas and the kit's
+   zero-bias junction coefficients). Neighbouring gates on the same bottom
+   net share their source contacts, so the buses stay as short as before.
+   Side runs of the trim bench read 1.3852 and a largest step of 5.56% at
+   ff_hot, and 1.4105 and 5.94% at ss_cold.
