@@ -581,7 +581,7 @@ layout and the other blocks as schematics.
 8 Layout
 --------
 
-Entries 8.1 to 8.18 were met while the blocks around the OTRA core were
+Entries 8.1 to 8.19 were met while the blocks around the OTRA core were
 drawn. Their figures come from the blocks' own configurations
 (``signoff run signoff/BLOCK.toml``) and from filter benches at tt run with
 ``signoff sim`` on the extracted blocks, in side runs of each block's first
@@ -735,3 +735,15 @@ drawing.
    net share their source contacts, so the buses stay as short as before.
    Side runs of the trim bench read 1.3852 and a largest step of 5.56% at
    ff_hot, and 1.4105 and 5.94% at ss_cold.
+
+8.19 Floating dummies
+   With fourteen fixed units two dummy units of the right centre column
+   were strapped to no rail: the gaps beside the centre columns are wider
+   than the straps reached, and the plan counted every dummy of the ring
+   as tied without checking it. LVS drops dummies with shorted plates, so
+   it passed, but the extraction held two nets of capacitors alone, and
+   every filter bench of the CI run of commit 7737af7 found its operating
+   point only through ngspice's transient fallback. Dummies now join across
+   the wider gaps, the script follows every dummy to the vss line and
+   stops on one it cannot reach, and the operating point converges by gmin
+   stepping again.

@@ -500,7 +500,9 @@ def main():
             if pa["net"] != pb["net"]:
                 continue
             (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = pa["box"], pb["box"]
-            if abs(ay0 - by0) < 1e-6 and abs(ay1 - by1) < 1e-6 and 0 < max(bx0 - ax1, ax0 - bx1) <= GAP_X + 1e-6:
+            # dummies also join across the wider gaps beside the centre columns
+            reach_x = centre_pitch - unit if pa["net"] == "vss" else GAP_X
+            if abs(ay0 - by0) < 1e-6 and abs(ay1 - by1) < 1e-6 and 0 < max(bx0 - ax1, ax0 - bx1) <= reach_x + 1e-6:
                 lo, hi = (ax1, bx0) if bx0 > ax1 else (bx1, ax0)
                 canvas.box("met3", lo, ay0 - PLATE_ENC, hi, ay1 + PLATE_ENC)
             elif abs(ax0 - bx0) < 1e-6 and 0 < max(by0 - ay1, ay0 - by1) <= GAP_Y + 1e-6:
@@ -514,12 +516,12 @@ def main():
                 continue
             parent[find(b)] = find(a)
 
-    # every dummy reaches the ring or the middle gap's vss line
-    ring_keys = {k for k in plates if k[0] in (0, last_col) or k[1] in (0, last_row)}
+    # every dummy reaches the middle gap's vss line, through the ring's side
+    # columns or a stub of its own
     for col in (0, last_col):
         for row in (BLOCK, BLOCK + 1):
             stubs.append(((col, row), "vss"))
-    reached = {find(k) for k in ring_keys} | {find(k) for k, n in stubs if n == "vss"}
+    reached = {find(k) for k, n in stubs if n == "vss"}
     for key, plate in plates.items():
         if plate["net"] == "vss" and find(key) not in reached:
             if key[1] in (BLOCK, BLOCK + 1):
