@@ -49,7 +49,7 @@ hd3-check: layout
 	    > $(HD3_DIR)/$$corner.log 2>&1; echo "exit $$?" >> $(HD3_DIR)/$$corner.log; \
 	  tail -n 1 $(HD3_DIR)/$$corner.log | grep -qx 'exit 0' || status=1; \
 	done; \
-	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, every drawn block extracted, mode logic from its kit cells"; \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, every analog block extracted from its layout"; \
 	  echo "signoff sim runs/hd3_check.toml hd3_check at each corner"; \
 	  echo "transient: 14 periods of 200 kHz from the operating point, HD3 by FFT over the last 10,"; \
 	  echo "reltol 1e-5, 1024 points a period; model: harmonic balance at the same corner"; \
@@ -130,7 +130,7 @@ code-table: layout
 	@rm -rf $(CODE_DIR) && mkdir -p $(CODE_DIR)
 	@commit=$$(git describe --always --dirty); status=0; \
 	$(SIGNOFF) sim signoff/rodotra.toml trim -j 3 --out $(CODE_DIR)/sim > $(CODE_DIR)/trim.log 2>&1 || status=1; \
-	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, every drawn block extracted, mode logic from its kit cells"; \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, every analog block extracted from its layout"; \
 	  echo "signoff sim signoff/rodotra.toml trim at the five corners"; \
 	  for corner in $(CODE_CORNERS); do \
 	    echo; echo "---- $$corner"; \
@@ -155,7 +155,7 @@ offset-seeds: layout
 	  $(SIGNOFF) sim signoff/rodotra.toml offset --corner tt --seed $$seed -j 3 --out $(OFFSET_DIR)/seed$$seed \
 	    > $(OFFSET_DIR)/seed$$seed.log 2>&1 || status=1; \
 	done; \
-	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, every drawn block extracted, mode logic from its kit cells"; \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, every analog block extracted from its layout"; \
 	  echo "signoff sim signoff/rodotra.toml offset --corner tt --seed N, 40 mismatch samples"; \
 	  for seed in $(OFFSET_SEEDS); do \
 	    echo; echo "---- seed $$seed"; grep -v '^Not a sign-off' $(OFFSET_DIR)/seed$$seed.log; \
@@ -188,7 +188,7 @@ crossings: layout
 	@rm -rf $(CROSSING_DIR) && mkdir -p $(CROSSING_DIR)
 	@commit=$$(git describe --always --dirty); \
 	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) $(CROSSING_RUNS); \
-	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, every drawn block extracted, mode logic from its kit cells"; \
+	{ date -u "+run of %Y-%m-%d %H:%M UTC, commit $$commit, every analog block extracted from its layout"; \
 	  echo "configuration $(CROSSING_CONFIG), signoff sim of each bench at each corner"; \
 	  for corner in $(CROSSING_CORNERS); do \
 	    echo; echo "---- $$corner"; \
