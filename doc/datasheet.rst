@@ -9,7 +9,7 @@ the baseband of a narrowband receiver on SKY130. It reaches a 2.0 MHz
 nominal cutoff at Q = 0.707 with one differential operational
 transresistance amplifier (OTRA), two kit resistors and two MIM capacitors a
 side, and two unity-gain output buffers. It runs from 1.62 to 1.98 V over
--40 to 85 C and draws 1.59 mA at typical. A four-bit code sets the cutoff
+-40 to 85 C and draws 1.58 mA at typical. A four-bit code sets the cutoff
 in 16 steps of 3 to 6%, and BP selects a band-pass output from the same
 network. EN powers it down, and two test modes let a production tester read
 the OTRA's offset and a known injected current with DC readings alone.
@@ -22,10 +22,11 @@ compensation follow.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematics or the extracted layout. Unless a figure says
-otherwise, it comes from the CI run of commit 3c3273e, which simulates the
-filter with the OTRA core extracted from its layout (capacitance only) and
-every other block as a schematic with junction areas and estimated wire
-loads.
+otherwise, it comes from the CI run of commit 5a18788, which simulates the
+filter with every analog block extracted from its layout (capacitance only,
+and with wire resistance for the OTRA header), the mode logic's kit cells
+extracted from the kit's layout, and estimated wire loads between the
+blocks from the floorplan of section 10.
 
 2 Block diagram
 ---------------
@@ -49,7 +50,7 @@ in the test modes.
 
 The low-pass transfer of each half is G2²/(G2² + 2·C1·G2·s + 2·C1²·s²) with
 C1 = C2 = 2 pF at the default code and G2 = 2·G1. R2 is one res_high_po
-unit of 27.9 kOhm and R1 is two of them in series, so the ratio holds at
+unit of 28.0 kOhm and R1 is two of them in series, so the ratio holds at
 every corner. C1 and C2 are switched arrays set by the cutoff code
 (section 5).
 
@@ -365,13 +366,13 @@ Rows given at typical only have one value.
      - Limit
      - Bench
    * - -3 dB cutoff, default code (MHz)
-     - 1.432
-     - 1.911
-     - 2.631
+     - 1.440
+     - 1.912
+     - 2.617
      - 1.4 to 2.7
      - ac
    * - DC differential gain (dB)
-     - -0.0008
+     - -0.0007
      - -0.0004
      - -0.0001
      - -0.5 to 0.5
@@ -383,169 +384,169 @@ Rows given at typical only have one value.
      - 1 or less
      - ac
    * - Step overshoot, 100 mV step (%)
-     - 3.64
+     - 3.38
+     - 3.52
      - 3.75
-     - 3.97
      - 10 or less
      - step
    * - Output offset sigma, 40 samples at tt (mV)
      -
-     - 2.12
+     - 2.59
      -
      - 4 or less
      - offset
    * - Test-injection error (%)
+     - -0.37
      - -0.34
      - -0.33
-     - -0.31
      - -15 to 15
      - inject
    * - Supply current, EN high (mA)
-     - 0.57
-     - 1.59
-     - 2.87
+     - 0.56
+     - 1.58
+     - 2.84
      - 2.5 or less at tt
      - supply
    * - Power-down current, EN low (uA)
-     - 0.0005
-     - 0.0011
-     - 0.1017
+     - 0.0007
+     - 0.0014
+     - 0.1018
      - 2 or less
      - powerdown
    * - Output noise, 1 kHz to 2 MHz (uVrms)
-     - 134
-     - 172
-     - 201
+     - 132
+     - 169
+     - 198
      - 150 or less (stretch)
      - noise
    * - HD3, 400 mVpp differential, 200 kHz (dBc), model
-     - -118.7
-     - -104.0
-     - -68.6
+     - -117.3
+     - -103.1
+     - -67.1
      - -50 or less (stretch)
      - model
    * - 10 MHz tone against 200 kHz tone (dB)
      - 25.5
-     - 36.8
-     - 36.8
+     - 38.0
+     - 38.0
      - 20 or more
      - function
    * - Worst rejection, 10 to 100 MHz (dB)
-     - 24.7
-     - 30.3
-     - 30.3
+     - 24.0
+     - 29.3
+     - 29.3
      - 20 or more (project)
      - ac
    * - Filter loop phase margin (deg)
-     - 68.5
-     - 74.9
-     - 78.2
+     - 66.0
+     - 75.0
+     - 78.1
      - 45 or more
      - loop
    * - Buffer phase margin (deg)
-     - 70.9
-     - 72.7
-     - 74.4
+     - 68.8
+     - 70.6
+     - 72.3
      - 45 or more
      - buffer_loop
    * - Test-source loop phase margin (deg)
-     - 57.8
-     - 65.6
-     - 70.3
+     - 58.7
+     - 65.7
+     - 70.0
      - 45 or more
      - source_loop
    * - Bias start-up from a 10 us ramp (us)
-     - 7.27
-     - 7.77
-     - 9.03
+     - 7.23
+     - 8.11
+     - 9.48
      - 15 or less
      - startup
    * - Enable settling to 5 mV (us)
-     - 0.46
-     - 2.22
-     - 2.38
+     - 0.59
+     - 1.76
+     - 2.49
      - 10 or less
      - enable
    * - Output leakage, EN low (nA)
-     - 0.0043
-     - 0.915
-     - 264
+     - 0.030
+     - 0.927
+     - 263
      - 1000 or less (project)
      - output_off
    * - Model cutoff against transistors (%)
-     - -0.15
-     - -0.01
-     - +0.24
+     - +0.91
+     - +0.98
+     - +1.29
      - -5 to 5
      - model
    * - Band-pass centre, default code (MHz)
-     - 1.419
-     - 1.885
-     - 2.590
+     - 1.441
+     - 1.906
+     - 2.606
      - 1.4 to 2.7 (project)
      - bandpass
    * - Band-pass centre gain (dB)
-     - -0.35
-     - -0.26
-     - -0.18
+     - -0.51
+     - -0.40
+     - -0.31
      - -1 to 1 (project)
      - bandpass
    * - Band-pass gain at 1 kHz (dB)
-     - -65.5
-     - -62.7
-     - -60.2
+     - -65.6
+     - -62.9
+     - -60.4
      - -40 or less (project)
      - bandpass
    * - Filter loop margin, band-pass mode (deg)
-     - 67.9
-     - 75.0
-     - 77.2
+     - 65.3
+     - 74.8
+     - 76.9
      - 45 or more (project)
      - loop
    * - Best code's cutoff against 2.00 MHz (%)
-     - -0.70
-     - -0.38
-     - +1.56
+     - -1.38
+     - -0.30
+     - +1.59
      - -3 to 3 (project)
      - trim
    * - Code found at 27 C, cutoff at the corner against 2.00 MHz (%)
-     - -5.01
-     - -0.38
-     - +2.38
+     - -4.35
+     - -0.30
+     - +4.63
      - -8 to 8 (project)
      - trim
    * - Code 0 cutoff against the default code's
-     - 0.753
-     - 0.754
-     - 0.757
+     - 0.750
+     - 0.752
+     - 0.756
      - 0.76 or less (project)
      - trim
    * - Code 15 cutoff against the default code's
-     - 1.389
-     - 1.399
-     - 1.405
+     - 1.385
+     - 1.398
+     - 1.410
      - 1.38 or more (project)
      - trim
    * - Cutoff step between codes (%)
-     - 3.10
+     - 2.77
      -
-     - 5.83
+     - 5.91
      - 6 or less, rising (project)
      - trim
    * - Q, lowest over the codes
-     - 0.674
-     - 0.675
-     - 0.676
+     - 0.661
+     - 0.664
+     - 0.664
      - 0.65 or more (project)
      - trim
    * - Step overshoot at codes 0 and 15 (%)
-     - 3.04
+     - 2.62
      -
-     - 4.25
+     - 4.03
      - 10 or less (project)
      - step
    * - Filter loop margin at codes 0 and 15 (deg)
-     - 67.1
+     - 64.7
      -
      - 83.3
      - 45 or more (project)
@@ -555,8 +556,9 @@ The filter draws more at the fast corners because its OTRA is self-biased.
 The supply current at ff_hot is the datasheet maximum (row supply_max, 3.0 mA
 or less). The output offset sigma is of OUTP - OUTN in low-pass mode over 40
 mismatch samples at tt, and the OTRA's own offset (TM = 01 reading, and the
-band-pass outputs' DC level) is 23.1 mV sigma over the same samples, 24.5 mV
-with a second seed (runs/otra_offset.txt). The code rows hold at the five
+band-pass outputs' DC level) is 22.9 mV sigma over the same samples. The
+record runs/otra_offset.txt (made before the blocks around the core were
+drawn) gives 23.1 mV with the same seed and 24.5 mV with a second seed. The code rows hold at the five
 corners; the range rows compare code 0 and code 15 with the default code at
 the same corner, and the step rows take every pair of neighbouring codes.
 Their typical values are at tt, and the rows at codes 0 and 15 give the
@@ -663,10 +665,14 @@ Its bench (model/model_bench.py) runs the block simulations at each corner,
 fits the parameters, and runs the whole filter's ac and noise in the same
 command, at the default code and at every code for the code search. The
 table below compares the model with the transistors at the five corners of
-the CI run, with the OTRA core extracted. Both offsets are below 1 uV
-without mismatch, so they are left out. The model's best code, the one
-whose cutoff is nearest 2.00 MHz, is the transistors' best code at every
-corner (row model_best_code).
+the CI run. Both offsets are below 1 uV without mismatch, so they are left
+out. The model's best code, the one whose cutoff is nearest 2.00 MHz, is
+within one code of the transistors' at every corner (row model_best_code).
+The model's cutoff error grew from 0.24% at most to 0.91 to 1.29% when the
+network was drawn. Its network runs drive one half and hold the other at
+AC ground, so the coupling between the two halves' wiring, which a
+differential signal doubles, is counted once. That cause has not been
+checked by a run of its own.
 
 .. list-table::
    :header-rows: 1
@@ -680,45 +686,45 @@ corner (row model_best_code).
      - HD3, model
      - Best code, model and transistors
    * - tt
-     - 1.911 MHz
-     - 1.911 MHz
-     - -0.01%
-     - 171.6 uVrms
-     - 172.0 uVrms
-     - -104.0 dBc
+     - 1.931 MHz
+     - 1.912 MHz
+     - +0.98%
+     - 169.2 uVrms
+     - 168.9 uVrms
+     - -103.1 dBc
      - 9, 9
    * - ss_cold
-     - 1.525 MHz
-     - 1.522 MHz
-     - +0.24%
-     - 151.3 uVrms
-     - 151.7 uVrms
-     - -68.6 dBc
-     - 14, 14
+     - 1.547 MHz
+     - 1.527 MHz
+     - +1.29%
+     - 150.4 uVrms
+     - 149.9 uVrms
+     - -67.1 dBc
+     - 13, 14
    * - ss_hot
-     - 1.434 MHz
-     - 1.431 MHz
-     - +0.16%
-     - 200.8 uVrms
-     - 201.3 uVrms
-     - -78.6 dBc
+     - 1.455 MHz
+     - 1.439 MHz
+     - +1.06%
+     - 199.2 uVrms
+     - 198.4 uVrms
+     - -78.1 dBc
      - 15, 15
    * - ff_cold
-     - 2.629 MHz
-     - 2.631 MHz
-     - -0.06%
-     - 133.7 uVrms
-     - 134.0 uVrms
-     - -118.7 dBc
+     - 2.644 MHz
+     - 2.616 MHz
+     - +1.07%
+     - 131.7 uVrms
+     - 131.7 uVrms
+     - -117.3 dBc
      - 0, 0
    * - ff_hot
-     - 2.435 MHz
-     - 2.439 MHz
-     - -0.15%
-     - 164.0 uVrms
-     - 163.8 uVrms
-     - -115.3 dBc
-     - 3, 3
+     - 2.448 MHz
+     - 2.426 MHz
+     - +0.91%
+     - 161.2 uVrms
+     - 160.7 uVrms
+     - -115.1 dBc
+     - 2, 3
 
 The model's HD3 was checked once, outside CI, against a transient of the
 whole filter at 200 kHz (runs/hd3_check.txt, ``make hd3-check`` on commit
@@ -747,15 +753,237 @@ both.
 10 Layout
 ---------
 
-The OTRA core is drawn by layout/otra_core.py with klayout.db. The cell is
-258.9 by 36.5 um. Each gain stage is drawn as two common-centroid halves
-with a dummy between them, the other matched groups are common centroid
-with dummies at both ends of their rows, inside guard rings, and every port
-is labelled on metal. It has zero DRC errors in KLayout and Magic and
-matches its schematic in netgen (signoff/otra_core.toml, SIGNOFF PASS in the
-CI run of commit 3c3273e). The extracted wiring of each net and its mirror
-in the other half differs by 3.1% or less on the inputs, the first-stage
-mirror nodes, g and h (runs/otra_offset.txt). The other blocks are not
-drawn yet.
+Every analog block of the filter is drawn by its own klayout.db script in
+layout/ (``make layout``), with matched devices common centroid or
+interdigitated, dummies at the ends of matched rows and guard rings round
+every block, and every port labelled on metal. Each block has its own
+configuration in signoff/ with zero DRC errors in the kit's KLayout deck
+and in Magic, an LVS match in Netgen, a capacitance-only extraction (with
+wire resistance for otra_gate, whose header carries the core's current)
+and rows of its own. The filter benches simulate every drawn block as
+extracted. The table below gives each block's size, from
+``signoff run`` of its configuration in the CI run of commit 5a18788.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Drawing
+   * - otra_core
+     - 258.9 x 36.5
+     - 9,450
+     - each gain stage as two common-centroid halves with a dummy between
+       them
+   * - otra_comp
+     - 65.6 x 28.4
+     - 1,864
+     - both Miller capacitors and zero resistors mirrored about the centre
+       line, a dummy strip beside each resistor
+   * - otra_gate
+     - 34.5 x 28.9
+     - 998
+     - high-threshold header with three contact columns a source and
+       drain, decoupling gates beside it
+   * - rc_network
+     - 199.6 x 135.2
+     - 26,996
+     - half-arrays of the four capacitors cross-coupled about the array's
+       centre inside a ring of dummy units, each segment group beside its
+       folded gates, the six resistor units interleaved with a dummy at
+       each end
+   * - out_buffer (two)
+     - 131.0 x 104.5
+     - 13,685
+     - input pairs ABBA with dummies, the NMOS pair in an isolated p-well
+       over deep n-well on its tail, the PMOS pair in its own n-well on
+       inn, mirrors interdigitated
+   * - bias_ref
+     - 84.3 x 53.6
+     - 4,524
+     - mirror and reference pair common centroid
+   * - test_source
+     - 150.9 x 46.7
+     - 7,043
+     - output pair common centroid, replica units between dummies
+   * - test_switch
+     - 98.7 x 47.2
+     - 4,658
+     - transmission gates with their wires toward the channel, the
+       mid-supply divider in its own ring
+
+The blocks' own rows are met at tt, ss_cold and ff_hot in the same run, as
+the next table shows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block row
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - OTRA core transresistance (MOhm)
+     - 1470
+     - 4470
+     - 403
+     - 3 or more
+   * - Miller zero of each branch (MHz)
+     - 17.5
+     - 14.3
+     - 22.2
+     - 13.5 to 25.8
+   * - Miller zero mismatch of the branches (%)
+     - 0
+     - 0
+     - 0
+     - 1 or less
+   * - Header drop at 1 mA, with resistance (mV)
+     - 36.6
+     - 47.4
+     - 32.9
+     - 50 or less
+   * - Header leakage, EN low (nA)
+     - 0.03
+     - 0.0207
+     - 0.732
+     - 100 or less
+   * - Network passive-only cutoff, default code (MHz)
+     - 2.02
+     - 1.61
+     - 2.6
+     - 1.4 to 2.7
+   * - Network half mismatch (%)
+     - 0.226
+     - 0.196
+     - 0.259
+     - 1 or less
+   * - Buffer follower error, 0.35 V to VDD - 0.35 V (mV)
+     - 0.151
+     - 0.32
+     - 0.303
+     - 5 or less
+   * - Buffer bandwidth with 2 pF (MHz)
+     - 26.8
+     -
+     -
+     - 20 to 40 at tt
+   * - Buffer input capacitance, worst over the swing (fF)
+     - 30.6
+     - 38.8
+     - 13.9
+     - 40 or less
+   * - Bias sink ibuf1 (uA)
+     - 10.1
+     - 6.5
+     - 15.1
+     - 6.2 to 15.9
+   * - Bias sink ibuf2 (uA)
+     - 10.1
+     - 6.5
+     - 15.1
+     - 6.2 to 15.9
+   * - Bias sink isrc (uA)
+     - 10.1
+     - 6.5
+     - 15.1
+     - 6.2 to 15.9
+   * - Test current into 0.9 V (uA)
+     - 10
+     - 9.17
+     - 11.3
+     - 8.85 to 11.8
+   * - Test current error, 0.6 to 1.2 V (%)
+     - 0.476
+     - 0.713
+     - 0.473
+     - 2 or less
+   * - X-side select on-resistance (kOhm)
+     - 1.67
+     - 4.97
+     - 0.995
+     - 5 or less
+   * - OTRA-side select on-resistance (kOhm)
+     - 1.32
+     - 4.91
+     - 0.86
+     - 5 or less
+   * - Load on xp, select closed (fF)
+     - 37
+     - 35.9
+     - 36.7
+     - 40 or less
+
+The network's capacitor arrays hold four kinds of node whose wiring sets
+the filter: x (xp and xn) holds 26 fF of its own to ground, each open
+segment group's floating node 12 to 20 fF, and n, p, voa and vob 111 to
+125 fF each (rc_network's extraction of commit 5a18788). Magic counts the
+met4-to-met3 overlap inside each MIM capacitor although the capm plate
+shields it. This adds about 4% to the Miller and buffer capacitors, and
+the filter figures carry the over-count.
+
+10.1 Floorplan
+~~~~~~~~~~~~~~
+
+The blocks are placed as the figure shows (``make floorplan``, which draws
+it from the blocks' layouts with doc/floorplan.py). The figure gives each
+block's area. The mode logic takes the 60 by 60 um die of its flow run.
+The wire loads between blocks in circuit/rodotra.sp and circuit/otra.sp are
+the half-perimeter length of each net between the placed port labels at
+0.09 fF/um, with the two nets of a differential pair at the longer one's
+length. No routing between the blocks is drawn.
+
+.. image:: floorplan.png
+
+The loads on the signal nets are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Nets
+     - Load (fF)
+   * - xp, xn
+     - 18 each
+   * - n, p
+     - 32, 20 (n also runs to the test switches)
+   * - voa, vob
+     - 21 each
+   * - binp, binn
+     - 6 each
+   * - inp, inn
+     - 15 each
+   * - g1, g2, h1, h2 (inside the OTRA)
+     - 5, 5, 6, 6
+   * - top (header to core)
+     - 6
+
+10.2 Not drawn
+~~~~~~~~~~~~~~
+
+The mode logic is placed and routed by the OpenROAD flow, and the filter
+simulates its netlist with each kit cell extracted from the kit's layout.
+Its layout is not signed off as a block here. The routing between the
+blocks and the filter's LEF abstract are not drawn.
+
+10.3 Block pictures
+~~~~~~~~~~~~~~~~~~~
+
+Each picture is drawn from the block's layout by layout/picture.py
+(``make picture``).
 
 .. image:: otra_core_layout.png
+
+.. image:: otra_comp_layout.png
+
+.. image:: otra_gate_layout.png
+
+.. image:: rc_network_layout.png
+
+.. image:: out_buffer_layout.png
+
+.. image:: bias_ref_layout.png
+
+.. image:: test_source_layout.png
+
+.. image:: test_switch_layout.png

@@ -52,16 +52,19 @@ supply_max holds at 3.0 mA or less.
 3 Pole placement
 ----------------
 
-R2 is one filter unit (circuit/res_unit.sp, 27.9 kOhm at typical) and R1
-two units in series. The unit length was set so that the cutoff is
-1.91 MHz at typical at the default code with the OTRA of this record
-(design notes, entry 1.13). The OTRA lowers the cutoff by 2.3% from the
-passive-only value of 1.957 MHz.
+R2 is one filter unit (circuit/res_unit.sp, 84.9 um, 28.0 kOhm at typical)
+and R1 two units in series. The unit length was set so that the cutoff is
+1.91 MHz at typical at the default code with the OTRA of this record and
+the drawn network (design notes, entries 1.13 and 8.15). The filter's
+cutoff at tt is 1.912 MHz, 2.7% below the passive-only value of 1.965 MHz
+with the same network (ac, CI run of commit 5a18788).
 
 The table below gives the OTRA at typical against its budget. The figures
-come from the CI run of commit 3c3273e with the OTRA core extracted from its
-layout (capacitance only) and the other blocks as schematics (benches
-otra_bias, otra_block, loop, ac and offset at tt).
+come from the CI run of commit 5a18788 with every analog block extracted
+from its layout (benches otra_bias, otra_block, loop, ac and offset at tt).
+The drawn network loads the OTRA's inputs and outputs with 111 to 125 fF
+each, which brought the loop crossover down from 68.9 MHz with the
+schematic network (CI run of commit 3c3273e) to 59.1 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -71,37 +74,37 @@ otra_bias, otra_block, loop, ac and offset at tt).
      - tt
    * - Rin, each input
      - 3.5 to 4.5 kOhm
-     - 4.21 kOhm
+     - 4.23 kOhm
    * - Rm at DC
      - 3 MOhm or more
-     - 1469 MOhm
+     - 1481 MOhm
    * - Rm·f(-3 dB)
      - 2e12 Ohm·Hz or more
-     - 5.41e12 Ohm·Hz
+     - 5.23e12 Ohm·Hz
    * - Ro, third stage
      - 20 to 35 kOhm
-     - 26.8 kOhm
+     - 26.9 kOhm
    * - Cancellation by the cross-connected cells
      - 35% or less
-     - 24.1%
+     - 24.2%
    * - Input node bias
      - VDD/2 within 15%
-     - 0.878 V
+     - 0.876 V
    * - Loop crossover
      - 40 to 80 MHz
-     - 68.9 MHz
+     - 59.1 MHz
    * - Differential phase margin
      - 45 deg or more, 60 aimed
-     - 74.9 deg
+     - 75.0 deg
    * - Common-mode loop gain, peak
      - below 0 dB
-     - -12.8 dB
+     - -12.6 dB
    * - OTRA offset at VOA - VOB, 40 samples
      - 40 mV sigma or less
-     - 23.1 mV
+     - 22.9 mV
    * - Core current
      - 1.1 mA
-     - 1.07 mA
+     - 1.06 mA
 
 4 Corners
 ---------
@@ -211,58 +214,51 @@ inputs, the first-stage mirror nodes, g and h, and by 5.9% on the third
 stage's d3 (runs/otra_offset.txt). Every filter bench simulates the
 extracted core. The otra_block bench reads the input stack's thresholds from
 replica devices in the bench and the cancellation from the input
-resistances, so it needs no device parameters of the core. The startup
-bench reads the reference current from a device of bias_ref, which is still
-a schematic.
+resistances, so it needs no device parameters of the core. The other
+blocks around the core are drawn too (datasheet, section 10).
 
 7 Cutoff code and band-pass output
 ----------------------------------
 
 The code FC3 to FC0 scales C1 and C2 of both halves together, so Q holds
 over the codes. Each capacitor is one cap_array (circuit/cap_array.sp) of
-identical 90.8 fF MIM units: 15 fixed units and four binary segments of 1,
+identical 90.8 fF MIM units: 14 fixed units and four binary segments of 1,
 2, 4 and 8 units. A segment is connected while its FC bit is 0, so the
-cutoff rises with the code, and the default code 8 connects 22 units
-(2.0 pF). A resistor array was the alternative. It keeps x clean, but its
+cutoff rises with the code, and the default code 8 connects 21 units
+(1.9 pF). A resistor array was the alternative. It keeps x clean, but its
 switches would carry the signal in series with R1 and R2, and a bypass
 switch small against the 1.2 kOhm least segment of R2 would be larger than
 every switch of the capacitor array.
 
 The switches sit at the bottom plates, on the low-impedance nodes n, p, VOA
 and VOB. Each is a low-threshold transmission gate whose width follows its
-segment, from 1/2 um for one unit to 8/16 um for eight, which gives the
-eight-unit segment about 1.9 kOhm at ss_cold. The loop's high-frequency
-path runs through the 15 fixed units, which have no switch, so the
-switches' resistance does not reach the crossover. An open segment leaves
-its bottom node floating and loads x through that node alone: the
-switch's junctions and overlaps and an estimated 2 fF a unit of
-bottom-plate wiring, about 3.5 fF for each open unit of each array.
+units, 1/2 um a unit, which gives the eight-unit segment about 1.9 kOhm at
+ss_cold. Segments 1 to 3 are switched in two groups, one in each half of
+the drawn array, each with its own gate of half the width. The loop's
+high-frequency path runs through the 14 fixed units, which have no switch,
+so the switches' resistance does not reach the crossover. An open group
+leaves its bottom node floating and loads x through that node alone: the
+gate's drain junction, which each gate shares between two fingers, and
+12 to 20 fF of drawn wiring (rc_network's extraction).
 
 The trim bench prints the load on x, besides C1 and C2, at code 0 and at
 the default code from an AC run with every low-impedance node held at AC
-ground. At tt it is 59.6 fF at code 0 and 115.6 fF at code 8
-(runs/code_table.txt, commit 5c59698, OTRA core extracted, other blocks
-schematics). By part, from the schematics' estimates, it is the 20 fF wire
-estimate, about 36 fF of closed buffer select and buffer input, about
-4 fF of open band-pass units, and at code 8 the 16 open units of the two
-arrays, about 56 fF.
+ground. At tt it is 105 fF at code 0 and 153 fF at code 8 (trim, CI run of
+commit 5a18788), against 60 and 116 fF with the schematic network. The
+drawn network's own x wiring, the test switches' 37 fF and the buffer's
+input make the first figure, and at code 8 the open groups of segment 3
+add the rest.
 
-At the default code the load is 5.8% of C, which puts Q at about
-√2/(2 + 0.058) = 0.687 with an ideal OTRA. At code 15 the open units grow
-the load to about 170 fF against 1.36 pF, and Q falls to about 0.67. The
-lowest Q that the trim bench reads from the response over the codes is
-0.674 (ff_cold), against the 0.65 row. At the slow, low-RC crossing it is
-0.636 at code 15 (design notes, entry 7.7).
+Q falls as the load on x grows with the open units. The lowest Q that the
+trim bench reads over the codes is 0.661 (ff_cold), against the 0.65 row.
 
-Fifteen fixed units give an ideal span of 30:15. The load on x and the
-OTRA's own shift, which grows with frequency (-1.7% at code 0, -3.3% at
-code 15 at tt, ac), compress it at the top and stretch it at the bottom.
-Both ends then sit just inside their rows at ff_hot, where the range is
-0.757 and 1.389 times the default code's cutoff, while the largest step is
-5.83% at ss_cold against the 6% row (same run). Sixteen fixed units missed
-both range rows at tt (design notes, entry 7.1). Fourteen would push the
-top step over 6%, because the same compression that narrows the range is
-what keeps that step under the row.
+Fourteen fixed units give an ideal span of 29:14. The load on x and the
+OTRA's own shift, which grows with frequency, compress it. At ff_hot the
+range is 0.756 and 1.385 times the default code's cutoff, and the largest
+step is 5.91% at ss_cold against the 6% row (same run). With fifteen fixed
+units the drawn array's load on x left the range at 0.760 and 1.370 at tt,
+short of both rows (design notes, entries 8.13 to 8.15), and the top of the
+range at ff_hot needed the folded gates of entry 8.18.
 
 The low-pass −3 dB point lies 4 to 5% below the network's natural
 frequency, through Q below 0.707 and the OTRA's shift, while the
@@ -277,13 +273,16 @@ run). At the default code it runs from 1.419 MHz (ss_hot) to 2.675 MHz
 8 Open items
 ------------
 
-The output noise is 172 uVrms at tt against the 150 uVrms stretch row, and
-134 to 201 uVrms over the five corners (noise, CI run of commit 3c3273e,
-OTRA core extracted). The larger first stage of design notes entry 1.11
+The output noise is 169 uVrms at tt against the 150 uVrms stretch row, and
+132 to 198 uVrms over the five corners (noise, CI run of commit 5a18788,
+every analog block extracted). The larger first stage of design notes entry 1.11
 took it down from 189 uVrms at tt. The first stage's gm1·Rin is still well
 below the 3 that the noise budget needs: its gate sits at the input node's
 trip point, so gm1/I1 is about 4 per volt, and gm1·Rin = 3 would cost about
 0.7 mA more.
 
 The planted fault that draws both Miller capacitors at half their area is
-no longer caught (design notes, entry 5.3) and stands in signoff/pending.
+not caught by a filter row (design notes, entry 5.3): with every block
+drawn the loop crosses at 66.7 MHz under it, inside the 40 to 80 MHz
+window. It stands in signoff/pending. The drawn otra_comp's own zero row
+catches it.

@@ -28,39 +28,43 @@ to the same input. The buffers follow X to the pins.
 
 ## 2 Results
 
-The tables below are from the CI run of commit f1e7a43 (`.ci/run` in a
-clean clone with an empty HOME, 2026-12-25, 15 min 5 s), which gave the same
-figures as the earlier run of commit 3c3273e that the datasheet cites. The
-drawn OTRA core ended in SIGNOFF PASS. The filter ended in SIGNOFF OPEN: all 71 spec
-rows were met, and the one open item is a planted fault that no row catches
-any more (miller_half_size, listed in signoff/pending with its reason). All
-255 Python tests passed. Every figure comes from the filter with the OTRA
-core extracted from its layout (capacitance only) and the other blocks as
-schematics with junction areas and estimated wire loads, at the five
-corners, except HD3, which comes from the model fitted at each corner in the
-same run. The datasheet (doc/datasheet.rst) gives minimum, typical and
-maximum values.
+The tables below are from the CI run of commit 5a18788 (`.ci/run` in a
+clean clone with an empty HOME, 2026-12-25, 35 min 9 s, part of it beside
+two recorded sweeps at the lowest priority). Every figure comes from the
+filter with every analog block extracted from its layout (capacitance only,
+and with wire resistance for the OTRA header otra_gate), the mode logic's
+kit cells extracted from the kit's layout and estimated wire loads between
+the blocks from the floorplan (doc/floorplan.py), at the five corners,
+except HD3, which comes from the model fitted at each corner in the same
+run. The eight drawn blocks (otra_core, otra_comp, otra_gate, rc_network,
+out_buffer, which is used twice, bias_ref, test_source and test_switch)
+each ended in SIGNOFF PASS in their own configurations. The filter ended in
+SIGNOFF OPEN: all 71 spec rows were met, and the one open item is a planted
+fault that no filter row catches (miller_half_size, listed in
+signoff/pending with its reason; otra_comp's own zero row catches it). All
+254 Python tests passed. The datasheet (doc/datasheet.rst) gives minimum,
+typical and maximum values.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB cutoff, default code | 1.4 to 2.7 MHz | 1.432 MHz (2.631 MHz at ff_cold) | ss_hot | met |
-| DC differential gain | -0.5 to 0.5 dB | -0.0008 dB | ss_cold | met |
+| -3 dB cutoff, default code | 1.4 to 2.7 MHz | 1.440 MHz (2.617 MHz at ff_cold) | ss_hot | met |
+| DC differential gain | -0.5 to 0.5 dB | -0.0007 dB | ss_cold | met |
 | passband peaking | 1 dB or less | 0 dB | every corner | met |
-| step overshoot | 10% or less | 3.97% | ss_cold | met |
-| output offset sigma, 40 samples | 4 mV or less | 2.12 mV | tt | met |
-| test-injection error | -15 to 15% | -0.34% | ss_cold | met |
-| supply current | 2.5 mA or less | 1.59 mA | tt | met |
+| step overshoot | 10% or less | 3.75% | ss_cold | met |
+| output offset sigma, 40 samples | 4 mV or less | 2.59 mV | tt | met |
+| test-injection error | -15 to 15% | -0.37% | ss_cold | met |
+| supply current | 2.5 mA or less | 1.58 mA | tt | met |
 | power-down current | 2 uA or less | 0.102 uA | ff_hot | met |
-| output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 201 uVrms (172 at tt) | ss_hot | missed |
-| HD3 from the model (stretch) | -50 dBc or better | -68.6 dBc (-104.0 at tt) | ss_cold | met |
-| 10 MHz rejection, whole circuit, typical | 20 dB or more | 36.8 dB | tt | met |
+| output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 198 uVrms (169 at tt) | ss_hot | missed |
+| HD3 from the model (stretch) | -50 dBc or better | -67.1 dBc (-103.1 at tt) | ss_cold | met |
+| 10 MHz rejection, whole circuit, typical | 20 dB or more | 38.0 dB | tt | met |
 | 10 MHz rejection, whole circuit | 20 dB or more | 25.5 dB | ff_cold | met |
-| filter loop phase margin | 45 deg or more | 68.5 deg | ss_cold | met |
-| buffer phase margin | 45 deg or more | 70.9 deg | ff_hot | met |
-| test-source loop phase margin | 45 deg or more | 57.8 deg | ff_cold | met |
-| bias start-up | 15 us or less | 9.03 us | ss_cold | met |
-| enable settling | 10 us or less | 2.38 us | ss_hot | met |
-| model cutoff error | -5 to 5% | +0.24% | ss_cold | met |
+| filter loop phase margin | 45 deg or more | 66.0 deg | ss_cold | met |
+| buffer phase margin | 45 deg or more | 68.8 deg | ff_hot | met |
+| test-source loop phase margin | 45 deg or more | 58.7 deg | ff_cold | met |
+| bias start-up | 15 us or less | 9.48 us | ss_cold | met |
+| enable settling | 10 us or less | 2.49 us | ss_hot | met |
+| model cutoff error | -5 to 5% | +1.29% | ss_cold | met |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | met |
 | flow slack, slow and fast, 5% derate | 0 ns or more | 3.35 ns, 4.17 ns | | met |
 | flow routing violations | 0 | 0 | | met |
@@ -70,30 +74,41 @@ rows, at the five corners of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| band-pass centre, default code | 1.4 to 2.7 MHz | 1.419 MHz (2.590 MHz at ff_cold) | ss_hot | met |
-| band-pass centre gain | -1 to 1 dB | -0.35 dB | ff_hot | met |
-| band-pass gain at 1 kHz | -40 dB or less | -60.2 dB | ss_hot | met |
-| filter loop margin in band-pass mode | 45 deg or more | 67.9 deg | ss_cold | met |
-| best code's cutoff against 2.00 MHz | -3 to 3% | +1.56% | ff_hot | met |
-| code found at 27 C, at the corner's temperature | -8 to 8% | -5.01% | ss_hot | met |
-| code 0 against the default code | 0.76 or less | 0.757 | ff_hot | met |
-| code 15 against the default code | 1.38 or more | 1.389 | ff_hot | met |
-| largest step | 6% or less | 5.83% | ss_cold | met |
-| smallest step, every step rising | 1% or more | 3.10% | ff_cold | met |
-| Q at every code | 0.65 or more | 0.674 | ff_cold | met |
+| band-pass centre, default code | 1.4 to 2.7 MHz | 1.441 MHz (2.606 MHz at ff_cold) | ss_hot | met |
+| band-pass centre gain | -1 to 1 dB | -0.51 dB | ff_hot | met |
+| band-pass gain at 1 kHz | -40 dB or less | -60.4 dB | ss_hot | met |
+| filter loop margin in band-pass mode | 45 deg or more | 65.3 deg | ss_cold | met |
+| best code's cutoff against 2.00 MHz | -3 to 3% | +1.59% | ss_cold | met |
+| code found at 27 C, at the corner's temperature | -8 to 8% | +4.63% | ff_cold | met |
+| code 0 against the default code | 0.76 or less | 0.756 | ff_hot | met |
+| code 15 against the default code | 1.38 or more | 1.385 | ff_hot | met |
+| largest step | 6% or less | 5.91% | ss_cold | met |
+| smallest step, every step rising | 1% or more | 2.77% | ff_hot | met |
+| Q at every code | 0.65 or more | 0.661 | ff_cold | met |
 | peaking at codes 0 and 15 | 1 dB or less | 0 dB | every corner | met |
-| overshoot at codes 0 and 15 | 10% or less | 4.25% | ss_cold, code 0 | met |
-| loop margin at codes 0 and 15 | 45 deg or more | 67.1 deg | ss_cold, code 0 | met |
-| model's best code against the transistors' | 1 code or less | 0 | every corner | met |
-| OTRA offset at VOA - VOB, 40 samples | 40 mV sigma or less | 23.1 mV | tt | met |
+| overshoot at codes 0 and 15 | 10% or less | 4.03% | ss_cold, code 0 | met |
+| loop margin at codes 0 and 15 | 45 deg or more | 64.7 deg | ss_cold, code 0 | met |
+| model's best code against the transistors' | 1 code or less | 1 | ss_cold, ff_hot | met |
+| OTRA offset at VOA - VOB, 40 samples | 40 mV sigma or less | 22.9 mV | tt | met |
+
+The drawn blocks' own rows are met at tt, ss_cold and ff_hot in the same
+run; doc/datasheet.rst section 10 lists them with each block's area, the
+floorplan and the block pictures. The filter's loop crosses at 59.1 MHz at
+tt with the drawn network, against 68.9 MHz on the schematics, because the
+network's wiring loads the OTRA's inputs and outputs.
 
 The supply current is limited at typical only. The self-biased OTRA core
-draws more at the fast corners, and the whole filter draws 2.87 mA at
+draws more at the fast corners, and the whole filter draws 2.84 mA at
 ff_hot (row supply_max, 3.0 mA or less). The input common-mode range of
 VDD/2 ± 0.2 V is run at both ends at every corner by the ac and function
-benches (rows cutoff_cm_range, dc_gain_cm_range, function_cm_range). The
-OTRA offset, which is the band-pass outputs' DC level, is 23.1 mV sigma
-with the CI seed (seed 0) and 24.5 mV with seed 2 (runs/otra_offset.txt).
+benches (rows cutoff_cm_range, dc_gain_cm_range, function_cm_range).
+
+Not drawn: the mode logic, which the OpenROAD flow places and routes and
+whose netlist of kit cells the filter simulates with each cell extracted
+from the kit's layout, the routing between the blocks and the filter's LEF
+abstract. Rows that signoff prints as "met on the schematic" come from
+benches that also simulate a res_unit schematic beside the drawn blocks
+(the model's resistor runs and the test source's loop bench).
 
 Every row not met, every figure missed at the crossings outside CI
 (runs/crossings.txt) and every planted fault that is not caught is listed
@@ -130,7 +145,7 @@ enabled mode.
 | 1 | 1 0 | x | injection, 10 uA into OTRA input n | VOA, VOB |
 
 The cutoff code switches units of C1 and C2 in both halves. Each of the
-four capacitors holds 15 fixed units and segments of 1, 2, 4 and 8 units,
+four capacitors holds 14 fixed units and segments of 1, 2, 4 and 8 units,
 and a segment is connected while its FC bit is 0, so the cutoff rises with
 the code. The default code 1000 keeps the placement of 1.91 MHz at typical.
 In band-pass mode each capacitor connects a band-pass unit of about 1.38
