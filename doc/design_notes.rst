@@ -1,16 +1,17 @@
 rodotra design notes
 ====================
 
-Each entry is a failure met while the schematics were brought up and taken
-over the corners, with its cause and the fix that the netlists now carry.
-Every figure is from simulation of the schematics, with the OTRA core
-extracted from its layout in every filter run made after the core was drawn
-(commit efee2eb), as in entries 1.11 to 1.14, 5.3 and section 7. Where an
+Each entry is a failure met while the schematics were brought up, taken
+over the corners and drawn, with its cause and the fix that the netlists
+and layout scripts now carry. Figures in sections 1 to 7 are from
+simulation of the schematics, with the OTRA core extracted from its layout
+in every filter run made after the core was drawn (commit efee2eb), as in
+entries 1.11 to 1.14, 5.3 and section 7. Figures in section 8 come from
+runs with the blocks drawn so far extracted from their layouts. Where an
 entry names a bench, the figure comes from a ``signoff sim`` run of that
-bench. The other figures
-come from side runs while the block was designed (sweeps, slew, mismatch
-fixtures, one block scaled at a time), whose decks are not kept in the
-project.
+bench. The other figures come from side runs while the block was designed
+(sweeps, slew, mismatch fixtures, one block scaled at a time), whose decks
+are not kept in the project.
 
 1 OTRA
 ------
