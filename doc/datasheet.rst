@@ -161,27 +161,28 @@ every enabled mode.
 
 In band-pass mode the outputs carry VOA and VOB, whose transfer from the
 input is −C1·G2·s/(C1·C2·s² + G1·(C1 + C2)·s + G1·G2). Over the 16 codes
-and five corners its centre lies from 2.2% below to 0.9% above the
-low-pass cutoff of the same code, with a centre gain of −0.07 to −0.62 dB
+and five corners its centre lies from 1.1% below to 3.0% above the
+low-pass cutoff of the same code, with a centre gain of −0.20 to −0.82 dB
 (runs/code_table.txt, section 5). Their differential DC level is the OTRA's
-output offset (row otra_offset, 23.1 mV sigma over 40 samples at tt), so the
+output offset (row otra_offset, 22.9 mV sigma over 40 samples at tt), so the
 band-pass outputs must be AC coupled.
 
 5 Cutoff code
 -------------
 
 FC3 to FC0 set the cutoff in 16 steps that rise with the code. Each of C1
-and C2 is an array of 15 fixed units and four binary segments of 1, 2, 4
+and C2 is an array of 14 fixed units and four binary segments of 1, 2, 4
 and 8 units, and a segment is connected while its FC bit is 0. The default
 code 8 (FC = 1000) gives the cutoff of the untrimmed filter, 1.91 MHz at
 tt. The code scales C1 and C2 together, so Q holds over the codes, at
-0.674 or more, and the band-pass centre follows the same code.
+0.661 or more, and the band-pass centre follows the same code.
 
 The table gives the low-pass cutoff in MHz per code at the five corners
-from the trim bench (runs/code_table.txt, ``make code-table`` on commit
-5c59698, OTRA core extracted, other blocks schematics). At every corner the
-codes reach 0.757 times or less and 1.389 times or more the default code's
-cutoff, and each step is 3.10 to 5.83%.
+from the trim bench (runs/code_table.txt, ``make code-table`` with the
+circuits and layouts of commit 5a18788, every analog block extracted, which
+gives the same figures as its CI run). At every corner the codes reach
+0.756 times or less and 1.385 times or more the default code's cutoff, and
+each step is 2.77 to 5.91%.
 
 .. list-table::
    :header-rows: 1
@@ -193,101 +194,101 @@ cutoff, and each step is 3.10 to 5.83%.
      - ff_cold
      - ff_hot
    * - 0
-     - 1.439
+     - 1.436
      - 1.145
-     - 1.077
-     - 1.986
-     - 1.846
+     - 1.078
+     - 1.972
+     - 1.834
    * - 1
-     - 1.486
+     - 1.482
      - 1.182
-     - 1.112
-     - 2.047
-     - 1.905
+     - 1.113
+     - 2.034
+     - 1.892
    * - 2
-     - 1.534
-     - 1.220
-     - 1.148
-     - 2.116
-     - 1.966
+     - 1.526
+     - 1.217
+     - 1.147
+     - 2.092
+     - 1.944
    * - 3
-     - 1.587
-     - 1.263
-     - 1.188
-     - 2.186
-     - 2.031
-   * - 4
-     - 1.641
-     - 1.307
-     - 1.229
-     - 2.263
-     - 2.102
-   * - 5
-     - 1.702
-     - 1.355
-     - 1.274
-     - 2.344
-     - 2.176
-   * - 6
-     - 1.766
-     - 1.407
-     - 1.323
-     - 2.432
-     - 2.258
-   * - 7
-     - 1.835
-     - 1.462
-     - 1.375
-     - 2.527
-     - 2.345
-   * - 8 (default)
-     - 1.910
-     - 1.521
-     - 1.431
-     - 2.629
-     - 2.438
-   * - 9
-     - 1.992
-     - 1.588
-     - 1.493
-     - 2.739
-     - 2.540
-   * - 10
-     - 2.080
-     - 1.658
-     - 1.559
-     - 2.860
-     - 2.652
-   * - 11
-     - 2.176
-     - 1.736
-     - 1.632
-     - 2.993
-     - 2.771
-   * - 12
-     - 2.282
-     - 1.820
-     - 1.712
-     - 3.136
-     - 2.902
-   * - 13
-     - 2.399
-     - 1.915
-     - 1.801
-     - 3.294
-     - 3.047
-   * - 14
-     - 2.529
-     - 2.020
-     - 1.900
-     - 3.469
-     - 3.208
-   * - 15
-     - 2.673
-     - 2.138
+     - 1.578
+     - 1.260
+     - 1.187
+     - 2.162
      - 2.010
-     - 3.663
-     - 3.386
+   * - 4
+     - 1.635
+     - 1.305
+     - 1.229
+     - 2.242
+     - 2.081
+   * - 5
+     - 1.695
+     - 1.353
+     - 1.275
+     - 2.320
+     - 2.155
+   * - 6
+     - 1.755
+     - 1.403
+     - 1.321
+     - 2.401
+     - 2.230
+   * - 7
+     - 1.823
+     - 1.458
+     - 1.373
+     - 2.494
+     - 2.313
+   * - 8
+     - 1.911
+     - 1.526
+     - 1.438
+     - 2.615
+     - 2.425
+   * - 9
+     - 1.994
+     - 1.594
+     - 1.502
+     - 2.724
+     - 2.527
+   * - 10
+     - 2.073
+     - 1.660
+     - 1.563
+     - 2.832
+     - 2.624
+   * - 11
+     - 2.169
+     - 1.738
+     - 1.637
+     - 2.960
+     - 2.741
+   * - 12
+     - 2.286
+     - 1.832
+     - 1.726
+     - 3.119
+     - 2.888
+   * - 13
+     - 2.404
+     - 1.928
+     - 1.816
+     - 3.274
+     - 3.031
+   * - 14
+     - 2.528
+     - 2.032
+     - 1.913
+     - 3.438
+     - 3.183
+   * - 15
+     - 2.672
+     - 2.152
+     - 2.025
+     - 3.628
+     - 3.358
 
 One-tone search at 27 C
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -558,9 +559,10 @@ or less). The output offset sigma is of OUTP - OUTN in low-pass mode over 40
 mismatch samples at tt, and the OTRA's own offset (TM = 01 reading, and the
 band-pass outputs' DC level) is 22.9 mV sigma over the same samples. The
 record runs/otra_offset.txt (made before the blocks around the core were
-drawn) gives 23.1 mV with the same seed and 24.5 mV with a second seed. The code rows hold at the five
-corners; the range rows compare code 0 and code 15 with the default code at
-the same corner, and the step rows take every pair of neighbouring codes.
+drawn) gives 23.1 mV with the same seed and 24.5 mV with a second seed.
+The code rows hold at the five corners. The range rows compare code 0 and
+code 15 with the default code at the same corner, and the step rows take
+every pair of neighbouring codes.
 Their typical values are at tt, and the rows at codes 0 and 15 give the
 range over both codes and all corners.
 

@@ -264,10 +264,11 @@ The low-pass −3 dB point lies 4 to 5% below the network's natural
 frequency, through Q below 0.707 and the OTRA's shift, while the
 band-pass centre lies at it. Each array therefore holds a band-pass unit of
 about 1.38 units (7.7 um square), connected in band-pass mode only by sel,
-which lowers the centre by about 6%. The centre then lies between 2.2%
-below and 0.9% above the low-pass cutoff at every code and corner (same
-run). At the default code it runs from 1.419 MHz (ss_hot) to 2.675 MHz
-(ss with low RC, a crossing), which centres its spread in the 1.4 to
+which lowers the centre by about 6%. The centre then lies between 1.1%
+below and 3.0% above the low-pass cutoff at every code and corner
+(runs/code_table.txt, the circuits and layouts of commit 5a18788). At the
+default code it runs from 1.441 MHz (ss_hot) to 2.606 MHz (ff_cold) over
+the five corners (bandpass, CI run of commit 5a18788), inside the 1.4 to
 2.7 MHz window (design notes, entry 7.6).
 
 8 Open items

@@ -150,7 +150,7 @@ and a segment is connected while its FC bit is 0, so the cutoff rises with
 the code. The default code 1000 keeps the placement of 1.91 MHz at typical.
 In band-pass mode each capacitor connects a band-pass unit of about 1.38
 units, so the band-pass centre follows the low-pass cutoff of the same code,
-within 2.2% below to 0.9% above it. The band-pass outputs
+within 1.1% below to 3.0% above it. The band-pass outputs
 carry the OTRA's output offset as their differential DC level, so they are
 meant to be AC coupled.
 
