@@ -287,8 +287,9 @@ and floating BP and FC pins behind EN-gated gates.
        loop crossover on a floor that holds no C.
      - serious
      - No claim that the code lifts it. The crossing stays listed, and the
-       rejection is printed at codes 0 and 15. It is 17.0, 16.6 and
-       16.0 dB at codes 0, 8 and 15 (runs/crossings.txt, commit 1c3aad1).
+       rejection is printed at codes 0 and 15. It is 16.0, 15.5 and
+       14.8 dB at codes 0, 8 and 15 with every block drawn
+       (runs/crossings.txt, commit 74d216f).
      - make crossings, ac at codes 0, 8 and 15 (runs/crossings.txt)
      - yes
    * - 22

@@ -174,19 +174,24 @@ ss_cold and ff_hot, inside 0.6 V to VDD - 0.6 V.
 ``make crossings`` runs each block's shortest bench and the loop and ac
 benches at ss_cold and at three crossings of the specification's ranges
 (runs/crossings.toml), with the loop and ac benches also at codes 0 and 15,
-and the bandpass and trim benches. The record of commit 1c3aad1
-(runs/crossings.txt, OTRA core extracted) gives the loop margin as 70.0 deg
-at ff, 85 C and 1.62 V, 55.1 deg at ss, 27 C with low resistors and
-capacitors (52.9 deg at code 0, 53.1 deg in band-pass mode), and 70.5 deg
-at ff, 27 C with high ones. The first of these is kept as the rows
+and the bandpass and trim benches. The record of commit 74d216f
+(runs/crossings.txt, every analog block extracted, the circuits and layouts
+of the CI run of commit 5a18788) gives the loop margin as 68.2 deg at ff,
+85 C and 1.62 V, 52.3 deg at ss, 27 C with low resistors and capacitors
+(50.3 deg at code 0 and in band-pass mode), and 73.4 deg at ff, 27 C with
+high ones. The first of these is kept as the rows
 filter_loop_margin_low_supply, stopband_rejection_low_supply and
 source_accuracy_low_supply; the test source needed a wider output mirror
 there (design notes, entry 3.7). The worst rejection from 10 to 100 MHz is
-16.6 dB at ss with low RC, 17.0 dB at code 0 and 16.0 dB at code 15, where
-the cutoff is 2.59 MHz, R2 is low, Rin is 6.3 kOhm and the buffers roll off
+15.5 dB at ss with low RC, 16.0 dB at code 0 and 14.8 dB at code 15, where
+the cutoff is 2.58 MHz, R2 is low, Rin is 6.3 kOhm and the buffers roll off
 least. The attempts recorded in the design notes (entries 1.10 and 1.14)
-did not reach 20 dB, and the miss is listed in signoff/pending, as is Q at
-codes 12 to 15 at the same crossing (0.636 at code 15, entry 7.7).
+did not reach 20 dB, and the miss is listed in signoff/pending, as are Q at
+codes 11 to 15 at the same crossing (0.609 at code 15, entry 7.7) and the
+band-pass centre there (2.707 MHz against 2.7). The logic leakage bench at
+ss_cold did not finish within its 30 minutes in that record, because it
+shared the cores with the CI run at the lowest priority. It passed at
+ss_cold in the CI run itself.
 
 6 Layout
 --------
