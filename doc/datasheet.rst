@@ -570,8 +570,8 @@ range over both codes and all corners.
 ----------------
 
 The curves were drawn by doc/plot_curves.py (``make curves``) from runs of
-the benches on commit e36b77f, whose circuits are those of the CI run, with
-the OTRA core extracted and the other blocks as schematics. The response at
+the benches on commit 29a4e4a, whose circuits and layouts are those of the
+CI run, with every analog block extracted. The response at
 the five corners comes from the ac bench at the default code. It has a
 notch between 7 and 19 MHz and rises above it towards the floor that Rin,
 Ro and R2 set at X once the OTRA's loop gain has faded. The row
@@ -646,9 +646,10 @@ The screens run in the order of the table and the first that fails gives
 the bin; a part that passes all five is bin 1. The offset limits are four
 times the output offset row's sigma and three times the OTRA offset row's
 sigma, since those rows limit a spread over parts. ``make tester`` simulates
-one part at tt (schematics with the extracted OTRA core) and screens it as
-bin 1 on commit e36b77f, with 0.00113 uA in power-down, 1.59 mA enabled and
-an injection error of -0.33%.
+one part at tt (every analog block extracted) and screens it as bin 1 on
+commit 3e8d6fb, whose circuits and layouts are those of the CI run, with
+0.00136 uA in power-down, 1.58 mA enabled and an injection error of
+-0.34%.
 
 9 Model
 -------
@@ -730,8 +731,8 @@ checked by a run of its own.
 
 The model's HD3 was checked once, outside CI, against a transient of the
 whole filter at 200 kHz (runs/hd3_check.txt, ``make hd3-check`` on commit
-3c3273e, 14 periods with the FFT over the last 10). The table below gives
-both.
+3c3273e, before the blocks around the OTRA core were drawn, 14 periods
+with the FFT over the last 10). The table below gives both.
 
 .. list-table::
    :header-rows: 1

@@ -25,9 +25,9 @@ have source and body on vss, so the core has no footer.
 -----------------------
 
 Every stack of the core is self-biased, so the core current follows the
-supply less the threshold sum of its stacks. It is 0.27 mA at ss_cold and
-2.05 mA at ff_hot against 1.07 mA at tt (otra_bias, CI run of commit
-3c3273e, OTRA core extracted). The first cut lost its loop margin at the
+supply less the threshold sum of its stacks. It is 0.26 mA at ss_cold and
+2.02 mA at ff_hot against 1.06 mA at tt (otra_bias, CI run of commit
+5a18788, every analog block extracted). The first cut lost its loop margin at the
 slow corners (11.0 deg at ss_cold), and side runs that scaled one stage at
 a time showed that the split pole of the Miller stage, which follows gm2,
 fell below the crossover at low current (design notes, entry 1.6).
@@ -209,9 +209,10 @@ dummies tied to its rail, and a p+ ring on vss and an n+ ring on top
 enclose the NMOS and PMOS lines. The picture is doc/otra_core_layout.png.
 
 signoff/otra_core.toml signs the core off as an analog block. In the CI
-run of commit 3c3273e it gave zero DRC errors in KLayout and Magic, an LVS
-match in netgen, a capacitance-only extraction of 858 fF of wiring, and the
-row otra_core_rm (Rm at DC, 3 MOhm or more, 403 MOhm at ff_hot). The
+run of commit 5a18788 it gave zero DRC errors in KLayout and Magic, an LVS
+match in netgen and the row otra_core_rm (Rm at DC, 3 MOhm or more,
+403 MOhm at ff_hot). Its capacitance-only extraction holds 858 fF of wiring
+(CI run of commit 3c3273e, the same layout). The
 extracted input nodes carry 71.7 and 71.4 fF of wiring, against the 15 fF
 that the schematic estimated, and the stage outputs 4.9 to 31 fF against
 5 fF. The wiring of each net and its mirror differs by 3.1% or less on the

@@ -200,9 +200,9 @@ otra_offset may have an OTRA output clipped during the injection reading.
 
 `make tester` simulates one part at typical with bench/tester_readings.sp
 (configuration runs/tester.toml, which adds no rows), writes
-build/tester/readings_tt.txt and screens it. On commit e36b77f the part is
-bin 1, with 0.00113 uA in power-down, 1.59 mA enabled and an injection
-error of −0.33%. It carries no mismatch, so both offset readings are below
+build/tester/readings_tt.txt and screens it. On commit 3e8d6fb, with every
+analog block extracted, the part is bin 1, with 0.00136 uA in power-down,
+1.58 mA enabled and an injection error of −0.34%. It carries no mismatch, so both offset readings are below
 1 nV.
 
 ## 6 Running
