@@ -20,9 +20,12 @@ set num_threads=1
 * ------------------------------------------------------------------------
 * Drop and leakage
 * ------------------------------------------------------------------------
-op
-let drop_mv = 1000*(v(vdd) - v(topon))
-let leak_na = 1e9*i(vtop)
+* read from a transient, so that a failed operating point cannot stand in
+tran 10n 5u
+meas tran von avg v(topon) from=4u to=5u
+meas tran ileak avg i(vtop) from=4u to=5u
+let drop_mv = 1000*(v(vdd)[0] - von)
+let leak_na = 1e9*ileak
 echo "drop_mv = $&drop_mv"
 echo "leak_na = $&leak_na"
 .endc
