@@ -623,7 +623,7 @@ drawing.
    pair's gate track and runs on met3 to the NMOS pair with a free slot on
    each side of its stubs, and the PMOS pair's contacts sit 0.8 um further
    from its gates. The row now reads 30.6 fF at tt and 38.8 fF at ss_cold
-   (out_buffer_follow).
+   (buffer_follow, extracted buffer alone).
 
 8.6 Buffer gate plate open
    The met4 strap to the gn capacitor's top plate started on the wrong side
