@@ -2,6 +2,8 @@
 # ----------------------------------------------------------------------------
 # loop.py   filter loop gain through Middlebrook probes
 # ----------------------------------------------------------------------------
+# With --response the same run also takes the filter's response and a step,
+# which puts every figure of a mismatch sample into one load of the netlist.
 import math
 import os
 import re
@@ -11,6 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ("pm_deg", "pm_dm_deg", "fc_mhz", "cm_peak_db")
+RESPONSE_FIGURES = ("f3db_mhz", "peaking_db", "overshoot_pct", "step_mv")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE_LINE = re.compile(rf"^\s*(\w+)\s*=\s*({NUMBER})\s*$")
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -186,6 +189,12 @@ DC_SOURCES = """\
 vsp    sp    0  {vdd/2}
 vsn    sn    0  {vdd/2}"""
 
+# 100 mV differential step with 1 ns edges at 0.5 us; the AC drive is off
+# until the loop has been measured
+STEP_SOURCES = """\
+vsp    sp    0  dc {vdd/2} ac 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.501u {vdd/2+0.05})
+vsn    sn    0  dc {vdd/2} ac 0 pwl(0 {vdd/2} 0.5u {vdd/2} 0.501u {vdd/2-0.05})"""
+
 
 def pins(root, sources, fc_code, bp_level=0):
     """The filter's pin drive, with SOURCES on sp and sn."""
@@ -261,12 +270,45 @@ if cm_peak_db ge 0
   print pm_cm_deg
 end
 print pm_deg pm_dm_deg fc_mhz cm_peak_db
-.endc
+{response}.endc
 .end
 """
 
+# The figures of the ac and step benches, from the same operating point
+RESPONSE = """
+* ------------------------------------------------------------------------
+* Response
+* ------------------------------------------------------------------------
+alter @i.{otra}.iza[acmag]=0
+alter @i.{otra}.izb[acmag]=0
+alter @vsp[acmag]=0.5
+alter @vsn[acmag]=0.5
+alter @vsn[acphase]=180
+ac dec 50 100 1e8
+let h = db(mag((v(outp) - v(outn))/(v(inp) - v(inn))))
+meas ac dc_gain_db find h at=100
+let h3 = dc_gain_db - 3
+meas ac f3db_hz when h=h3 fall=1
+meas ac hmax_db max h
+let peaking_db = hmax_db - dc_gain_db
+let f3db_mhz = f3db_hz/1e6
+print f3db_mhz peaking_db
 
-def analysis(names):
+* ------------------------------------------------------------------------
+* Step
+* ------------------------------------------------------------------------
+tran 2n 2.5u 0 2n
+let vod = v(outp) - v(outn)
+meas tran initial_v avg vod from=0.3u to=0.5u
+meas tran final_v avg vod from=2u to=2.5u
+meas tran peak_v max vod from=0.5u to=2.5u
+let overshoot_pct = 100*(peak_v - final_v)/(final_v - initial_v)
+let step_mv = 1000*(final_v - initial_v)
+print overshoot_pct step_mv
+"""
+
+
+def analysis(names, response=False):
     """The control block, both loops from the same injection and margin steps."""
     def indent(text):
         return "".join("  " + line + "\n" for line in text.splitlines())
@@ -276,6 +318,7 @@ def analysis(names):
         differential_margin=MARGIN.format(mode="dm"),
         common_mode=INJECTION.format(mode="cm", phase=0, voltage_plot="ac3", **names),
         common_mode_margin=indent(MARGIN.format(mode="cm")).rstrip("\n"),
+        response=RESPONSE.format(**names) if response else "",
     )
 
 
@@ -291,7 +334,8 @@ def pin_setting(environ, name, default, highest):
     return int(value)
 
 
-def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=DEFAULT_CODE, bp_level=0):
+def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=DEFAULT_CODE, bp_level=0,
+         response=False):
     core_ports, _ = subcircuit(Path(netlist).read_text(), "otra_core", "$SIGNOFF_NETLIST")
     wrapper, otra_ports, outputs = probed_otra(otra_text, core_ports)
     instance, port_nets = otra_in_top(rodotra_text, otra_ports)
@@ -300,8 +344,12 @@ def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=DEFAULT_CO
         "core_a": f"{outputs[0]}_c".lower(),
         "net_a": f"xdut.{port_nets[outputs[0].lower()]}",
     }
+    title = "* rodotra filter loop gain, both OTRA outputs broken at once"
+    if response:
+        title += ", then response and step"
+    sources = STEP_SOURCES if response else DC_SOURCES
     return "\n".join([
-        "* rodotra filter loop gain, both OTRA outputs broken at once",
+        title,
         f".include {header}",
         f".include {netlist}",
         "",
@@ -309,15 +357,15 @@ def deck(header, netlist, otra_text, rodotra_text, root=ROOT, fc_code=DEFAULT_CO
         "* OTRA with loop probes, written from circuit/otra.sp",
         "* ------------------------------------------------------------------------",
         wrapper,
-        FIXTURE.format(root=root, pins=pins(root, DC_SOURCES, fc_code, bp_level)),
-        analysis(names),
+        FIXTURE.format(root=root, pins=pins(root, sources, fc_code, bp_level)),
+        analysis(names, response),
     ])
 
 
 # ----------------------------------------------------------------------------
 # Run and figures
 # ----------------------------------------------------------------------------
-def figures(log):
+def figures(log, response=False):
     values = {}
     for line in log.splitlines():
         if ERROR_LINE.match(line):
@@ -326,7 +374,7 @@ def figures(log):
         if match:
             values[match.group(1).lower()] = float(match.group(2))
 
-    wanted = list(FIGURES)
+    wanted = list(FIGURES) + (list(RESPONSE_FIGURES) if response else [])
     if "cm_peak_db" in values and values["cm_peak_db"] >= 0:
         wanted.append("pm_cm_deg")
     missing = [name for name in wanted if name not in values]
@@ -338,7 +386,13 @@ def figures(log):
     return {name: values[name] for name in wanted}
 
 
-def main(root=ROOT, environ=os.environ):
+def main(root=ROOT, environ=os.environ, arguments=()):
+    if any(argument != "--response" for argument in arguments):
+        print(f"loop: unknown argument in {' '.join(arguments)}; the only option is --response",
+              file=sys.stderr)
+        return 1
+    response = "--response" in arguments
+
     try:
         header = environ["SIGNOFF_HEADER"]
         netlist = environ["SIGNOFF_NETLIST"]
@@ -352,7 +406,7 @@ def main(root=ROOT, environ=os.environ):
         rodotra_text = (root / "circuit/rodotra.sp").read_text()
         text = deck(header, netlist, otra_text, rodotra_text, root,
                     pin_setting(environ, "FC_CODE", DEFAULT_CODE, 15),
-                    pin_setting(environ, "BP_LEVEL", 0, 1))
+                    pin_setting(environ, "BP_LEVEL", 0, 1), response)
     except (OSError, LoopBenchError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1
@@ -367,7 +421,7 @@ def main(root=ROOT, environ=os.environ):
         return 1
 
     try:
-        values = figures(log)
+        values = figures(log, response)
     except LoopBenchError as error:
         print(f"loop: {error}, see {folder}/loop.log", file=sys.stderr)
         return 1
@@ -377,4 +431,4 @@ def main(root=ROOT, environ=os.environ):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(arguments=sys.argv[1:]))

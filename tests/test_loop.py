@@ -95,6 +95,54 @@ def test_missing_environment_exits_non_zero(capsys):
     assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
+def test_unknown_argument_exits_non_zero(tmp_path, capsys):
+    environ = {
+        "SIGNOFF_HEADER": str(tmp_path / "header.spice"),
+        "SIGNOFF_NETLIST": str(CASES / "core_ports.sp"),
+        "SIGNOFF_DIR": str(tmp_path),
+    }
+    assert loop.main(environ=environ, arguments=["--respons"]) == 1
+    assert "--respons" in capsys.readouterr().err
+    assert not (tmp_path / "loop.sp").exists()
+
+
+# ----------------------------------------------------------------------------
+# Response and step after the loop
+# ----------------------------------------------------------------------------
+def response_deck():
+    text = (ROOT / "circuit/otra.sp").read_text()
+    top = (ROOT / "circuit/rodotra.sp").read_text()
+    return loop.deck("header.spice", CASES / "core_ports.sp", text, top, response=True)
+
+
+def test_response_follows_the_loop_with_its_drive():
+    deck = response_deck()
+    loop_end = deck.index("print pm_deg pm_dm_deg fc_mhz cm_peak_db")
+    response = deck.index("ac dec 50 100 1e8")
+    step = deck.index("tran 2n 2.5u 0 2n")
+    assert loop_end < response < step < deck.index(".endc")
+    assert "vsp    sp    0  dc {vdd/2} ac 0 pwl(" in deck
+    assert "vsn    sn    0  dc {vdd/2} ac 0 pwl(" in deck
+    assert "{vdd/2+0.05}" in deck and "{vdd/2-0.05}" in deck
+    for line in ("alter @i.xdut.xotra.iza[acmag]=0", "alter @i.xdut.xotra.izb[acmag]=0",
+                 "alter @vsp[acmag]=0.5", "alter @vsn[acmag]=0.5", "alter @vsn[acphase]=180"):
+        assert deck.index(line) < response
+
+
+def test_response_prints_each_figure_in_its_own_plot():
+    deck = response_deck()
+    assert deck.index("print f3db_mhz peaking_db") < deck.index("tran 2n 2.5u 0 2n")
+    assert deck.index("print overshoot_pct step_mv") > deck.index("tran 2n 2.5u 0 2n")
+
+
+def test_loop_deck_has_no_response():
+    text = (ROOT / "circuit/otra.sp").read_text()
+    top = (ROOT / "circuit/rodotra.sp").read_text()
+    deck = loop.deck("header.spice", CASES / "core_ports.sp", text, top)
+    assert "tran" not in deck and "pwl" not in deck
+    assert "vsp    sp    0  {vdd/2}" in deck
+
+
 # ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
@@ -129,6 +177,33 @@ def test_ngspice_error_fails():
     text = case("loop_met.log") + "Error: no such vector fc_hz\n"
     with pytest.raises(loop.LoopBenchError, match="no such vector"):
         loop.figures(text)
+
+
+def test_figures_of_a_response_run():
+    values = loop.figures(case("response_met.log"), response=True)
+    assert values == {
+        "pm_deg": pytest.approx(44.645),
+        "pm_dm_deg": pytest.approx(44.645),
+        "fc_mhz": pytest.approx(29.19856),
+        "cm_peak_db": pytest.approx(-6.493316),
+        "f3db_mhz": pytest.approx(1.537733),
+        "peaking_db": pytest.approx(0),
+        "overshoot_pct": pytest.approx(3.6775193761),
+        "step_mv": pytest.approx(99.985877),
+    }
+
+
+@pytest.mark.parametrize("name", ["f3db_mhz", "peaking_db", "overshoot_pct", "step_mv"])
+def test_response_run_without_a_figure_fails(name):
+    text = "\n".join(line for line in case("response_met.log").splitlines()
+                     if not line.startswith(name + " ="))
+    with pytest.raises(loop.LoopBenchError, match=f"no {name}"):
+        loop.figures(text, response=True)
+
+
+def test_loop_run_lacks_response_figures():
+    with pytest.raises(loop.LoopBenchError, match="no f3db_mhz, peaking_db, overshoot_pct, step_mv"):
+        loop.figures(case("loop_met.log"), response=True)
 
 
 def test_nan_figure_fails():
