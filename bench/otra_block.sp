@@ -13,6 +13,7 @@ lfb   vob  p  1e9
 iinn  0    n    dc 0 ac 1
 iinp  0    p    dc 0 ac 1 180
 iout  0    voa  dc 0 ac 0
+ioutb 0    vob  dc 0 ac 0
 
 * ------------------------------------------------------------------------
 * Threshold replicas
@@ -73,9 +74,14 @@ print cancel_pct
 * ------------------------------------------------------------------------
 * Output resistance
 * ------------------------------------------------------------------------
+* Antiphase output currents give the differential Ro of one half. A single
+* current would also see the far lower common-mode resistance of the third
+* stage's diode load.
 alter iinn acmag=0
 alter iinp acmag=0
 alter iout acmag=1
+alter ioutb acmag=1
+alter ioutb acphase=180
 ac dec 20 100 1e9
 let ro = mag(v(voa))
 meas ac ro_ohm find ro at=1e6

@@ -43,8 +43,8 @@ xbufn   vdd vss binn outn outn ib_bufn ena enb         out_buffer
 * one's, since they are routed alike. n also runs to the test switches.
 cw_xp     xp      vss  18f
 cw_xn     xn      vss  18f
-cw_n      n       vss  32f
-cw_p      p       vss  20f
+cw_n      n       vss  37f
+cw_p      p       vss  25f
 cw_voa    voa     vss  21f
 cw_vob    vob     vss  21f
 cw_binp   binp    vss  6f

@@ -147,6 +147,63 @@ are not kept in the project.
    the wiring that the remaining layouts will add. The worst rejection from
    10 to 100 MHz at that crossing rose from 14.4 to 16.6 dB with it.
 
+1.15 Gain-stage bias resting on matching
+   Each gain stage was two tail-less cells with a PMOS mirror load, and
+   nothing but matching set the common mode of its outputs, since the
+   OTRA's common-mode loop has a gain below unity. A stage's mismatch times
+   its gain moved the bias of the next stage. The mismatch bench (40
+   samples a setting, every analog block extracted, commit 49eaca6) gave a
+   loop margin under 45 deg in 20 samples at ss_cold, 2 at ss_hot and 14
+   at typical devices, 1.62 V and -40 C, down to -178 deg. The cutoff left
+   the window in 9, 7 and 4 samples, down to 0.676 MHz, and the overshoot
+   exceeded 10% in 7, 2 and 6 samples, up to 246%. Side runs of the OTRA
+   with R1 feedback (schematic core, 40 samples at ss_cold) put g between
+   0.32 and 0.90 V against 0.675 V without mismatch, with sigmas of 158,
+   207 and 134 mV on g, h and VOA, and the core current ran from 228 to
+   966 uA.
+
+   Each stage output now carries a diode-connected PMOS and a
+   cross-connected one driven by the other output, scaled copies of the
+   stage's load: 5% of its W/L at half its L in stage 1, 10% in stage 2
+   and 15% each in stage 3. The output mirror is narrower by their share,
+   so each stage keeps its matched operating point and current. The same
+   side runs give sigmas of 12, 25 and 34 mV on g, h and VOA at ss_cold,
+   and a core current from 261 to 409 uA.
+
+   Two other forms were run first, on the schematic core with the drawn
+   core's wiring (side runs of the loop, ac, noise and supply benches).
+   NMOS diodes on g and h, which set the next stage's current by a mirror
+   ratio, held g within 12 mV sigma but moved the crossover at ss_cold
+   from 30.7 to 21.2 MHz and the worst rejection there to 21.9 dB, since
+   their long channels do not track the 0.23 um third stage over the
+   corners. An inverter-type load on the outputs held VOA within 15 mV
+   sigma but added about 0.1 mA at ff_hot, which took supply_max to
+   2.99 mA.
+
+   The output mirrors' smaller share costs the signal path 4% of gm1 and
+   15% of gm3, and with the 1.35 pF Miller capacitors the first signoff
+   run of the whole filter with the loads (every block extracted) read
+   Rm·f at 4.06e12 Ohm·Hz at tt against 5.23e12, a crossover of 48.4 MHz,
+   a code-15 range of 1.3793 at ff_hot against the 1.38 row, and 20.6 dB of
+   rejection at ff, 85 C and 1.62 V. Side runs at 7.5 and 8.5 kOhm of
+   Miller resistor raised the crossover and the rejection but left the
+   range, which follows Rm·f at the cutoff. The Miller capacitors are now
+   1.1 pF and the resistors 8.0 kOhm, which keep Rz·Cc and so the zero
+   row of otra_comp, and the side runs give a range of 1.3837 at ff_hot.
+
+   The signoff run of the commit that adds the common-mode loads (every block extracted) meets every
+   mismatch row: the loop margin is 61.6 deg or more over the 120 samples,
+   the cutoff 1.433 to 1.535 MHz at the slow corners and 1.961 to
+   1.975 MHz at typical devices, 1.62 V and -40 C, and the overshoot
+   3.80% or less. The code-15 range is 1.3843 at ff_hot, the supply
+   current 1.60 mA at tt and 2.90 mA at ff_hot, the output offset sigma
+   2.38 mV and the OTRA offset sigma 22.0 mV.
+
+   The single output current of otra_block and of the model's block run
+   now has an antiphase partner on vob, so Ro is the differential output
+   resistance of one half. A single current also sees the far lower
+   common-mode resistance of the third stage's load.
+
 2 Output buffer
 ---------------
 
@@ -438,9 +495,12 @@ are not kept in the project.
    entries 1.11 and 1.12 and the 6.5 kOhm Miller resistor of entry 1.14,
    the fault crosses at 77.6 MHz at tt and keeps 51.4 deg at ss_cold (loop,
    on a patched copy), so no row catches it. It stays in signoff/rodotra.toml
-   and stands in signoff/pending as a missed case. A slipped decimal point
-   in the Miller resistors (1.82 um for 18.2 um) takes the margin at tt to
-   22.3 deg and is caught by the loop margin row.
+   and stands in signoff/pending as a missed case. With the common-mode
+   loads and the 1.1 pF, 8.0 kOhm Miller RC of entry 1.15 it crosses at
+   67.9 MHz at tt with 56.5 deg (signoff run of the commit that adds the common-mode loads). A
+   slipped decimal point in the Miller resistors (2.23 um for 22.3 um)
+   takes the margin to 13.3 to 27.3 deg over the corners in the same run
+   and is caught by the loop margin row.
 
 6 Model
 -------
@@ -502,6 +562,18 @@ layout and the other blocks as schematics.
    ss_cold, where the delay varies most (16.9 ns at mid supply, 18.0 ns
    0.1 V away), the model gives -68.6 dBc against -69.3 dBc. The figures of
    ``make hd3-check`` are in runs/hd3_check.txt.
+
+6.5 Dominant pole near the fit band
+   The common-mode loads of entry 1.15 shunt g and h, and Rm at DC fell
+   to 238 MOhm at tt and 76 MOhm at ff_hot, which took the dominant pole
+   to 40 kHz at ff_hot and 37 kHz at ff_cold. The bench stopped there,
+   since the slope band from 0.1 MHz needs the pole below a third of it,
+   and the model rows gave no value at the fast corners. The slope is now
+   read from 0.2 to 2 MHz, still below the first-stage mirror pole near
+   8 MHz. In the first run with the loads, the fit of the rest of Rm(s)
+   with three zeros and four poles also put a pole in the right half
+   plane at ff_hot; the bench now keeps the better of the fits with three
+   and four zeros whose poles are all stable.
 
 7 Cutoff code and band-pass output
 ----------------------------------

@@ -10,8 +10,19 @@ pair and four class-AB cells whose diodes sit on that node. Each cell
 mirrors its diode current into the other input, so the four cells of p
 cancel part of the diode conductance of n for a differential signal and add
 to it for the common mode. Three gain stages follow, each two four-device
-cells with swapped inputs and a PMOS mirror load, so every stage output
-settles at the trip point of the stage that it drives.
+cells with swapped inputs and a PMOS mirror load.
+
+The mirror alone would leave each stage's output common mode to device
+matching, since the cells have no tail and the OTRA's common-mode loop has
+a gain below unity, and the mismatch of a stage times its gain would move
+the bias of the next. Each stage output therefore also carries a
+diode-connected PMOS and a cross-connected PMOS driven by the other output,
+both scaled copies of the stage's load, and the output mirror gives up the
+share that they carry. For the common mode both act as diodes, which hold
+the output at the diode level of the load, the level that matched devices
+would reach, so the current is unchanged. For the differential signal the
+cross-connected device cancels 70% of the diode's conductance in stages 1
+and 2 and all of it in stage 3, which keeps the third stage's Ro.
 
 The second stage carries the Miller RC (circuit/otra_comp.sp), placed from
 each second-stage output to the first-stage output of the other half. The

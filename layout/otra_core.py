@@ -31,9 +31,13 @@ ROWS = [
     ("ab_p",  0,    "0",     "dio0_n mir0_p mir0_n dio0_p dio1_p mir1_n mir1_p dio1_n "
                              "dio2_n mir2_p mir2_n dio2_p dio3_p mir3_n mir3_p dio3_n"),
     ("inv_p", 0,    "1",     "inv_n inv_p inv_p inv_n"),
-    ("st1_p", 0,    "2",     "1a_d 1a_o 1a_o 1a_d dummy 1b_d 1b_o 1b_o 1b_d"),
-    ("st2_p", 0,    "3",     "2a_d 2a_o 2a_o 2a_d dummy 2b_d 2b_o 2b_o 2b_d"),
-    ("st3_p", 0,    "4",     "3a_d 3a_o 3a_o 3a_d dummy 3b_d 3b_o 3b_o 3b_d"),
+    ("st1_p", 0,    "2",     "1a_d 1a_d 1a_o 1a_o 1a_o 1a_o 1a_d 1a_d dummy "
+                             "1a_x 1a_c 1b_c 1b_x 1b_x 1b_c 1a_c 1a_x dummy "
+                             "1b_d 1b_d 1b_o 1b_o 1b_o 1b_o 1b_d 1b_d"),
+    ("st2_p", 0,    "3",     "2a_d 2a_o 2a_o 2a_d dummy 2a_x 2a_c 2b_c 2b_x 2b_x 2b_c 2a_c 2a_x dummy "
+                             "2b_d 2b_o 2b_o 2b_d"),
+    ("st3_p", 0,    "4",     "3a_d 3a_o 3a_o 3a_d dummy 3a_x 3a_c 3b_c 3b_x 3b_x 3b_c 3a_c 3a_x dummy "
+                             "3b_d 3b_o 3b_o 3b_d"),
     ("inv_n", 1,    "1",     "inv_n inv_p inv_p inv_n"),
     ("st1_n", 1,    "2",     "1a_d 1a_o 1a_o 1a_d dummy 1b_d 1b_o 1b_o 1b_d"),
     ("st2_n", 1,    "3",     "2a_d 2a_o 2a_o 2a_d dummy 2b_d 2b_o 2b_o 2b_d"),

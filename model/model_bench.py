@@ -37,6 +37,8 @@ LOW_PASS_SELECTS = {"sel": False, "selb": True}
 NETWORK_CODES = (model.CODES[0], model.DEFAULT_CODE, model.CODES[-1])
 FEEDBACK_OHM = 100e6
 SHUNT_OHM = 4e3
+# the orders tried for Rm(s) above its dominant pole, as (zeros, poles)
+RM_ORDERS = ((3, 4), (4, 4))
 NOISE_BAND = (1e3, 2e6)
 HD3_AMPLITUDE_VPP = 0.4
 HD3_FREQUENCY_HZ = 200e3
@@ -71,6 +73,7 @@ lfb    vob  p    1e9
 iinn   0    n    dc 0 ac 1
 iinp   0    p    dc 0 ac 1 180
 iout   0    voa  dc 0 ac 0
+ioutb  0    vob  dc 0 ac 0
 
 * ------------------------------------------------------------------------
 * DC fixture
@@ -111,6 +114,8 @@ wrdata otra_input.dat rm zin
 alter iinn acmag=0
 alter iinp acmag=0
 alter iout acmag=1
+alter ioutb acmag=1
+alter ioutb acphase=180
 ac dec 20 100 1e9
 let zout = v(voa)
 wrdata otra_output.dat zout
@@ -533,10 +538,13 @@ def fit_parameters(folder, corner="", temperature_c=27.0):
     # OTRA
     otra = table(folder, "otra_input.dat", ("rm", "zin"))
     frequency = otra["scale"]
-    p.rm_ohm, dominant = model.fit_dominant_pole(frequency, otra["rm"], 1e5, 1e6)
+    # Rm's dominant pole lies at 11 to 40 kHz over the corners, so its slope
+    # is read from 0.2 to 2 MHz, below the first-stage mirror pole near 8 MHz
+    p.rm_ohm, dominant = model.fit_dominant_pole(frequency, otra["rm"], 2e5, 2e6)
     excess = otra["rm"] * (1 + 1j * frequency / dominant) / p.rm_ohm
     band = (frequency >= 1e5) & (frequency <= 3e8)
-    zeros, poles, quality["rm_fit_error_pct"] = model.fit_pole_zero(frequency[band], excess[band], 3, 4)
+    zeros, poles, quality["rm_fit_error_pct"] = model.fit_pole_zero_stable(
+        frequency[band], excess[band], RM_ORDERS)
     p.rm_zeros_hz = list(zeros)
     p.rm_poles_hz = [complex(-dominant)] + list(poles)
     p.rin_ohm, p.cin_f = model.fit_shunt(frequency, otra["zin"], 1e3, 1e8)

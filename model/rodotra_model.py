@@ -304,6 +304,28 @@ def fit_pole_zero(frequency, response, zeros, poles, scale_hz=1e7, iterations=40
     return zero_hz, pole_hz, error
 
 
+def fit_pole_zero_stable(frequency, response, orders):
+    """The fit of least error among ORDERS, (zeros, poles) pairs, whose poles
+    all lie in the left half plane.
+
+    One order can put a pole in the right half plane at one corner and fit
+    well at the next, so each order is tried.
+    """
+    best = None
+    refused = []
+    for zeros, poles in orders:
+        try:
+            fit = fit_pole_zero(frequency, response, zeros, poles)
+        except ModelError as error:
+            refused.append(f"{zeros} zeros over {poles} poles: {error}")
+            continue
+        if best is None or fit[2] < best[2]:
+            best = fit
+    if best is None:
+        raise ModelError("pole-zero fit: no order gave a stable fit (" + "; ".join(refused) + ")")
+    return best
+
+
 def pole_zero_response(frequency, dc, zeros_hz, poles_hz):
     """DC * prod(1 - s/z) / prod(1 - s/p), roots given as s/(2 pi) in Hz."""
     s_hz = 1j * np.asarray(frequency, float)

@@ -283,6 +283,35 @@ def test_pole_zero_fit_refuses_unstable_response():
         model.fit_pole_zero(frequency, response, 0, 2)
 
 
+def test_stable_fit_keeps_the_order_of_least_error():
+    frequency = np.logspace(5, math.log10(3e8), 120)
+    zeros = [-25e6, 430e6, -600e6]
+    poles = [-30e6, -90e6, complex(-230e6, 360e6), complex(-230e6, -360e6)]
+    response = model.pole_zero_response(frequency, 1.0, zeros, poles)
+    exact = model.fit_pole_zero_stable(frequency, response, ((2, 3), (3, 4)))
+    assert len(exact[0]) == 3 and len(exact[1]) == 4
+    assert exact[2] < 1e-6
+    reversed_order = model.fit_pole_zero_stable(frequency, response, ((3, 4), (2, 3)))
+    assert len(reversed_order[1]) == 4
+    coarse = model.fit_pole_zero(frequency, response, 2, 3)
+    assert coarse[2] > exact[2]
+
+
+def test_stable_fit_skips_an_order_that_cannot_run():
+    frequency = np.logspace(5, 8, 12)
+    response = model.pole_zero_response(frequency, 1.0, [], [-20e6, -60e6])
+    zeros, poles, error = model.fit_pole_zero_stable(frequency, response, ((4, 4), (0, 2)))
+    assert len(zeros) == 0 and len(poles) == 2
+    assert error < 1e-6
+
+
+def test_stable_fit_refuses_when_every_order_is_unstable():
+    frequency = np.logspace(5, 8, 60)
+    response = model.pole_zero_response(frequency, 1.0, [], [20e6, -60e6])
+    with pytest.raises(model.ModelError, match="no order gave a stable fit"):
+        model.fit_pole_zero_stable(frequency, response, ((0, 2), (1, 2)))
+
+
 def test_pole_zero_fit_refuses_zero_response():
     frequency = np.logspace(5, 8, 60)
     with pytest.raises(model.ModelError, match="zero or not finite"):
