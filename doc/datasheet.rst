@@ -9,7 +9,7 @@ the baseband of a narrowband receiver on SKY130. It reaches a 2.0 MHz
 nominal cutoff at Q = 0.707 with one differential operational
 transresistance amplifier (OTRA), two kit resistors and two MIM capacitors a
 side, and two unity-gain output buffers. It runs from 1.62 to 1.98 V over
--40 to 85 C and draws 1.58 mA at typical. A four-bit code sets the cutoff
+-40 to 85 C and draws 1.60 mA at typical. A four-bit code sets the cutoff
 in 16 steps of 3 to 6%, and BP selects a band-pass output from the same
 network. EN powers it down, and two test modes let a production tester read
 the OTRA's offset and a known injected current with DC readings alone.
@@ -17,16 +17,19 @@ the OTRA's offset and a known injected current with DC readings alone.
 The OTRA's input stage is a self-biased class-AB current-mode cell with no
 tail current. Each input carries a wide diode-connected inverter pair and
 four cross-connected cells, which hold the input near mid supply at an input
-resistance of about 4.2 kOhm. Three self-biased gain stages with Miller RC
-compensation follow.
+resistance of about 4.3 kOhm. Three self-biased gain stages with Miller RC
+compensation follow, each with a diode-connected and a cross-connected PMOS
+load that hold its output common mode without relying on matching.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematics or the extracted layout. Unless a figure says
-otherwise, it comes from the CI run of commit 5a18788, which simulates the
-filter with every analog block extracted from its layout (capacitance only,
-and with wire resistance for the OTRA header), the mode logic's kit cells
-extracted from the kit's layout, and estimated wire loads between the
-blocks from the floorplan of section 10.
+otherwise, it comes from the signoff run of commit 573a2d8 (``signoff run
+signoff/rodotra.toml``), which simulates the filter with every analog
+block extracted from its layout (capacitance only, and with wire
+resistance for the OTRA header), the mode logic's kit cells extracted from
+the kit's layout, and estimated wire loads between the blocks from the
+floorplan of section 10. The model rows come from ``signoff sim`` of the
+model bench at the five corners on the same commit (section 9).
 
 2 Block diagram
 ---------------
@@ -162,9 +165,9 @@ every enabled mode.
 In band-pass mode the outputs carry VOA and VOB, whose transfer from the
 input is −C1·G2·s/(C1·C2·s² + G1·(C1 + C2)·s + G1·G2). Over the 16 codes
 and five corners its centre lies from 1.1% below to 3.0% above the
-low-pass cutoff of the same code, with a centre gain of −0.20 to −0.82 dB
+low-pass cutoff of the same code, with a centre gain of −0.21 to −0.85 dB
 (runs/code_table.txt, section 5). Their differential DC level is the OTRA's
-output offset (row otra_offset, 22.9 mV sigma over 40 samples at tt), so the
+output offset (row otra_offset, 22.0 mV sigma over 40 samples at tt), so the
 band-pass outputs must be AC coupled.
 
 5 Cutoff code
@@ -178,11 +181,11 @@ tt. The code scales C1 and C2 together, so Q holds over the codes, at
 0.661 or more, and the band-pass centre follows the same code.
 
 The table gives the low-pass cutoff in MHz per code at the five corners
-from the trim bench (runs/code_table.txt, ``make code-table`` with the
-circuits and layouts of commit 5a18788, every analog block extracted, which
-gives the same figures as its CI run). At every corner the codes reach
-0.756 times or less and 1.385 times or more the default code's cutoff, and
-each step is 2.77 to 5.91%.
+from the trim bench (runs/code_table.txt, ``make code-table`` on commit
+573a2d8, every analog block extracted, which gives the same figures as the
+trim bench of its signoff run). At every corner the codes reach 0.756
+times or less and 1.384 times or more the default code's cutoff, and each
+step is 2.76 to 5.94%.
 
 .. list-table::
    :header-rows: 1
@@ -194,101 +197,101 @@ each step is 2.77 to 5.91%.
      - ff_cold
      - ff_hot
    * - 0
-     - 1.436
+     - 1.435
      - 1.145
      - 1.078
-     - 1.972
-     - 1.834
+     - 1.971
+     - 1.832
    * - 1
      - 1.482
-     - 1.182
+     - 1.183
      - 1.113
-     - 2.034
-     - 1.892
+     - 2.033
+     - 1.890
    * - 2
-     - 1.526
-     - 1.217
-     - 1.147
-     - 2.092
-     - 1.944
+     - 1.525
+     - 1.218
+     - 1.146
+     - 2.091
+     - 1.942
    * - 3
-     - 1.578
-     - 1.260
-     - 1.187
-     - 2.162
-     - 2.010
+     - 1.577
+     - 1.261
+     - 1.186
+     - 2.161
+     - 2.007
    * - 4
-     - 1.635
-     - 1.305
-     - 1.229
-     - 2.242
-     - 2.081
+     - 1.634
+     - 1.306
+     - 1.228
+     - 2.241
+     - 2.079
    * - 5
-     - 1.695
-     - 1.353
-     - 1.275
-     - 2.320
-     - 2.155
-   * - 6
-     - 1.755
-     - 1.403
-     - 1.321
-     - 2.401
-     - 2.230
-   * - 7
-     - 1.823
-     - 1.458
-     - 1.373
-     - 2.494
-     - 2.313
-   * - 8
-     - 1.911
-     - 1.526
-     - 1.438
-     - 2.615
-     - 2.425
-   * - 9
-     - 1.994
-     - 1.594
-     - 1.502
-     - 2.724
-     - 2.527
-   * - 10
-     - 2.073
-     - 1.660
-     - 1.563
-     - 2.832
-     - 2.624
-   * - 11
-     - 2.169
-     - 1.738
-     - 1.637
-     - 2.960
-     - 2.741
-   * - 12
-     - 2.286
-     - 1.832
-     - 1.726
-     - 3.119
-     - 2.888
-   * - 13
-     - 2.404
-     - 1.928
-     - 1.816
-     - 3.274
-     - 3.031
-   * - 14
-     - 2.528
-     - 2.032
-     - 1.913
-     - 3.438
-     - 3.183
-   * - 15
-     - 2.672
+     - 1.694
+     - 1.354
+     - 1.274
+     - 2.319
      - 2.152
-     - 2.025
-     - 3.628
-     - 3.358
+   * - 6
+     - 1.753
+     - 1.404
+     - 1.320
+     - 2.400
+     - 2.227
+   * - 7
+     - 1.821
+     - 1.460
+     - 1.372
+     - 2.493
+     - 2.311
+   * - 8
+     - 1.910
+     - 1.528
+     - 1.438
+     - 2.613
+     - 2.422
+   * - 9
+     - 1.992
+     - 1.595
+     - 1.501
+     - 2.723
+     - 2.524
+   * - 10
+     - 2.071
+     - 1.661
+     - 1.562
+     - 2.830
+     - 2.620
+   * - 11
+     - 2.167
+     - 1.740
+     - 1.636
+     - 2.958
+     - 2.737
+   * - 12
+     - 2.284
+     - 1.834
+     - 1.724
+     - 3.117
+     - 2.884
+   * - 13
+     - 2.402
+     - 1.931
+     - 1.815
+     - 3.272
+     - 3.027
+   * - 14
+     - 2.526
+     - 2.036
+     - 1.911
+     - 3.436
+     - 3.178
+   * - 15
+     - 2.670
+     - 2.156
+     - 2.023
+     - 3.626
+     - 3.353
 
 One-tone search at 27 C
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -367,9 +370,9 @@ Rows given at typical only have one value.
      - Limit
      - Bench
    * - -3 dB cutoff, default code (MHz)
-     - 1.440
-     - 1.912
-     - 2.617
+     - 1.439
+     - 1.911
+     - 2.615
      - 1.4 to 2.7
      - ac
    * - DC differential gain (dB)
@@ -387,25 +390,25 @@ Rows given at typical only have one value.
    * - Step overshoot, 100 mV step (%)
      - 3.38
      - 3.52
-     - 3.75
+     - 3.71
      - 10 or less
      - step
    * - Output offset sigma, 40 samples at tt (mV)
      -
-     - 2.59
+     - 2.38
      -
      - 4 or less
      - offset
    * - Test-injection error (%)
-     - -0.37
-     - -0.34
-     - -0.33
+     - -0.45
+     - -0.39
+     - -0.38
      - -15 to 15
      - inject
    * - Supply current, EN high (mA)
-     - 0.56
-     - 1.58
-     - 2.84
+     - 0.59
+     - 1.60
+     - 2.90
      - 2.5 or less at tt
      - supply
    * - Power-down current, EN low (uA)
@@ -415,33 +418,33 @@ Rows given at typical only have one value.
      - 2 or less
      - powerdown
    * - Output noise, 1 kHz to 2 MHz (uVrms)
-     - 132
+     - 131
      - 169
      - 198
      - 150 or less (stretch)
      - noise
    * - HD3, 400 mVpp differential, 200 kHz (dBc), model
      - -117.3
-     - -103.1
-     - -67.1
+     - -103.2
+     - -67.2
      - -50 or less (stretch)
      - model
    * - 10 MHz tone against 200 kHz tone (dB)
      - 25.5
-     - 38.0
-     - 38.0
+     - 38.3
+     - 38.3
      - 20 or more
      - function
    * - Worst rejection, 10 to 100 MHz (dB)
-     - 24.0
-     - 29.3
-     - 29.3
+     - 25.1
+     - 29.4
+     - 29.4
      - 20 or more (project)
      - ac
    * - Filter loop phase margin (deg)
-     - 66.0
-     - 75.0
-     - 78.1
+     - 65.9
+     - 72.0
+     - 75.2
      - 45 or more
      - loop
    * - Buffer phase margin (deg)
@@ -463,9 +466,9 @@ Rows given at typical only have one value.
      - 15 or less
      - startup
    * - Enable settling to 5 mV (us)
-     - 0.59
-     - 1.76
-     - 2.49
+     - 0.57
+     - 0.81
+     - 1.27
      - 10 or less
      - enable
    * - Output leakage, EN low (nA)
@@ -475,21 +478,21 @@ Rows given at typical only have one value.
      - 1000 or less (project)
      - output_off
    * - Model cutoff against transistors (%)
-     - +0.91
-     - +0.98
-     - +1.29
+     - +1.01
+     - +1.01
+     - +1.67
      - -5 to 5
      - model
    * - Band-pass centre, default code (MHz)
-     - 1.441
-     - 1.906
+     - 1.439
+     - 1.905
      - 2.606
      - 1.4 to 2.7 (project)
      - bandpass
    * - Band-pass centre gain (dB)
-     - -0.51
+     - -0.52
      - -0.40
-     - -0.31
+     - -0.34
      - -1 to 1 (project)
      - bandpass
    * - Band-pass gain at 1 kHz (dB)
@@ -499,21 +502,21 @@ Rows given at typical only have one value.
      - -40 or less (project)
      - bandpass
    * - Filter loop margin, band-pass mode (deg)
-     - 65.3
-     - 74.8
-     - 76.9
+     - 66.0
+     - 72.2
+     - 74.4
      - 45 or more (project)
      - loop
    * - Best code's cutoff against 2.00 MHz (%)
-     - -1.38
-     - -0.30
-     - +1.59
+     - -1.43
+     - -0.38
+     - +1.78
      - -3 to 3 (project)
      - trim
    * - Code found at 27 C, cutoff at the corner against 2.00 MHz (%)
-     - -4.35
-     - -0.30
-     - +4.63
+     - -4.43
+     - -0.38
+     - +4.57
      - -8 to 8 (project)
      - trim
    * - Code 0 cutoff against the default code's
@@ -523,43 +526,76 @@ Rows given at typical only have one value.
      - 0.76 or less (project)
      - trim
    * - Code 15 cutoff against the default code's
-     - 1.385
+     - 1.384
      - 1.398
-     - 1.410
+     - 1.411
      - 1.38 or more (project)
      - trim
    * - Cutoff step between codes (%)
-     - 2.77
+     - 2.76
      -
-     - 5.91
+     - 5.94
      - 6 or less, rising (project)
      - trim
    * - Q, lowest over the codes
      - 0.661
      - 0.664
-     - 0.664
+     - 0.665
      - 0.65 or more (project)
      - trim
    * - Step overshoot at codes 0 and 15 (%)
      - 2.62
      -
-     - 4.03
+     - 4.00
      - 10 or less (project)
      - step
    * - Filter loop margin at codes 0 and 15 (deg)
-     - 64.7
+     - 64.5
      -
-     - 83.3
+     - 80.4
      - 45 or more (project)
      - loop
+   * - Cutoff, 40 mismatch samples each at ss_cold and ss_hot (MHz)
+     - 1.433
+     -
+     - 1.535
+     - 1.4 to 2.7
+     - mismatch
+   * - Cutoff, 40 mismatch samples at tt, 1.62 V, -40 C (MHz)
+     - 1.961
+     -
+     - 1.975
+     - 1.4 to 2.7
+     - mismatch
+   * - Peaking, every mismatch sample (dB)
+     - 0.00
+     -
+     - 0.00
+     - 1 or less
+     - mismatch
+   * - Step overshoot, every mismatch sample (%)
+     - 3.49
+     -
+     - 3.80
+     - 10 or less
+     - mismatch
+   * - Filter loop margin, every mismatch sample (deg)
+     - 61.6
+     -
+     - 69.9
+     - 45 or more
+     - mismatch
 
 The filter draws more at the fast corners because its OTRA is self-biased.
 The supply current at ff_hot is the datasheet maximum (row supply_max, 3.0 mA
 or less). The output offset sigma is of OUTP - OUTN in low-pass mode over 40
 mismatch samples at tt, and the OTRA's own offset (TM = 01 reading, and the
-band-pass outputs' DC level) is 22.9 mV sigma over the same samples. The
-record runs/otra_offset.txt (made before the blocks around the core were
-drawn) gives 23.1 mV with the same seed and 24.5 mV with a second seed.
+band-pass outputs' DC level) is 22.0 mV sigma over the same samples. The
+record runs/otra_offset.txt (``make offset-seeds`` on commit 573a2d8) gives
+the same 22.0 mV with the same seed and 27.3 mV with a second seed. The
+mismatch rows take 40 fixed-seed samples at each of ss_cold, ss_hot and
+typical devices at 1.62 V and -40 C (bench mismatch), and give the least
+and largest value over the samples.
 The code rows hold at the five corners. The range rows compare code 0 and
 code 15 with the default code at the same corner, and the step rows take
 every pair of neighbouring codes.
@@ -570,8 +606,7 @@ range over both codes and all corners.
 ----------------
 
 The curves were drawn by doc/plot_curves.py (``make curves``) from runs of
-the benches on commit 29a4e4a, whose circuits and layouts are those of the
-CI run, with every analog block extracted. The response at
+the benches on commit 573a2d8, with every analog block extracted. The response at
 the five corners comes from the ac bench at the default code. It has a
 notch between 7 and 19 MHz and rises above it towards the floor that Rin,
 Ro and R2 set at X once the OTRA's loop gain has faded. The row
@@ -602,7 +637,8 @@ whole filter, 1 kHz to 2 MHz).
 
 HD3 against the differential output amplitude at 200 kHz comes from the
 model with the parameters that its bench fitted at tt in those runs
-(section 9). It is -104.0 dBc at 400 mVpp, as in the CI run.
+(section 9). It is -103.2 dBc at 400 mVpp, as in the model run of
+section 9.
 
 .. image:: hd3.png
 
@@ -647,9 +683,8 @@ the bin; a part that passes all five is bin 1. The offset limits are four
 times the output offset row's sigma and three times the OTRA offset row's
 sigma, since those rows limit a spread over parts. ``make tester`` simulates
 one part at tt (every analog block extracted) and screens it as bin 1 on
-commit 3e8d6fb, whose circuits and layouts are those of the CI run, with
-0.00136 uA in power-down, 1.58 mA enabled and an injection error of
--0.34%.
+commit 573a2d8, with 0.00136 uA in power-down, 1.60 mA enabled and an
+injection error of -0.39%.
 
 9 Model
 -------
@@ -667,12 +702,13 @@ unit.
 Its bench (model/model_bench.py) runs the block simulations at each corner,
 fits the parameters, and runs the whole filter's ac and noise in the same
 command, at the default code and at every code for the code search. The
-table below compares the model with the transistors at the five corners of
-the CI run. Both offsets are below 1 uV without mismatch, so they are left
-out. The model's best code, the one whose cutoff is nearest 2.00 MHz, is
-within one code of the transistors' at every corner (row model_best_code).
-The model's cutoff error grew from 0.24% at most to 0.91 to 1.29% when the
-network was drawn. Its network runs drive one half and hold the other at
+table below compares the model with the transistors at the five corners
+(``signoff sim signoff/rodotra.toml model`` on commit 573a2d8). Both
+offsets are below 1 uV without mismatch, so they are left out. The model's
+best code, the one whose cutoff is nearest 2.00 MHz, is within one code of
+the transistors' at every corner (row model_best_code). The model's cutoff
+error grew from 0.24% at most to about 1% when the network was drawn, and
+is +1.01 to +1.67% now. Its network runs drive one half and hold the other at
 AC ground, so the coupling between the two halves' wiring, which a
 differential signal doubles, is counted once. That cause has not been
 checked by a run of its own.
@@ -689,50 +725,51 @@ checked by a run of its own.
      - HD3, model
      - Best code, model and transistors
    * - tt
-     - 1.931 MHz
-     - 1.912 MHz
-     - +0.98%
-     - 169.2 uVrms
-     - 168.9 uVrms
-     - -103.1 dBc
+     - 1.930 MHz
+     - 1.911 MHz
+     - +1.01%
+     - 168.2 uVrms
+     - 168.7 uVrms
+     - -103.2 dBc
      - 9, 9
    * - ss_cold
-     - 1.547 MHz
-     - 1.527 MHz
-     - +1.29%
-     - 150.4 uVrms
-     - 149.9 uVrms
-     - -67.1 dBc
+     - 1.554 MHz
+     - 1.529 MHz
+     - +1.67%
+     - 148.6 uVrms
+     - 149.3 uVrms
+     - -67.2 dBc
      - 13, 14
    * - ss_hot
-     - 1.455 MHz
-     - 1.439 MHz
-     - +1.06%
-     - 199.2 uVrms
-     - 198.4 uVrms
+     - 1.454 MHz
+     - 1.438 MHz
+     - +1.09%
+     - 198.1 uVrms
+     - 198.2 uVrms
      - -78.1 dBc
      - 15, 15
    * - ff_cold
      - 2.644 MHz
-     - 2.616 MHz
-     - +1.07%
-     - 131.7 uVrms
-     - 131.7 uVrms
+     - 2.615 MHz
+     - +1.10%
+     - 131.0 uVrms
+     - 131.5 uVrms
      - -117.3 dBc
      - 0, 0
    * - ff_hot
-     - 2.448 MHz
-     - 2.426 MHz
-     - +0.91%
-     - 161.2 uVrms
-     - 160.7 uVrms
-     - -115.1 dBc
+     - 2.449 MHz
+     - 2.423 MHz
+     - +1.07%
+     - 160.4 uVrms
+     - 160.3 uVrms
+     - -115.2 dBc
      - 2, 3
 
 The model's HD3 was checked once, outside CI, against a transient of the
 whole filter at 200 kHz (runs/hd3_check.txt, ``make hd3-check`` on commit
-3c3273e, before the blocks around the OTRA core were drawn, 14 periods
-with the FFT over the last 10). The table below gives both.
+3c3273e, before the blocks around the OTRA core were drawn and before the
+gain stages' common-mode loads, 14 periods with the FFT over the last 10).
+It has not been run again since. The table below gives both.
 
 .. list-table::
    :header-rows: 1
@@ -764,8 +801,9 @@ configuration in signoff/ with zero DRC errors in the kit's KLayout deck
 and in Magic, an LVS match in Netgen, a capacitance-only extraction (with
 wire resistance for otra_gate, whose header carries the core's current)
 and rows of its own. The filter benches simulate every drawn block as
-extracted. The table below gives each block's size, from
-``signoff run`` of its configuration in the CI run of commit 5a18788.
+extracted. The table below gives each block's size, from ``signoff run``
+of its configuration: otra_core and otra_comp on commit 573a2d8, the other
+blocks, unchanged since, in the CI run of commit 5a18788.
 
 .. list-table::
    :header-rows: 1
@@ -775,13 +813,13 @@ extracted. The table below gives each block's size, from
      - Area (um2)
      - Drawing
    * - otra_core
-     - 258.9 x 36.5
-     - 9,450
-     - each gain stage as two common-centroid halves with a dummy between
-       them
+     - 321.7 x 37.3
+     - 12,015
+     - each gain stage as two common-centroid halves with its common-mode
+       loads common centroid between them, dummies on either side
    * - otra_comp
-     - 65.6 x 28.4
-     - 1,864
+     - 60.6 x 31.6
+     - 1,914
      - both Miller capacitors and zero resistors mirrored about the centre
        line, a dummy strip beside each resistor
    * - otra_gate
@@ -816,7 +854,7 @@ extracted. The table below gives each block's size, from
      - transmission gates with their wires toward the channel, the
        mid-supply divider in its own ring
 
-The blocks' own rows are met at tt, ss_cold and ff_hot in the same run, as
+The blocks' own rows are met at tt, ss_cold and ff_hot in the same runs, as
 the next table shows.
 
 .. list-table::
@@ -828,14 +866,14 @@ the next table shows.
      - ff_hot
      - Limit
    * - OTRA core transresistance (MOhm)
-     - 1470
-     - 4470
-     - 403
+     - 235
+     - 681
+     - 75.0
      - 3 or more
    * - Miller zero of each branch (MHz)
-     - 17.5
-     - 14.3
-     - 22.2
+     - 17.7
+     - 14.4
+     - 22.3
      - 13.5 to 25.8
    * - Miller zero mismatch of the branches (%)
      - 0
@@ -949,7 +987,7 @@ The loads on the signal nets are listed below.
    * - xp, xn
      - 18 each
    * - n, p
-     - 32, 20 (n also runs to the test switches)
+     - 37, 25 (n also runs to the test switches)
    * - voa, vob
      - 21 each
    * - binp, binn
@@ -957,9 +995,9 @@ The loads on the signal nets are listed below.
    * - inp, inn
      - 15 each
    * - g1, g2, h1, h2 (inside the OTRA)
-     - 5, 5, 6, 6
+     - 7, 7, 5, 5
    * - top (header to core)
-     - 6
+     - 8
 
 10.2 Not drawn
 ~~~~~~~~~~~~~~

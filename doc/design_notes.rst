@@ -191,13 +191,16 @@ are not kept in the project.
    1.1 pF and the resistors 8.0 kOhm, which keep Rz·Cc and so the zero
    row of otra_comp, and the side runs give a range of 1.3837 at ff_hot.
 
-   The signoff run of the commit that adds the common-mode loads (every block extracted) meets every
+   The signoff run of commit 573a2d8 (every block extracted) meets every
    mismatch row: the loop margin is 61.6 deg or more over the 120 samples,
    the cutoff 1.433 to 1.535 MHz at the slow corners and 1.961 to
    1.975 MHz at typical devices, 1.62 V and -40 C, and the overshoot
    3.80% or less. The code-15 range is 1.3843 at ff_hot, the supply
    current 1.60 mA at tt and 2.90 mA at ff_hot, the output offset sigma
-   2.38 mV and the OTRA offset sigma 22.0 mV.
+   2.38 mV and the OTRA offset sigma 22.0 mV, and the loop crosses at
+   60.7 MHz at tt. The common-mode groups drawn between the halves left
+   the paired nets' wiring up to 14.2% apart (d3), against 5.9% before;
+   no row moved with it, and the lighter nets have not been padded.
 
    The single output current of otra_block and of the model's block run
    now has an antiphase partner on vob, so Ro is the differential output
@@ -497,7 +500,7 @@ are not kept in the project.
    on a patched copy), so no row catches it. It stays in signoff/rodotra.toml
    and stands in signoff/pending as a missed case. With the common-mode
    loads and the 1.1 pF, 8.0 kOhm Miller RC of entry 1.15 it crosses at
-   67.9 MHz at tt with 56.5 deg (signoff run of the commit that adds the common-mode loads). A
+   67.9 MHz at tt with 56.5 deg (signoff run of commit 573a2d8). A
    slipped decimal point in the Miller resistors (2.23 um for 22.3 um)
    takes the margin to 13.3 to 27.3 deg over the corners in the same run
    and is caught by the loop margin row.
@@ -634,6 +637,9 @@ layout and the other blocks as schematics.
    1.93 only if it is centred. The band-pass unit is now 7.7 um square,
    about 1.38 units, and side runs of the bandpass bench give 1.413 MHz at
    ff with high RC, 1.419 MHz at ss_hot and 2.675 MHz at ss with low RC.
+   With every block drawn the record of commit 74d216f read 2.707 MHz at
+   ss with low RC; the record of commit 573a2d8 (runs/crossings.txt) reads
+   2.698 MHz there and 1.432 MHz at ff with high RC, inside the window.
 
 7.7 Q at the top codes of the slow, low-RC crossing
    The trim bench at ss, 27 C and 1.62 V with low RC (make crossings,

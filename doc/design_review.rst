@@ -287,9 +287,9 @@ and floating BP and FC pins behind EN-gated gates.
        loop crossover on a floor that holds no C.
      - serious
      - No claim that the code lifts it. The crossing stays listed, and the
-       rejection is printed at codes 0 and 15. It is 16.0, 15.5 and
-       14.8 dB at codes 0, 8 and 15 with every block drawn
-       (runs/crossings.txt, commit 74d216f).
+       rejection is printed at codes 0 and 15. It is 16.4, 15.9 and
+       15.2 dB at codes 0, 8 and 15 with every block drawn
+       (runs/crossings.txt, commit 573a2d8).
      - make crossings, ac at codes 0, 8 and 15 (runs/crossings.txt)
      - yes
    * - 22
@@ -327,4 +327,12 @@ and floating BP and FC pins behind EN-gated gates.
        missed with its best figure until a route that raises Rin or cuts
        the first stage's share without current is shown.
      - noise at tt and ss_hot
+     - yes
+   * - 25
+     - Found in mismatch runs, not by review: tail-less gain stages leave
+       each output's common mode to matching; at ss_cold mismatch moves
+       the next stage's bias.
+     - serious
+     - Diode and cross-connected PMOS stage loads.
+     - mismatch, 120 samples
      - yes

@@ -36,9 +36,9 @@ have source and body on vss, so the core has no footer.
 -----------------------
 
 Every stack of the core is self-biased, so the core current follows the
-supply less the threshold sum of its stacks. It is 0.26 mA at ss_cold and
-2.02 mA at ff_hot against 1.06 mA at tt (otra_bias, CI run of commit
-5a18788, every analog block extracted). The first cut lost its loop margin at the
+supply less the threshold sum of its stacks. It is 0.29 mA at ss_cold and
+2.08 mA at ff_hot against 1.08 mA at tt (otra_bias, signoff run of commit
+573a2d8, every analog block extracted). The first cut lost its loop margin at the
 slow corners (11.0 deg at ss_cold), and side runs that scaled one stage at
 a time showed that the split pole of the Miller stage, which follows gm2,
 fell below the crossover at low current (design notes, entry 1.6).
@@ -46,18 +46,19 @@ fell below the crossover at low current (design notes, entry 1.6).
 The design holds the loop at the lowest current rather than setting the
 current. Stage 2 was made three times wider and stage 3 twice as wide
 (about 110 and 87 uA a branch at tt at that sizing), and the Miller
-resistor, now 6.5 kOhm (design notes, entry 1.14), puts the zero in the
+resistor, now 8.0 kOhm with 1.1 pF (design notes, entries 1.14 and 1.15),
+puts the zero in the
 left half plane, whose phase lead holds the margin at the slow corners and
 at the slow, low-RC crossing. The core's current band is a project row
 (otra_core_current, 0.15 to 2.2 mA).
 
 A header set by a bias_ref replica, the other remedy of the plan, was not
-used for two reasons. At ss_cold the core draws 0.27 mA with the header
+used for two reasons. At ss_cold the core draws 0.29 mA with the header
 fully on, so a set current could only cap the other corners, and a cap
 would cost the slow corners the header's drop. The reference current is
 also 1.5 times its typical value at ff_hot (bias_level), so a cap that
 leaves tt alone would barely act there. The price is the supply current at
-the fast corners, 2.87 mA at ff_hot in the same run, which the row
+the fast corners, 2.90 mA at ff_hot in the same run, which the row
 supply_max holds at 3.0 mA or less.
 
 3 Pole placement
@@ -67,15 +68,16 @@ R2 is one filter unit (circuit/res_unit.sp, 84.9 um, 28.0 kOhm at typical)
 and R1 two units in series. The unit length was set so that the cutoff is
 1.91 MHz at typical at the default code with the OTRA of this record and
 the drawn network (design notes, entries 1.13 and 8.15). The filter's
-cutoff at tt is 1.912 MHz, 2.7% below the passive-only value of 1.965 MHz
-with the same network (ac, CI run of commit 5a18788).
+cutoff at tt is 1.911 MHz, 2.7% below the passive-only value of 1.965 MHz
+with the same network (ac, signoff run of commit 573a2d8).
 
 The table below gives the OTRA at typical against its budget. The figures
-come from the CI run of commit 5a18788 with every analog block extracted
-from its layout (benches otra_bias, otra_block, loop, ac and offset at tt).
-The drawn network loads the OTRA's inputs and outputs with 111 to 125 fF
-each, which brought the loop crossover down from 68.9 MHz with the
-schematic network (CI run of commit 3c3273e) to 59.1 MHz.
+come from the signoff run of commit 573a2d8 with every analog block
+extracted from its layout (benches otra_bias, otra_block, loop, ac and
+offset at tt). The drawn network loads the OTRA's inputs and outputs with
+111 to 125 fF each, which lowers the loop crossover (design notes, entry
+8.13). Ro is the differential output resistance of one half, read with
+antiphase test currents on both outputs.
 
 .. list-table::
    :header-rows: 1
@@ -85,44 +87,47 @@ schematic network (CI run of commit 3c3273e) to 59.1 MHz.
      - tt
    * - Rin, each input
      - 3.5 to 4.5 kOhm
-     - 4.23 kOhm
+     - 4.26 kOhm
    * - Rm at DC
      - 3 MOhm or more
-     - 1481 MOhm
+     - 238 MOhm
    * - Rm·f(-3 dB)
      - 2e12 Ohm·Hz or more
-     - 5.23e12 Ohm·Hz
+     - 4.95e12 Ohm·Hz
    * - Ro, third stage
      - 20 to 35 kOhm
-     - 26.9 kOhm
+     - 26.4 kOhm
    * - Cancellation by the cross-connected cells
      - 35% or less
-     - 24.2%
+     - 24.3%
    * - Input node bias
      - VDD/2 within 15%
-     - 0.876 V
+     - 0.877 V
    * - Loop crossover
      - 40 to 80 MHz
-     - 59.1 MHz
+     - 60.7 MHz
    * - Differential phase margin
      - 45 deg or more, 60 aimed
-     - 75.0 deg
+     - 72.0 deg
    * - Common-mode loop gain, peak
      - below 0 dB
-     - -12.6 dB
+     - -17.4 dB
    * - OTRA offset at VOA - VOB, 40 samples
      - 40 mV sigma or less
-     - 22.9 mV
+     - 22.0 mV
    * - Core current
      - 1.1 mA
-     - 1.06 mA
+     - 1.08 mA
 
 4 Corners
 ---------
 
-The same CI run gives the OTRA and the filter loop at the five corners, at
-the default code. The cutoff's OTRA shift stays within -2.1% (ff_cold) to
--3.4% (ff_hot), and the margin is 68.5 deg or more.
+The same run gives the OTRA and the filter loop at the five corners, at
+the default code. The cutoff's OTRA shift stays within -2.5% (ff_cold) to
+-3.9% (ff_hot), and the margin is 65.9 deg or more. Over 40 mismatch
+samples each at ss_cold, at ss_hot and at typical devices with 1.62 V and
+-40 C (mismatch), the margin is 61.6 deg or more and the cutoff 1.433 MHz
+or more.
 
 .. list-table::
    :header-rows: 1
@@ -135,44 +140,44 @@ the default code. The cutoff's OTRA shift stays within -2.1% (ff_cold) to
      - Crossover
      - Worst rejection, 10 to 100 MHz
    * - tt
-     - 1.07 mA
+     - 1.08 mA
      - 1.911 MHz
-     - 1.957 MHz
-     - 74.9 deg
-     - 68.9 MHz
-     - 30.3 dB
+     - 1.965 MHz
+     - 72.0 deg
+     - 60.7 MHz
+     - 29.4 dB
    * - ss_cold
-     - 0.27 mA
-     - 1.522 MHz
-     - 1.559 MHz
-     - 68.5 deg
-     - 30.6 MHz
-     - 24.7 dB
+     - 0.29 mA
+     - 1.529 MHz
+     - 1.570 MHz
+     - 65.9 deg
+     - 30.5 MHz
+     - 25.3 dB
    * - ss_hot
-     - 0.57 mA
-     - 1.432 MHz
-     - 1.471 MHz
-     - 71.2 deg
-     - 34.5 MHz
-     - 25.8 dB
+     - 0.58 mA
+     - 1.439 MHz
+     - 1.484 MHz
+     - 68.1 deg
+     - 31.5 MHz
+     - 25.1 dB
    * - ff_cold
-     - 1.88 mA
-     - 2.631 MHz
-     - 2.686 MHz
-     - 73.3 deg
-     - 141.8 MHz
-     - 25.4 dB
+     - 1.90 mA
+     - 2.615 MHz
+     - 2.683 MHz
+     - 69.9 deg
+     - 122.7 MHz
+     - 25.5 dB
    * - ff_hot
-     - 2.05 mA
-     - 2.439 MHz
-     - 2.526 MHz
-     - 78.2 deg
-     - 73.0 MHz
-     - 28.3 dB
+     - 2.08 mA
+     - 2.424 MHz
+     - 2.523 MHz
+     - 75.2 deg
+     - 63.8 MHz
+     - 27.0 dB
 
-Rin, Ro and Rm·f follow the current. Rin runs from 2.62 kOhm (ff_cold) to
-6.37 kOhm (ss_hot), Ro from 13.6 to 84.7 kOhm and Rm·f from 3.1e12 to
-9.4e12 Ohm·Hz (otra_block). The plan's windows for them and for the
+Rin, Ro and Rm·f follow the current. Rin runs from 2.67 kOhm (ff_cold) to
+6.42 kOhm (ss_hot), Ro from 14.2 to 63.8 kOhm and Rm·f from 3.0e12 to
+7.8e12 Ohm·Hz (otra_block). The plan's windows for them and for the
 crossover stand at typical only, as rows, since the quantities that they
 guarded, the OTRA's share of the cutoff and the loop margin, are judged at
 every corner directly. The overdrive sum of the input stack is 0.42 V at
@@ -185,32 +190,30 @@ ss_cold and ff_hot, inside 0.6 V to VDD - 0.6 V.
 ``make crossings`` runs each block's shortest bench and the loop and ac
 benches at ss_cold and at three crossings of the specification's ranges
 (runs/crossings.toml), with the loop and ac benches also at codes 0 and 15,
-and the bandpass and trim benches. The record of commit 74d216f
-(runs/crossings.txt, every analog block extracted, the circuits and layouts
-of the CI run of commit 5a18788) gives the loop margin as 68.2 deg at ff,
-85 C and 1.62 V, 52.3 deg at ss, 27 C with low resistors and capacitors
-(50.3 deg at code 0 and in band-pass mode), and 73.4 deg at ff, 27 C with
-high ones. The first of these is kept as the rows
-filter_loop_margin_low_supply, stopband_rejection_low_supply and
-source_accuracy_low_supply; the test source needed a wider output mirror
-there (design notes, entry 3.7). The worst rejection from 10 to 100 MHz is
-15.5 dB at ss with low RC, 16.0 dB at code 0 and 14.8 dB at code 15, where
-the cutoff is 2.58 MHz, R2 is low, Rin is 6.3 kOhm and the buffers roll off
-least. The attempts recorded in the design notes (entries 1.10 and 1.14)
-did not reach 20 dB, and the miss is listed in signoff/pending, as are Q at
-codes 11 to 15 at the same crossing (0.609 at code 15, entry 7.7) and the
-band-pass centre there (2.707 MHz against 2.7). The logic leakage bench at
-ss_cold did not finish within its 30 minutes in that record, because it
-shared the cores with the CI run at the lowest priority. It passed at
-ss_cold in the CI run itself.
+and the bandpass and trim benches. The record of commit 573a2d8
+(runs/crossings.txt, every analog block extracted) gives the loop margin
+as 66.8 deg at ff, 85 C and 1.62 V, 51.7 deg at ss, 27 C with low
+resistors and capacitors (49.8 deg at code 0 and 49.9 deg in band-pass
+mode), and 65.4 deg at ff, 27 C with high ones. The first of these is kept
+as the rows filter_loop_margin_low_supply, stopband_rejection_low_supply
+and source_accuracy_low_supply; the test source needed a wider output
+mirror there (design notes, entry 3.7). The worst rejection from 10 to
+100 MHz is 15.9 dB at ss with low RC, 16.4 dB at code 0 and 15.2 dB at
+code 15, where the cutoff is 2.58 MHz, R2 is low, Rin is 6.3 kOhm and the
+buffers roll off least. The attempts recorded in the design notes
+(entries 1.10 and 1.14) did not reach 20 dB, and the miss is listed in
+signoff/pending, as is Q at codes 11 to 15 at the same crossing (0.615 at
+code 15, entry 7.7). The band-pass centre there is 2.698 MHz, 0.1% inside
+the top of its window. Every bench of the record finished.
 
 6 Layout
 --------
 
 layout/otra_core.py draws the core with klayout.db and takes every device's
-W and L from circuit/otra_core.sp by name. The cell is 258.9 by 36.5 um
-(9450 um2). The PMOS line holds the class-AB PMOS, the inverter-pair PMOS
-and the three stages' mirrors, and the NMOS lines below hold the inverter
+W and L from circuit/otra_core.sp by name. The cell is 321.7 by 37.3 um
+(12,015 um2). The PMOS line holds the class-AB PMOS, the inverter-pair PMOS
+and the three stages' mirrors, each stage's common-mode loads drawn common
+centroid between its two halves, and the NMOS lines below hold the inverter
 pair, the stages' input pairs and the class-AB NMOS. Each gain stage is
 drawn as two common-centroid halves with a dummy between them, the halves
 share track levels, and the g2 bus is padded to the length of g1. The
@@ -219,16 +222,16 @@ input are interleaved in one row per device type. Every row ends in
 dummies tied to its rail, and a p+ ring on vss and an n+ ring on top
 enclose the NMOS and PMOS lines. The picture is doc/otra_core_layout.png.
 
-signoff/otra_core.toml signs the core off as an analog block. In the CI
-run of commit 5a18788 it gave zero DRC errors in KLayout and Magic, an LVS
+signoff/otra_core.toml signs the core off as an analog block. Its signoff
+run on commit 573a2d8 gave zero DRC errors in KLayout and Magic, an LVS
 match in netgen and the row otra_core_rm (Rm at DC, 3 MOhm or more,
-403 MOhm at ff_hot). Its capacitance-only extraction holds 858 fF of wiring
-(CI run of commit 3c3273e, the same layout). The
-extracted input nodes carry 71.7 and 71.4 fF of wiring, against the 15 fF
-that the schematic estimated, and the stage outputs 4.9 to 31 fF against
-5 fF. The wiring of each net and its mirror differs by 3.1% or less on the
-inputs, the first-stage mirror nodes, g and h, and by 5.9% on the third
-stage's d3 (runs/otra_offset.txt). Every filter bench simulates the
+75.0 MOhm at ff_hot). Its capacitance-only extraction holds 1126 fF of
+wiring. The extracted input nodes carry 76.9 and 76.2 fF, against the
+15 fF that the schematic estimated, and the stage outputs 9 to 56 fF
+against 5 fF. The wiring of each net and its mirror differs by 0.9% on the
+inputs, by 7.1% on g, 5.9% on h, 9.8% on the first-stage mirror nodes,
+14.2% on the third stage's d3 and 11.8% on the outputs (runs/otra_offset.txt,
+the same layout). Every filter bench simulates the
 extracted core. The otra_block bench reads the input stack's thresholds from
 replica devices in the bench and the cancellation from the input
 resistances, so it needs no device parameters of the core. The other
@@ -260,8 +263,8 @@ gate's drain junction, which each gate shares between two fingers, and
 
 The trim bench prints the load on x, besides C1 and C2, at code 0 and at
 the default code from an AC run with every low-impedance node held at AC
-ground. At tt it is 105 fF at code 0 and 153 fF at code 8 (trim, CI run of
-commit 5a18788), against 60 and 116 fF with the schematic network. The
+ground. At tt it is 105 fF at code 0 and 153 fF at code 8 (trim, signoff
+run of commit 573a2d8), against 60 and 116 fF with the schematic network. The
 drawn network's own x wiring, the test switches' 37 fF and the buffer's
 input make the first figure, and at code 8 the open groups of segment 3
 add the rest.
@@ -271,8 +274,8 @@ trim bench reads over the codes is 0.661 (ff_cold), against the 0.65 row.
 
 Fourteen fixed units give an ideal span of 29:14. The load on x and the
 OTRA's own shift, which grows with frequency, compress it. At ff_hot the
-range is 0.756 and 1.385 times the default code's cutoff, and the largest
-step is 5.91% at ss_cold against the 6% row (same run). With fifteen fixed
+range is 0.756 and 1.384 times the default code's cutoff, and the largest
+step is 5.94% at ss_cold against the 6% row (same run). With fifteen fixed
 units the drawn array's load on x left the range at 0.760 and 1.370 at tt,
 short of both rows (design notes, entries 8.13 to 8.15), and the top of the
 range at ff_hot needed the folded gates of entry 8.18.
@@ -283,17 +286,17 @@ band-pass centre lies at it. Each array therefore holds a band-pass unit of
 about 1.38 units (7.7 um square), connected in band-pass mode only by sel,
 which lowers the centre by about 6%. The centre then lies between 1.1%
 below and 3.0% above the low-pass cutoff at every code and corner
-(runs/code_table.txt, the circuits and layouts of commit 5a18788). At the
-default code it runs from 1.441 MHz (ss_hot) to 2.606 MHz (ff_cold) over
-the five corners (bandpass, CI run of commit 5a18788), inside the 1.4 to
+(runs/code_table.txt, make code-table on commit 573a2d8). At the
+default code it runs from 1.439 MHz (ss_hot) to 2.606 MHz (ff_cold) over
+the five corners (bandpass, signoff run of commit 573a2d8), inside the 1.4 to
 2.7 MHz window (design notes, entry 7.6).
 
 8 Open items
 ------------
 
 The output noise is 169 uVrms at tt against the 150 uVrms stretch row, and
-132 to 198 uVrms over the five corners (noise, CI run of commit 5a18788,
-every analog block extracted). The larger first stage of design notes entry 1.11
+131 to 198 uVrms over the five corners (noise, signoff run of commit
+573a2d8, every analog block extracted). The larger first stage of design notes entry 1.11
 took it down from 189 uVrms at tt. The first stage's gm1·Rin is still well
 below the 3 that the noise budget needs: its gate sits at the input node's
 trip point, so gm1/I1 is about 4 per volt, and gm1·Rin = 3 would cost about
@@ -301,6 +304,10 @@ trip point, so gm1/I1 is about 4 per volt, and gm1·Rin = 3 would cost about
 
 The planted fault that draws both Miller capacitors at half their area is
 not caught by a filter row (design notes, entry 5.3): with every block
-drawn the loop crosses at 66.7 MHz under it, inside the 40 to 80 MHz
-window. It stands in signoff/pending. The drawn otra_comp's own zero row
+drawn the loop crosses at 67.9 MHz under it, inside the 40 to 80 MHz
+window (signoff run of commit 573a2d8). It stands in signoff/pending. The drawn otra_comp's own zero row
 catches it.
+
+The wiring of the core's paired nets differs by up to 14.2% (section 6).
+It moves no DC level, and the loop, response and mismatch rows hold with
+it, but the lighter net of each pair has not been padded to match.

@@ -28,77 +28,93 @@ to the same input. The buffers follow X to the pins.
 
 ## 2 Results
 
-The tables below are from the CI run of commit 5a18788 (`.ci/run` in a
-clean clone with an empty HOME, 2026-12-25, 35 min 9 s, part of it beside
-two recorded sweeps at the lowest priority). Every figure comes from the
+The tables below are from the signoff run of commit 573a2d8 (`signoff run
+signoff/rodotra.toml`, 2026-12-26, 54 min alone on the machine). Every figure comes from the
 filter with every analog block extracted from its layout (capacitance only,
 and with wire resistance for the OTRA header otra_gate), the mode logic's
 kit cells extracted from the kit's layout and estimated wire loads between
 the blocks from the floorplan (doc/floorplan.py), at the five corners,
-except HD3, which comes from the model fitted at each corner in the same
-run. The eight drawn blocks (otra_core, otra_comp, otra_gate, rc_network,
-out_buffer, which is used twice, bias_ref, test_source and test_switch)
-each ended in SIGNOFF PASS in their own configurations. The filter ended in
-SIGNOFF OPEN: all 71 spec rows were met, and the one open item is a planted
-fault that no filter row catches (miller_half_size, listed in
-signoff/pending with its reason; otra_comp's own zero row catches it). All
-254 Python tests passed. The datasheet (doc/datasheet.rst) gives minimum,
-typical and maximum values.
+except HD3, which comes from the model fitted at each corner. That run
+used the model bench as it stood before the same commit moved the band in
+which the bench reads Rm's slope (design notes, entry 6.5), and there the
+two model rows gave no value at ff_cold and ff_hot; the model rows below
+come from `signoff sim signoff/rodotra.toml model` at the five corners on
+commit 573a2d8. All other 77 spec rows were met, including the mismatch
+rows, and the one planted fault that no filter row catches
+(miller_half_size) is listed in signoff/pending with its reason;
+otra_comp's own zero row catches it. otra_core and otra_comp, which the
+commit redrew, ended in SIGNOFF PASS in their own configurations on the
+same commit; the six other drawn blocks are unchanged since the CI run of
+commit 5a18788, where each ended in SIGNOFF PASS. The datasheet
+(doc/datasheet.rst) gives minimum, typical and maximum values.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| -3 dB cutoff, default code | 1.4 to 2.7 MHz | 1.440 MHz (2.617 MHz at ff_cold) | ss_hot | met |
+| -3 dB cutoff, default code | 1.4 to 2.7 MHz | 1.439 MHz (2.615 MHz at ff_cold) | ss_hot | met |
 | DC differential gain | -0.5 to 0.5 dB | -0.0007 dB | ss_cold | met |
 | passband peaking | 1 dB or less | 0 dB | every corner | met |
-| step overshoot | 10% or less | 3.75% | ss_cold | met |
-| output offset sigma, 40 samples | 4 mV or less | 2.59 mV | tt | met |
-| test-injection error | -15 to 15% | -0.37% | ss_cold | met |
-| supply current | 2.5 mA or less | 1.58 mA | tt | met |
+| step overshoot | 10% or less | 3.71% | ss_cold | met |
+| output offset sigma, 40 samples | 4 mV or less | 2.38 mV | tt | met |
+| test-injection error | -15 to 15% | -0.45% | ff_hot | met |
+| supply current | 2.5 mA or less | 1.60 mA | tt | met |
 | power-down current | 2 uA or less | 0.102 uA | ff_hot | met |
 | output noise, 1 kHz to 2 MHz (stretch) | 150 uVrms or less | 198 uVrms (169 at tt) | ss_hot | missed |
-| HD3 from the model (stretch) | -50 dBc or better | -67.1 dBc (-103.1 at tt) | ss_cold | met |
-| 10 MHz rejection, whole circuit, typical | 20 dB or more | 38.0 dB | tt | met |
+| HD3 from the model (stretch) | -50 dBc or better | -67.2 dBc (-103.2 at tt) | ss_cold | met |
+| 10 MHz rejection, whole circuit, typical | 20 dB or more | 38.3 dB | tt | met |
 | 10 MHz rejection, whole circuit | 20 dB or more | 25.5 dB | ff_cold | met |
-| filter loop phase margin | 45 deg or more | 66.0 deg | ss_cold | met |
+| filter loop phase margin | 45 deg or more | 65.9 deg | ss_cold | met |
 | buffer phase margin | 45 deg or more | 68.8 deg | ff_hot | met |
 | test-source loop phase margin | 45 deg or more | 58.7 deg | ff_cold | met |
 | bias start-up | 15 us or less | 9.48 us | ss_cold | met |
-| enable settling | 10 us or less | 2.49 us | ss_hot | met |
-| model cutoff error | -5 to 5% | +1.29% | ss_cold | met |
+| enable settling | 10 us or less | 1.27 us | ss_hot | met |
+| model cutoff error | -5 to 5% | +1.67% | ss_cold | met |
 | logic bench failures, reset unknowns | 0 | 0, 0 | | met |
 | flow slack, slow and fast, 5% derate | 0 ns or more | 3.35 ns, 4.17 ns | | met |
 | flow routing violations | 0 | 0 | | met |
+| cutoff, 40 mismatch samples each at ss_cold and ss_hot | 1.4 to 2.7 MHz | 1.433 MHz (1.535 MHz at ss_cold) | ss_hot | met |
+| cutoff, 40 mismatch samples, typical devices, 1.62 V, -40 C | 1.4 to 2.7 MHz | 1.961 MHz | | met |
+| peaking, every mismatch sample of the three settings | 1 dB or less | 0 dB | every sample | met |
+| overshoot, every mismatch sample of the three settings | 10% or less | 3.80% | ss_cold | met |
+| filter loop margin, every mismatch sample of the three settings | 45 deg or more | 61.6 deg (65.1 deg at 1.62 V, -40 C) | ss_cold | met |
 
 The band-pass output and the cutoff code are judged by the project's own
 rows, at the five corners of the same run.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| band-pass centre, default code | 1.4 to 2.7 MHz | 1.441 MHz (2.606 MHz at ff_cold) | ss_hot | met |
-| band-pass centre gain | -1 to 1 dB | -0.51 dB | ff_hot | met |
+| band-pass centre, default code | 1.4 to 2.7 MHz | 1.439 MHz (2.606 MHz at ff_cold) | ss_hot | met |
+| band-pass centre gain | -1 to 1 dB | -0.52 dB | ff_hot | met |
 | band-pass gain at 1 kHz | -40 dB or less | -60.4 dB | ss_hot | met |
-| filter loop margin in band-pass mode | 45 deg or more | 65.3 deg | ss_cold | met |
-| best code's cutoff against 2.00 MHz | -3 to 3% | +1.59% | ss_cold | met |
-| code found at 27 C, at the corner's temperature | -8 to 8% | +4.63% | ff_cold | met |
+| filter loop margin in band-pass mode | 45 deg or more | 66.0 deg | ss_cold | met |
+| best code's cutoff against 2.00 MHz | -3 to 3% | +1.78% | ss_cold | met |
+| code found at 27 C, at the corner's temperature | -8 to 8% | +4.57% | ff_cold | met |
 | code 0 against the default code | 0.76 or less | 0.756 | ff_hot | met |
-| code 15 against the default code | 1.38 or more | 1.385 | ff_hot | met |
-| largest step | 6% or less | 5.91% | ss_cold | met |
-| smallest step, every step rising | 1% or more | 2.77% | ff_hot | met |
+| code 15 against the default code | 1.38 or more | 1.384 | ff_hot | met |
+| largest step | 6% or less | 5.94% | ss_cold | met |
+| smallest step, every step rising | 1% or more | 2.76% | ff_hot | met |
 | Q at every code | 0.65 or more | 0.661 | ff_cold | met |
 | peaking at codes 0 and 15 | 1 dB or less | 0 dB | every corner | met |
-| overshoot at codes 0 and 15 | 10% or less | 4.03% | ss_cold, code 0 | met |
-| loop margin at codes 0 and 15 | 45 deg or more | 64.7 deg | ss_cold, code 0 | met |
+| overshoot at codes 0 and 15 | 10% or less | 4.00% | ss_cold, code 0 | met |
+| loop margin at codes 0 and 15 | 45 deg or more | 64.5 deg | ss_cold, code 0 | met |
 | model's best code against the transistors' | 1 code or less | 1 | ss_cold, ff_hot | met |
-| OTRA offset at VOA - VOB, 40 samples | 40 mV sigma or less | 22.9 mV | tt | met |
+| OTRA offset at VOA - VOB, 40 samples | 40 mV sigma or less | 22.0 mV | tt | met |
 
-The drawn blocks' own rows are met at tt, ss_cold and ff_hot in the same
-run; doc/datasheet.rst section 10 lists them with each block's area, the
-floorplan and the block pictures. The filter's loop crosses at 59.1 MHz at
-tt with the drawn network, against 68.9 MHz on the schematics, because the
-network's wiring loads the OTRA's inputs and outputs.
+The drawn blocks' own rows are met at tt, ss_cold and ff_hot in their own
+configurations, in the runs named above; doc/datasheet.rst section 10 lists
+them with each block's area, the floorplan and the block pictures. The
+filter's loop crosses at 60.7 MHz at tt with the drawn network, whose
+wiring loads the OTRA's inputs and outputs.
+
+The mismatch bench (`python3 bench/loop.py --response`) runs the filter
+loop, the response and a 100 mV step on each of 40 fixed-seed mismatch
+samples at ss_cold, at ss_hot and at typical devices with 1.62 V and
+-40 C, with every analog block extracted. Each gain stage of the OTRA
+holds its output common mode with a diode-connected and a cross-connected
+PMOS load, so the stages' bias does not rest on matching (doc/otra.rst,
+section 1).
 
 The supply current is limited at typical only. The self-biased OTRA core
-draws more at the fast corners, and the whole filter draws 2.84 mA at
+draws more at the fast corners, and the whole filter draws 2.90 mA at
 ff_hot (row supply_max, 3.0 mA or less). The input common-mode range of
 VDD/2 ± 0.2 V is run at both ends at every corner by the ac and function
 benches (rows cutoff_cm_range, dc_gain_cm_range, function_cm_range).
@@ -200,10 +216,10 @@ otra_offset may have an OTRA output clipped during the injection reading.
 
 `make tester` simulates one part at typical with bench/tester_readings.sp
 (configuration runs/tester.toml, which adds no rows), writes
-build/tester/readings_tt.txt and screens it. On commit 3e8d6fb, with every
+build/tester/readings_tt.txt and screens it. On commit 573a2d8, with every
 analog block extracted, the part is bin 1, with 0.00136 uA in power-down,
-1.58 mA enabled and an injection error of −0.34%. It carries no mismatch, so both offset readings are below
-1 nV.
+1.60 mA enabled and an injection error of −0.39%. It carries no mismatch,
+so both offset readings are below 1 nV.
 
 ## 6 Running
 
@@ -237,7 +253,7 @@ the pending list.
 | Folder | Contents |
 |---|---|
 | circuit/ | one hand-written SPICE subcircuit a block |
-| bench/ | ngspice decks, one a bench, and loop.py, which writes the loop bench's probed OTRA from circuit/otra.sp |
+| bench/ | ngspice decks, one a bench, and loop.py, which writes the loop bench's probed OTRA from circuit/otra.sp and, with --response, adds the mismatch bench's response and step |
 | rtl/ | mode_ctrl.sv, the mode decoder that mode_logic.sp implements |
 | layout/ | one klayout.db script a drawn block, and picture.py, which draws their pictures |
 | signoff/ | the locked limits, the filter's configuration, one configuration a drawn block and the pending list |
