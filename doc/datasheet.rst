@@ -645,8 +645,8 @@ section 9.
 8 Test procedure
 ----------------
 
-A production tester screens a part with the DC readings below, taken with
-the inputs at VDD/2, VREF at 0.563 V, BP low and FC at its default 1000. ``python3 tester/rodotra_test.py
+A production tester screens a part at 1.8 V and 27 C with the DC readings
+below, taken with the inputs at VDD/2, VREF at 0.563 V, BP low and FC at its default 1000. ``python3 tester/rodotra_test.py
 READINGS`` reads them from a file, one reading a line as ``name = value
 unit``, and returns a pass or fail for each screen and a bin.
 

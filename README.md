@@ -174,7 +174,8 @@ meant to be AC coupled.
 
 A part is screened with DC readings alone by `python3 tester/rodotra_test.py
 READINGS`. Its limits are read from the rows of signoff/rodotra.toml and the
-limits file that it includes. The inputs are held at VDD/2 for every reading,
+limits file that it includes. The readings are taken at 1.8 V and 27 C. The
+inputs are held at VDD/2 for every reading,
 VREF is driven at 0.563 V, BP is low and FC is at its default 1000 with EN
 high, and each current is a mean VDD current, never a single sample.
 
