@@ -23,13 +23,12 @@ load that hold its output common mode without relying on matching.
 
 Every figure below names the run that made it and says whether it comes
 from the model, the schematics or the extracted layout. Unless a figure says
-otherwise, it comes from the signoff run of commit 573a2d8 (``signoff run
-signoff/rodotra.toml``), which simulates the filter with every analog
-block extracted from its layout (capacitance only, and with wire
+otherwise, it comes from the CI run of commit 0bc764b, whose circuits and
+layouts are those of commit 573a2d8. It simulates the filter with every
+analog block extracted from its layout (capacitance only, and with wire
 resistance for the OTRA header), the mode logic's kit cells extracted from
 the kit's layout, and estimated wire loads between the blocks from the
-floorplan of section 10. The model rows come from ``signoff sim`` of the
-model bench at the five corners on the same commit (section 9).
+floorplan of section 10.
 
 2 Block diagram
 ---------------
@@ -183,7 +182,7 @@ tt. The code scales C1 and C2 together, so Q holds over the codes, at
 The table gives the low-pass cutoff in MHz per code at the five corners
 from the trim bench (runs/code_table.txt, ``make code-table`` on commit
 573a2d8, every analog block extracted, which gives the same figures as the
-trim bench of its signoff run). At every corner the codes reach 0.756
+trim bench of the CI run). At every corner the codes reach 0.756
 times or less and 1.384 times or more the default code's cutoff, and each
 step is 2.76 to 5.94%.
 
@@ -703,7 +702,7 @@ Its bench (model/model_bench.py) runs the block simulations at each corner,
 fits the parameters, and runs the whole filter's ac and noise in the same
 command, at the default code and at every code for the code search. The
 table below compares the model with the transistors at the five corners
-(``signoff sim signoff/rodotra.toml model`` on commit 573a2d8). Both
+(model bench, CI run). Both
 offsets are below 1 uV without mismatch, so they are left out. The model's
 best code, the one whose cutoff is nearest 2.00 MHz, is within one code of
 the transistors' at every corner (row model_best_code). The model's cutoff
@@ -802,8 +801,7 @@ and in Magic, an LVS match in Netgen, a capacitance-only extraction (with
 wire resistance for otra_gate, whose header carries the core's current)
 and rows of its own. The filter benches simulate every drawn block as
 extracted. The table below gives each block's size, from ``signoff run``
-of its configuration: otra_core and otra_comp on commit 573a2d8, the other
-blocks, unchanged since, in the CI run of commit 5a18788.
+of its configuration in the CI run.
 
 .. list-table::
    :header-rows: 1
@@ -854,7 +852,7 @@ blocks, unchanged since, in the CI run of commit 5a18788.
      - transmission gates with their wires toward the channel, the
        mid-supply divider in its own ring
 
-The blocks' own rows are met at tt, ss_cold and ff_hot in the same runs, as
+The blocks' own rows are met at tt, ss_cold and ff_hot in the same run, as
 the next table shows.
 
 .. list-table::

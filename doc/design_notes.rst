@@ -191,8 +191,8 @@ are not kept in the project.
    1.1 pF and the resistors 8.0 kOhm, which keep Rz·Cc and so the zero
    row of otra_comp, and the side runs give a range of 1.3837 at ff_hot.
 
-   The signoff run of commit 573a2d8 (every block extracted) meets every
-   mismatch row: the loop margin is 61.6 deg or more over the 120 samples,
+   The CI run of commit 0bc764b (every block extracted, the circuits of
+   573a2d8) meets every mismatch row: the loop margin is 61.6 deg or more over the 120 samples,
    the cutoff 1.433 to 1.535 MHz at the slow corners and 1.961 to
    1.975 MHz at typical devices, 1.62 V and -40 C, and the overshoot
    3.80% or less. The code-15 range is 1.3843 at ff_hot, the supply
@@ -500,7 +500,7 @@ are not kept in the project.
    on a patched copy), so no row catches it. It stays in signoff/rodotra.toml
    and stands in signoff/pending as a missed case. With the common-mode
    loads and the 1.1 pF, 8.0 kOhm Miller RC of entry 1.15 it crosses at
-   67.9 MHz at tt with 56.5 deg (signoff run of commit 573a2d8). A
+   67.9 MHz at tt with 56.5 deg (CI run of commit 0bc764b). A
    slipped decimal point in the Miller resistors (2.23 um for 22.3 um)
    takes the margin to 13.3 to 27.3 deg over the corners in the same run
    and is caught by the loop margin row.

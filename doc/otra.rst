@@ -37,8 +37,8 @@ have source and body on vss, so the core has no footer.
 
 Every stack of the core is self-biased, so the core current follows the
 supply less the threshold sum of its stacks. It is 0.29 mA at ss_cold and
-2.08 mA at ff_hot against 1.08 mA at tt (otra_bias, signoff run of commit
-573a2d8, every analog block extracted). The first cut lost its loop margin at the
+2.08 mA at ff_hot against 1.08 mA at tt (otra_bias, CI run of commit
+0bc764b, every analog block extracted). The first cut lost its loop margin at the
 slow corners (11.0 deg at ss_cold), and side runs that scaled one stage at
 a time showed that the split pole of the Miller stage, which follows gm2,
 fell below the crossover at low current (design notes, entry 1.6).
@@ -69,10 +69,10 @@ and R1 two units in series. The unit length was set so that the cutoff is
 1.91 MHz at typical at the default code with the OTRA of this record and
 the drawn network (design notes, entries 1.13 and 8.15). The filter's
 cutoff at tt is 1.911 MHz, 2.7% below the passive-only value of 1.965 MHz
-with the same network (ac, signoff run of commit 573a2d8).
+with the same network (ac, CI run of commit 0bc764b).
 
 The table below gives the OTRA at typical against its budget. The figures
-come from the signoff run of commit 573a2d8 with every analog block
+come from the CI run of commit 0bc764b with every analog block
 extracted from its layout (benches otra_bias, otra_block, loop, ac and
 offset at tt). The drawn network loads the OTRA's inputs and outputs with
 111 to 125 fF each, which lowers the loop crossover (design notes, entry
@@ -222,8 +222,8 @@ input are interleaved in one row per device type. Every row ends in
 dummies tied to its rail, and a p+ ring on vss and an n+ ring on top
 enclose the NMOS and PMOS lines. The picture is doc/otra_core_layout.png.
 
-signoff/otra_core.toml signs the core off as an analog block. Its signoff
-run on commit 573a2d8 gave zero DRC errors in KLayout and Magic, an LVS
+signoff/otra_core.toml signs the core off as an analog block. In the CI run
+of commit 0bc764b it gave zero DRC errors in KLayout and Magic, an LVS
 match in netgen and the row otra_core_rm (Rm at DC, 3 MOhm or more,
 75.0 MOhm at ff_hot). Its capacitance-only extraction holds 1126 fF of
 wiring. The extracted input nodes carry 76.9 and 76.2 fF, against the
@@ -263,8 +263,8 @@ gate's drain junction, which each gate shares between two fingers, and
 
 The trim bench prints the load on x, besides C1 and C2, at code 0 and at
 the default code from an AC run with every low-impedance node held at AC
-ground. At tt it is 105 fF at code 0 and 153 fF at code 8 (trim, signoff
-run of commit 573a2d8), against 60 and 116 fF with the schematic network. The
+ground. At tt it is 105 fF at code 0 and 153 fF at code 8 (trim, CI
+run of commit 0bc764b), against 60 and 116 fF with the schematic network. The
 drawn network's own x wiring, the test switches' 37 fF and the buffer's
 input make the first figure, and at code 8 the open groups of segment 3
 add the rest.
@@ -288,15 +288,15 @@ which lowers the centre by about 6%. The centre then lies between 1.1%
 below and 3.0% above the low-pass cutoff at every code and corner
 (runs/code_table.txt, make code-table on commit 573a2d8). At the
 default code it runs from 1.439 MHz (ss_hot) to 2.606 MHz (ff_cold) over
-the five corners (bandpass, signoff run of commit 573a2d8), inside the 1.4 to
+the five corners (bandpass, CI run of commit 0bc764b), inside the 1.4 to
 2.7 MHz window (design notes, entry 7.6).
 
 8 Open items
 ------------
 
 The output noise is 169 uVrms at tt against the 150 uVrms stretch row, and
-131 to 198 uVrms over the five corners (noise, signoff run of commit
-573a2d8, every analog block extracted). The larger first stage of design notes entry 1.11
+131 to 198 uVrms over the five corners (noise, CI run of commit
+0bc764b, every analog block extracted). The larger first stage of design notes entry 1.11
 took it down from 189 uVrms at tt. The first stage's gm1·Rin is still well
 below the 3 that the noise budget needs: its gate sits at the input node's
 trip point, so gm1/I1 is about 4 per volt, and gm1·Rin = 3 would cost about
@@ -305,7 +305,7 @@ trip point, so gm1/I1 is about 4 per volt, and gm1·Rin = 3 would cost about
 The planted fault that draws both Miller capacitors at half their area is
 not caught by a filter row (design notes, entry 5.3): with every block
 drawn the loop crosses at 67.9 MHz under it, inside the 40 to 80 MHz
-window (signoff run of commit 573a2d8). It stands in signoff/pending. The drawn otra_comp's own zero row
+window (CI run of commit 0bc764b). It stands in signoff/pending. The drawn otra_comp's own zero row
 catches it.
 
 The wiring of the core's paired nets differs by up to 14.2% (section 6).

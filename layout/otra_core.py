@@ -23,9 +23,11 @@ PORTS   = ["top", "vss", "n", "p", "voa", "vob", "g1", "g2", "h1", "h2"]
 # the row. A row sits centred in its column or span of columns.
 #
 # Each gain stage is drawn as two halves side by side, each common centroid
-# on its own (ABBA), with a dummy between them, so both halves have the same
-# neighbours. Their nets then lie apart along the row and share track
-# levels, which wires g1 and g2, h1 and h2 and the mirror nodes alike.
+# on its own (ABBA). The stage's common-mode loads sit between the halves as
+# one common-centroid group (x c c x x c c x) with a dummy on either side,
+# so both halves have the same neighbours. The halves' nets lie apart along
+# the row and share track levels; the paired nets' extracted wiring differs
+# by up to 14% (runs/otra_offset.txt).
 ROWS = [
     # name    line  columns  fingers
     ("ab_p",  0,    "0",     "dio0_n mir0_p mir0_n dio0_p dio1_p mir1_n mir1_p dio1_n "

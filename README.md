@@ -28,24 +28,21 @@ to the same input. The buffers follow X to the pins.
 
 ## 2 Results
 
-The tables below are from the signoff run of commit 573a2d8 (`signoff run
-signoff/rodotra.toml`, 2026-12-26, 54 min alone on the machine). Every figure comes from the
+The tables below are from the CI run of commit 0bc764b (`.ci/run` in a
+clean clone with an empty HOME, 2026-12-26, 52 min 46 s), whose circuits
+and layouts are those of commit 573a2d8. Every figure comes from the
 filter with every analog block extracted from its layout (capacitance only,
 and with wire resistance for the OTRA header otra_gate), the mode logic's
 kit cells extracted from the kit's layout and estimated wire loads between
 the blocks from the floorplan (doc/floorplan.py), at the five corners,
-except HD3, which comes from the model fitted at each corner. That run
-used the model bench as it stood before the same commit moved the band in
-which the bench reads Rm's slope (design notes, entry 6.5), and there the
-two model rows gave no value at ff_cold and ff_hot; the model rows below
-come from `signoff sim signoff/rodotra.toml model` at the five corners on
-commit 573a2d8. All other 77 spec rows were met, including the mismatch
-rows, and the one planted fault that no filter row catches
-(miller_half_size) is listed in signoff/pending with its reason;
-otra_comp's own zero row catches it. otra_core and otra_comp, which the
-commit redrew, ended in SIGNOFF PASS in their own configurations on the
-same commit; the six other drawn blocks are unchanged since the CI run of
-commit 5a18788, where each ended in SIGNOFF PASS. The datasheet
+except HD3, which comes from the model fitted at each corner in the same
+run. The eight drawn blocks (otra_core, otra_comp, otra_gate, rc_network,
+out_buffer, which is used twice, bias_ref, test_source and test_switch)
+each ended in SIGNOFF PASS in their own configurations. The filter ended in
+SIGNOFF OPEN: all 79 spec rows were met, including the mismatch rows, and
+the one open item is a planted fault that no filter row catches
+(miller_half_size, listed in signoff/pending with its reason; otra_comp's
+own zero row catches it). All 267 Python tests passed. The datasheet
 (doc/datasheet.rst) gives minimum, typical and maximum values.
 
 | Row | Limit | Worst | Where | Status |
@@ -99,8 +96,8 @@ rows, at the five corners of the same run.
 | model's best code against the transistors' | 1 code or less | 1 | ss_cold, ff_hot | met |
 | OTRA offset at VOA - VOB, 40 samples | 40 mV sigma or less | 22.0 mV | tt | met |
 
-The drawn blocks' own rows are met at tt, ss_cold and ff_hot in their own
-configurations, in the runs named above; doc/datasheet.rst section 10 lists
+The drawn blocks' own rows are met at tt, ss_cold and ff_hot in the same
+run; doc/datasheet.rst section 10 lists
 them with each block's area, the floorplan and the block pictures. The
 filter's loop crosses at 60.7 MHz at tt with the drawn network, whose
 wiring loads the OTRA's inputs and outputs.
